@@ -278,7 +278,7 @@ The cell is 282.72 um wide (589 sites) and 2137.4 um2 in area (``signoff`` figur
 
 ``tests/test_liberty.py`` compares these values with the mean of two small-signal AC runs of the same netlist, with BIAS_EN_N at 0 and at VDD, and holds them within 30%.
 
-Each mirror group spans both halves: BN1 and BN3 are six instances of one 8/2 um, 20-finger ``nmosHV`` cell, and BP1 and BP3 six instances of one 31.36/2 um, 32-finger ``pmosHV`` cell. None is rotated or mirrored left to right, and every unit's source is strapped to its rail. The units in the upper half take their source from the upper VSS or the shared VDD rail.
+Each mirror group spans both halves: BN1 and BN3 are six instances of one 8/2 um, 20-finger ``nmosHV`` cell, and BP1 and BP3 six instances of one 31.36/2 um, 32-finger ``pmosHV`` cell. None is rotated or mirrored left to right, and every unit's source is strapped to its rail. The units in the upper half take their source from the upper VSS or the shared VDD rail. The mirror-matching deck of section 9.4 holds these rules.
 
 5. Reference LSBUF
 ==================
@@ -505,7 +505,7 @@ The ring feeds the rails only at the row ends, so the LSBUF's Metal4 buses, whic
 9.1 Sign-off
 ------------
 
-``signoff run signoff/omslope.toml`` judges DRC, abutment, LVS, extraction, LEF, originality, Liberty, logic, the specification rows and the planted faults. For BIAS, PREDRV, the reference LSBUF and both fillers, DRC, abutment (all five cells, every pair and flip), LVS, extraction, LEF and originality pass. The BIAS rows, the edge-time, level and high-impedance rows of the LSBUF, and the truth-table and supply rows of the transmitter pass at tt and ss, and the swapped-enable fault is caught. PREDRV passes logic at tt and ss. BIAS has no logic, so its bench rows stand in for the logic and arc checks.
+``signoff run signoff/omslope.toml`` judges DRC, abutment, LVS, extraction, LEF, originality, Liberty, logic, the specification rows and the planted faults. For BIAS, PREDRV, the reference LSBUF and both fillers, DRC, abutment (all five cells, every pair and flip), LVS, extraction, LEF and originality pass. The BIAS rows, the edge-time, level and high-impedance rows of the LSBUF, and the truth-table and supply rows of the transmitter pass at tt and ss. The mirror-matching rows of BIAS, the LSBUF and the block pass (section 9.4), and the swapped-enable and rotated-unit faults are caught. PREDRV passes logic at tt and ss. BIAS has no logic, so its bench rows stand in for the logic and arc checks.
 
 The logic check of the LSBUF passes every driven vector and fails the high-impedance ones. It judges a floating output by a pull of about 4.3 MOhm, sized for a 2 fF load, which moves PAD's own capacitance of some picofarads too little within a vector, so PAD stays near its last level. The rows of ``bench/hiz.sp`` stand in: they force PAD to VSS and to VDD with both halves off and hold its current under 10 uA. The item is a ``tool:`` row of ``signoff/pending``.
 
@@ -542,6 +542,9 @@ The CI time is counted in simulation runs and measured. With the merged netlists
    * - Swapped-enable fault (rebuild and the leakage row)
      - 2 transients
      - 42 s in all
+   * - Mirror-matching deck (BIAS, LSBUF and block, each at tt and ss, and the rotated-unit fault)
+     - none, 7 KLayout runs
+     - 7 to 12 s
    * - Routed block (OpenROAD placement and routing)
      - none
      - about 90 s
@@ -550,3 +553,67 @@ The CI time is counted in simulation runs and measured. With the merged netlists
      -
 
 ``.ci/run`` on a clean clone with the routed block took 557 s on this machine restricted to two cores (``taskset -c 0,1``), of which the tests took 54 s and ``signoff run`` about 330 s, with its abutment (313 s), spec and logic checks running side by side. The last commit took 492 s on six cores (``taskset -c 2-7``) while the two-core run shared the machine. Three variants would add about 16 edge transients and 4 logic transients, under 5 minutes of one core, so CI stays well inside 60 minutes without cutting loads or grid points.
+
+9.4 Mirror matching
+-------------------
+
+The design guide (section 3.1.3) asks that the BIAS reference devices and the mirrors they drive be identical units, laid parallel with source and drain the same way round, on the same supply rail. No check of ``signoff`` judges this, so ``rules/mirror_matching.rb``, a KLayout Ruby deck, does. It runs the kit's own LVS deck in its net-only mode, flat and without simplification, so that every finger is a device of its own, and reads the devices, their nets and their terminal shapes from that extraction. The MOS fingers whose gate net is NBIAS1 form one group and those on PBIAS1 another. A unit is the set of a group's fingers on one island of Activ, which is one ``nmosHV`` or ``pmosHV`` cell in this library.
+
+The following table gives the rules and the name under which the deck prints a breach of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Name
+   * - Every unit of a group has the same W, L, finger count, finger pitch and source and drain areas and perimeters, finger by finger
+     - ``identical``
+   * - Every unit has the same gate direction
+     - ``direction``
+   * - Every finger at the same place in its unit has its source on the same side of its gate
+     - ``source_side``
+   * - Each finger has one side, its source, on the group's rail (VSS for NBIAS1, VDD for PBIAS1) or on a series switch of the same kind whose other side is on that rail (N2 under N1, P2 over P1)
+     - ``source_rail``
+   * - Every device on the group's gate is ``sg13_hv_nmos`` (NBIAS1) or ``sg13_hv_pmos`` (PBIAS1)
+     - ``kind``
+   * - The units found equal the mirror devices of the schematic (the sum of ``m`` over its MOS devices on NBIAS1 or PBIAS1), and the fingers found in the cell, or in each placement of it in the block, equal those of the netlist that ``signoff`` simulates
+     - ``count``
+
+The units are compared with the most common unit of their group. Where two kinds of unit are equally common, the reference is chosen by the units' content and never by the order in which they were drawn, so the count of breaches does not depend on that order. The deck writes a marker database (``mirror_matching.lyrdb``) with one item for each breach, prints each breach as a line that starts with ``violation``, and prints ``mirror_violations = N`` last. A missing or unreadable GDS, a schematic or netlist line that it cannot parse, a cell in which no NBIAS1 or PBIAS1 group is found, or a crash stop it with a message and a non-zero exit, which ``signoff`` counts as a failed row.
+
+Two of these rules bear on each other's counts. The unit count compares the deck's grouping with the schematic, and the finger count compares it with the extraction that ``signoff`` made by Magic, so a group found twice, found in half, or judged on another layout than the one signed off is a breach.
+
+``signoff`` runs the deck as the benches ``mirror_bias``, ``mirror_lsbuf_integrator`` and ``mirror_block``, and the rows of the same names hold ``mirror_violations`` to zero. The block is no cell of the library, so its bench names the LSBUF cell, whose sign-off netlist every LSBUF placement in the block must match finger for finger, while the unit counts of the whole block come from ``block/omslope_block.v`` and the schematics of its cells. The following table gives the deck's figures from ``signoff sim signoff/omslope.toml`` on each of the three benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - NBIAS1 units (schematic)
+     - NBIAS1 fingers
+     - PBIAS1 units (schematic)
+     - PBIAS1 fingers
+     - Breaches
+   * - ``oms_bias``
+     - 6 (6)
+     - 120
+     - 6 (6)
+     - 192
+     - 0
+   * - ``oms_lsbuf_integrator``
+     - 4 (4)
+     - 80
+     - 4 (4)
+     - 128
+     - 0
+   * - ``omslope_block``
+     - 14 (14)
+     - 280
+     - 14 (14)
+     - 448
+     - 0
+
+A half-turn of a unit with an even number of fingers and its sources at both ends draws the same unit again, so the deck cannot see it, and it need not, because no finger changes. The fault ``tests/faults/rotated_mirror_unit.patch`` is a deliberate test bug that therefore turns the current of one unit: the middle BN1 unit of the lower NMOS lane of BIAS takes its drains on the even diffusion columns and its sources on the odd ones, which reverses every one of its 20 fingers, as a half-turn does to a unit whose two ends differ. The schematic is unchanged and ``signoff``'s DRC and LVS of the patched BIAS pass. ``signoff run signoff/omslope.toml --only faults`` plants it in a copy, rebuilds BIAS with ``make build/gds/oms_bias.gds``, and the row ``mirror_bias`` then reads 2 (``source_side`` and ``identical``, because the turned unit's source and drain areas also trade places), so the fault is caught.
+
+The deck does not judge the placement of units against each other (interdigitation or a common centroid), and it knows the rails and mirror gates by their labels (VSS, VDD, NBIAS1 and PBIAS1). The kit's KLayout LVS deck cannot compare these cells as a whole, because its schematic reader makes devices of ``M``, ``R``, ``C``, ``D``, ``Q`` and ``L`` lines while this library's schematics call every device by an ``X`` line, and because it does not extract ``rppd`` under ThickGateOx, so ``signoff``'s LVS stays the comparison of record, and the deck takes only the kit's MOS extraction from it.
+
