@@ -552,7 +552,7 @@ The CI time is counted in simulation runs and measured. With the merged netlists
      - none, characterised outside CI
      -
 
-``.ci/run`` on a clean clone with the routed block took 557 s on this machine restricted to two cores (``taskset -c 0,1``), of which the tests took 54 s and ``signoff run`` about 330 s, with its abutment (313 s), spec and logic checks running side by side. The last commit took 492 s on six cores (``taskset -c 2-7``) while the two-core run shared the machine. Three variants would add about 16 edge transients and 4 logic transients, under 5 minutes of one core, so CI stays well inside 60 minutes without cutting loads or grid points.
+``.ci/run`` on a clean clone with the routed block took 557 s on this machine restricted to two cores (``taskset -c 0,1``), of which the tests took 54 s and ``signoff run`` about 330 s, with its abutment (313 s), spec and logic checks running side by side. With the mirror-matching deck, its rows, its fault and its tests, ``.ci/run`` on a clean clone with an empty HOME took 844 s restricted to two cores (``taskset -c 0,1``). The tests took 345 s of that, up from 54 s, because ``tests/test_mirror_matching.py`` runs KLayout about 60 times at 4 to 7 s each, one after another. Three variants would add about 16 edge transients and 4 logic transients, under 5 minutes of one core, so CI stays well inside 60 minutes without cutting loads or grid points.
 
 9.4 Mirror matching
 -------------------
@@ -581,7 +581,7 @@ The following table gives the rules and the name under which the deck prints a b
 
 The units are compared with the most common unit of their group. Where two kinds of unit are equally common, the reference is chosen by the units' content and never by the order in which they were drawn, so the count of breaches does not depend on that order. The deck writes a marker database (``mirror_matching.lyrdb``) with one item for each breach, prints each breach as a line that starts with ``violation``, and prints ``mirror_violations = N`` last. A missing or unreadable GDS, a schematic or netlist line that it cannot parse, a cell in which no NBIAS1 or PBIAS1 group is found, or a crash stop it with a message and a non-zero exit, which ``signoff`` counts as a failed row.
 
-Two of these rules bear on each other's counts. The unit count compares the deck's grouping with the schematic, and the finger count compares it with the extraction that ``signoff`` made by Magic, so a group found twice, found in half, or judged on another layout than the one signed off is a breach.
+The two counts check the deck's own grouping against sources that do not depend on it. The unit count compares it with the schematic, and the finger count with the extraction that ``signoff`` made by Magic, so a group found twice or in half, or a layout other than the one signed off, is a breach. ``tests/test_mirror_matching.py`` runs the deck on 27 small layouts that ``tests/cases/mirror_units.rb`` draws with the kit's PCells, one or two per rule, with each odd unit drawn first and last, and on damaged schematics, netlists, Verilog and GDS, which must stop it.
 
 ``signoff`` runs the deck as the benches ``mirror_bias``, ``mirror_lsbuf_integrator`` and ``mirror_block``, and the rows of the same names hold ``mirror_violations`` to zero. The block is no cell of the library, so its bench names the LSBUF cell, whose sign-off netlist every LSBUF placement in the block must match finger for finger, while the unit counts of the whole block come from ``block/omslope_block.v`` and the schematics of its cells. The following table gives the deck's figures from ``signoff sim signoff/omslope.toml`` on each of the three benches.
 
