@@ -405,11 +405,6 @@ def draw(canvas)
   canvas.placed.map { |kind, _, _, right| right + (kind == :resistor ? RESISTOR_MARGIN : PMOS_MARGIN) }.max
 end
 
-# a first pass on a wide canvas measures the width that the lanes need
-right  = draw(Canvas.new("oms_bias", 1000 * SITE_WIDTH))
-width  = ((right / SITE_WIDTH - 1e-6).ceil * SITE_WIDTH).round(2)
-canvas = Canvas.new("oms_bias", width)
-Template.draw(canvas)
-draw(canvas)
+canvas = Template.fit("oms_bias", 1000) { |trial| draw(trial) }
 canvas.write
-puts "oms_bias: #{width} um wide"
+puts "oms_bias: #{canvas.width} um wide"

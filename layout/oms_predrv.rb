@@ -294,11 +294,6 @@ def draw(canvas)
   d.values.flatten.map { |dev| dev.act_right + (dev.nmos? ? DEVICE_MARGIN : PMOS_MARGIN) }.max
 end
 
-# a first pass on a wide canvas measures the width that the lanes need
-right  = draw(Canvas.new("oms_predrv", 100 * SITE_WIDTH))
-width  = ((right / SITE_WIDTH - 1e-6).ceil * SITE_WIDTH).round(2)
-canvas = Canvas.new("oms_predrv", width)
-Template.draw(canvas)
-draw(canvas)
+canvas = Template.fit("oms_predrv", 100) { |trial| draw(trial) }
 canvas.write
-puts format("oms_predrv: %.2f um wide, %.2f um2", width, width * CELL_HEIGHT)
+puts format("oms_predrv: %.2f um wide, %.2f um2", canvas.width, canvas.width * CELL_HEIGHT)

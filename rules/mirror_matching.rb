@@ -119,11 +119,9 @@ def verilog_units(path, cells)
   ended = false
   units = Hash.new(0)
   text.split(";").map(&:strip).each do |statement|
-    next if statement.empty? && !ended
-    if ended
-      raise DeckError, "#{path}: text after endmodule: #{statement[0, 40]}" unless statement.empty?
-      next
-    end
+    next if statement.empty?
+    raise DeckError, "#{path}: text after endmodule: #{statement[0, 40]}" if ended
+
     if statement =~ /\Aendmodule\s*(.*)\z/m
       ended = true
       statement = Regexp.last_match(1).strip

@@ -83,4 +83,16 @@ module Template
     wells(canvas)
     canvas
   end
+
+  # The block draws the cell's devices and returns their right extent. A
+  # first pass on a canvas of trial_sites measures the width that the lanes
+  # need; the second draws on the template at that width in whole sites.
+  def fit(name, trial_sites)
+    right  = yield(Canvas.new(name, trial_sites * SITE_WIDTH))
+    width  = ((right / SITE_WIDTH - 1e-6).ceil * SITE_WIDTH).round(2)
+    canvas = Canvas.new(name, width)
+    draw(canvas)
+    yield(canvas)
+    canvas
+  end
 end
