@@ -22,10 +22,21 @@ MERGED       := $(CELLS:%=build/merged/%.spice)
 LIBERTY      := $(CORNERS:%=build/lib/omslope_%.lib)
 BLOCK        := build/block/omslope_block.gds
 
-.PHONY: all gds lef extract merge liberty block views test signoff check study clean
+.PHONY: all packages gds lef extract merge liberty block views test signoff check study clean
 .DELETE_ON_ERROR:
 
-all: gds lef extract merge liberty block
+all: packages gds lef extract merge liberty block
+
+#------------------------------------------------------------------------------
+# Python packages
+#------------------------------------------------------------------------------
+
+# The packages that the project imports are installed where one is missing.
+# The import runs on every make, so a change of PYTHON is seen at once.
+packages:
+	@$(PYTHON) -c "import pytest, klayout.db" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	@$(PYTHON) -c "import pytest, klayout.db"
 
 #------------------------------------------------------------------------------
 # Layout
@@ -33,9 +44,11 @@ all: gds lef extract merge liberty block
 
 gds: $(GDS)
 
+# the kit's PCell library writes its preprocessed modules to TMPDIR, so
+# parallel macros each get a folder of their own
 build/gds/%.gds: layout/%.rb $(wildcard layout/lib/*.rb)
-	@mkdir -p build/gds
-	$(KLAYOUT) -zz -r $<
+	@mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(abspath build/tmp/$*) $(KLAYOUT) -zz -r $<
 	@test -s $@
 
 #------------------------------------------------------------------------------
@@ -44,7 +57,7 @@ build/gds/%.gds: layout/%.rb $(wildcard layout/lib/*.rb)
 
 lef: $(LEF)
 
-build/lef/%.lef: build/gds/%.gds omslope/lef.py omslope/cells.py
+build/lef/%.lef: build/gds/%.gds omslope/lef.py omslope/cells.py | packages
 	@mkdir -p build/lef
 	$(PYTHON) -m omslope.lef $* --gds $< --out $@
 
@@ -66,7 +79,7 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 # is simulated holds each group of equal parallel fingers as one device of m
 merge: $(MERGED)
 
-build/merged/%.spice: build/extracted/%.spice omslope/merge.py
+build/merged/%.spice: build/extracted/%.spice omslope/merge.py | packages
 	$(PYTHON) -m omslope.merge $< --out $@
 
 #------------------------------------------------------------------------------
@@ -75,7 +88,7 @@ build/merged/%.spice: build/extracted/%.spice omslope/merge.py
 
 liberty: $(LIBERTY)
 
-build/lib/omslope_%.lib: $(MERGED) $(LEF) omslope/liberty.py omslope/cells.py
+build/lib/omslope_%.lib: $(MERGED) $(LEF) omslope/liberty.py omslope/cells.py | packages
 	@mkdir -p build/lib
 	$(PYTHON) -m omslope.liberty --corner $* --out $@
 
@@ -85,11 +98,11 @@ build/lib/omslope_%.lib: $(MERGED) $(LEF) omslope/liberty.py omslope/cells.py
 
 block: $(BLOCK)
 
-build/block/omslope_block.odb: block/block.tcl block/omslope_block.v $(LEF) lef/oms_hv_site.lef
+build/block/omslope_block.odb: block/block.tcl block/omslope_block.v $(CELLS:%=lef/%.lef) lef/oms_hv_site.lef
 	openroad -exit block/block.tcl
 	@test -s $@
 
-$(BLOCK): build/block/omslope_block.odb block/block_gds.py $(GDS)
+$(BLOCK): build/block/omslope_block.odb block/block_gds.py $(GDS) | packages
 	$(PYTHON) block/block_gds.py
 	@test -s $@
 
@@ -117,7 +130,7 @@ check: test signoff
 # Study
 #------------------------------------------------------------------------------
 
-study:
+study: packages
 	$(PYTHON) -m omslope.study_bias
 
 clean:

@@ -325,7 +325,7 @@ The following table lists the ports of ``oms_lsbuf_integrator``.
      - Enables from PREDRV
    * - ``PAD``
      - inout
-     - Line output, Metal2 to Metal4, 3.2 um wide
+     - Line output, Metal2 to Metal4 3.2 um wide at C1, and a Metal3 exit bar 6.36 um high at the right edge
    * - ``NBIAS1``, ``NBIAS2``, ``PBIAS1``, ``PBIAS2``, ``CNTR``, ``CBIAS_N``, ``CBIAS_P``
      - input
      - Bias from ``oms_bias``, one BIAS for every LSBUF of a block
@@ -419,7 +419,7 @@ Driven low against 1.5 kOhm to 3.6 V, PAD sits at 0.034 V at tt and 0.057 V at s
 5.5 Views
 ---------
 
-The cell is 607.2 um wide (1265 sites) and 4590.4 um2 in area (``signoff`` figure ``oms_lsbuf_integrator.area_um2``), against the 400 to 450 um the plan expected, because N4 and N4A fill the NMOS lanes. C1 lies over the cell between Metal5 and TopMetal1 and is an obstruction in the LEF. PAD is one pin 3.2 um wide on Metal2, Metal3 and Metal4, reached by every drain of N4 and P4 through at least one contact and one via per finger. The 0.44 um Metal1 rails cannot carry the output stage's current, so the cell brings VSS and VDD up to Metal4 buses over x 414.3 to 607.1 um, which a block feeds from above. At 2.4 mA of DC current (D- low against the pull-up) and 6.2 mA of charging current, a contact carries at most 12 uA and 31 uA and a via 12 uA and 32 uA, against ratings of 0.3 mA and 0.4 mA, and the Metal3 PAD bus carries 0.43 and 1.11 mA/um against 2 mA/um (figures from the layout macro's wiring, not from a run). Liberty of this cell comes with the characterisation issue.
+The cell is 607.2 um wide (1265 sites) and 4590.4 um2 in area (``signoff`` figure ``oms_lsbuf_integrator.area_um2``), against the 400 to 450 um the plan expected, because N4 and N4A fill the NMOS lanes. C1 lies over the cell between Metal5 and TopMetal1 and is an obstruction in the LEF. PAD is one pin, 3.2 um wide on Metal2, Metal3 and Metal4 at the left end of the output stage, where C1's bottom plate lands, with a Metal3 PAD bus 2.8 um high over each half and a Metal3 exit bar 1 um wide and 6.36 um high across both buses at the cell's right edge, where a block takes the line out. Every drain of N4 and P4 reaches the buses through at least one contact and one via per finger. The 0.44 um Metal1 rails cannot carry the output stage's current, so the cell brings VSS and VDD up to Metal4 buses over x 414.3 to 607.1 um, which a block feeds from above (section 7.3). At 2.4 mA of DC current (D- low against the pull-up) and 6.2 mA of charging current, a contact carries at most 12 uA and 31 uA and a via 12 uA and 32 uA, against ratings of 0.3 mA and 0.4 mA (figures from the layout macro's wiring, not from a run). The charging current peaks higher than the mean slope gives, at 9.35 mA at tt (section 7.4), which scales those figures to 47 uA a contact and 48 uA a via. Liberty of this cell comes with the characterisation issue.
 
 6. PREDRV
 =========
@@ -490,9 +490,61 @@ With BIAS_EN_N and OE_N high, the transmitter draws 0.00006 uA at tt and 0.012 u
 7.3 Routed block
 ----------------
 
-``omslope_block`` shows that the cells abut and route on their own site. Its netlist ``block/omslope_block.v`` holds one transmitter: BIAS, PREDRV and the reference LSBUF for D+ and for D-. ``openroad -exit block/block.tcl`` makes a floorplan of three rows of ``oms_hv_site`` (617.76 by 37.80 um of die), places the D+ LSBUF in the first row, BIAS and PREDRV in the second and the D- LSBUF in the third, all fixed and only in the orientations R0 and MX, so no cell is mirrored left to right, and fills the gaps with ``oms_fill_4`` and ``oms_fill_1``. Metal1 stripes on the 7.56 um row pitch (VSS on the outer rails, VDD on the middle one) run out to a ring of Metal1 and Metal2 that carries the VDD and VSS pins. The signals are routed on Metal2 to Metal4. DP and DM leave the block on 2 um Metal3 bars laid onto the LSBUF's PAD pin, so the 2 um non-default rule assigned to them draws no wire. ``python3 block/block_gds.py`` writes the block's GDS from the routed DEF with the cells' own GDS. ``signoff``'s routed check passes its DRC and LVS in the run ``signoff run signoff/omslope.toml``.
+``omslope_block`` shows that the cells abut and route on their own site. Its netlist ``block/omslope_block.v`` holds one transmitter: BIAS, PREDRV and the reference LSBUF for D+ and for D-. ``openroad -exit block/block.tcl`` makes a floorplan of three rows of ``oms_hv_site`` (617.76 by 37.80 um of die), places the D+ LSBUF in the first row, BIAS and PREDRV in the second and the D- LSBUF in the third, all fixed and only in the orientations R0 and MX, so no cell is mirrored left to right, and fills the gaps with ``oms_fill_4`` and ``oms_fill_1``. The signals are routed on Metal2 to Metal4. ``python3 block/block_gds.py`` writes the block's GDS from the routed DEF with the cells' own GDS. ``signoff``'s routed check passes its DRC and LVS in the run ``signoff run signoff/omslope.toml``.
 
-The ring feeds the rails only at the row ends, so the LSBUF's Metal4 buses, which its output stage needs for current density, are not fed from above in this block. The case is a row of ``signoff/pending``.
+The power grid has two parts. Metal1 stripes on the 7.56 um row pitch (VSS on the outer rails, VDD on the middle one) run out to a ring of Metal1 and Metal2, which joins the rails of every row. The LSBUF's output stage draws its current from the cell's Metal4 buses (section 5.5), so the block feeds those buses from above. A Metal5 strap lies on every bus with a Via4 array along its whole length (401 columns of 3 or 7 cuts). Eight TopMetal1 straps, 5 um wide, four of VSS and four of VDD interleaved, cross all three rows over x 419.6 to 612.3 um. Each lands on every Metal5 strap of its own net through a TopVia1 array (10 cuts on a VSS bus, 20 on the VDD bus) and on the ring's Metal1 segment of its net through a stack of Via1 to TopVia1 in the margin. The TopMetal1 straps are the block's VDD and VSS pins, and they stay more than 9 um clear of C1, which occupies Metal5 and TopMetal1 to the left of the buses. ``block/block.tcl`` draws this part through OpenROAD's database after ``pdngen`` and before routing, with the bus positions read from the LSBUF LEF.
+
+DP and DM leave the block on Metal3 6.36 um wide. The LSBUF's two Metal3 PAD buses end in a Metal3 exit bar across both halves at the cell's right edge, and each block pin is a Metal3 box of 6.42 by 6.36 um from the die edge over that bar, so no routed wire lies on the PAD path.
+
+7.4 Current density
+-------------------
+
+``python3 -m omslope.current_density`` writes the block's current-density report. It runs as the post script of ``bench/current.sp``, which drives one transmitter (BIAS, PREDRV and two LSBUF cells) through J, K and J into 350 pF with the 1.5 kOhm pull-up to VDD, as ``bench/edges.sp`` does, and measures each LSBUF's VDD, VSS and PAD current through 0 V sources. Two states are reported. The DC state takes the largest current averaged over the 20 ns before each data edge and at the end (D- held low against the pull-up in K), and the charging state takes the largest current of the transient. The script reads the routed DEF and the LSBUF LEF and lists every element on the path from the TopMetal1 pins to each LSBUF bus and from each LSBUF's PAD buses to its block pin, with its current, its width or cut count, and its rating from the SG13G2 Process Specification, section 2.15 (11 years at 105 C): 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1, 0.4 mA a Via4 cut and 1.4 mA a TopVia1 cut. The row ``block_current_density`` holds the largest current over its rating to 1 at every sign-off corner. The report goes to ``current_density.md`` in the run folder.
+
+The currents are divided by the following rules, which the report states and ``tests/test_current_density.py`` checks by hand on a small block in ``tests/cases/current/``.
+
+- An LSBUF's VSS current divides equally between its two VSS buses, because N4 has 200 fingers in each half. The VDD current flows in the one VDD bus.
+- A bus draws its current evenly along its length, because the output fingers are spread evenly under it. Each TopVia1 landing takes the part of the bus nearer to it than to any other landing of its net, and that share passes the landing's TopVia1 array and the Via4 cuts in its part of the bus.
+- The Metal5 strap beside a landing carries the longer of the two sides of the landing's part. The Metal4 bus under it, which carries current in parallel, is not counted.
+- A TopMetal1 strap carries the sum of its landings on both LSBUF cells, all of it from one end. In the charging state this sums the peaks of both cells, which do not coincide.
+- The two Metal3 PAD buses carry half of the PAD current each, because N4 and P4 are split evenly between the halves, and the exit bar and the block pin carry all of it. The PAD path from the buses to the block pin is Metal3 alone, with no via.
+
+The following table gives the figures of ``bench/current.sp`` and the report from ``signoff run signoff/omslope.toml`` on the commit that added them. Each current is the larger of the two LSBUF cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - DC current of VSS (D- low against the pull-up)
+     - 2.23 mA
+     - 2.01 mA
+   * - DC current of VDD
+     - 0.28 mA
+     - 0.24 mA
+   * - Peak PAD current while charging 350 pF
+     - 9.35 mA
+     - 7.46 mA
+   * - Peak VDD and VSS current
+     - 9.20 and 9.42 mA
+     - 7.49 and 5.53 mA
+   * - Worst element: one LSBUF Metal3 PAD bus (2.8 um), half the PAD current
+     - 4.68 mA of 5.6 mA (0.835)
+     - 3.73 mA of 5.6 mA (0.666)
+   * - Block pin (6.36 um of Metal3)
+     - 9.35 mA of 12.72 mA (0.735)
+     - 7.46 mA of 12.72 mA (0.586)
+   * - Worst Metal5 strap (1.61 um, VSS)
+     - 0.88 mA of 3.22 mA (0.274)
+     - 0.52 mA of 3.22 mA (0.161)
+   * - Worst TopMetal1 strap (5 um)
+     - 5.80 mA of 75 mA
+     - 4.02 mA of 75 mA
+
+The DC current of VSS is that of the pull-up, 3.3 V over 1.5 kOhm (2.2 mA) at tt and 3.0 V over 1.5 kOhm (2.0 mA) at ss, with the LSBUF's own bias current on top. The mean charging current that the edges give at tt is 0.8 of 3.3 V into 350 pF over their 10-90% times of 135 to 151 ns (``bench/edges.sp`` in the same run), 6.1 to 6.8 mA. The output current rings during the edge, between about 5 and 9.4 mA in the tt run's ``current.dat``, so the peak is about 1.4 to 1.5 times the mean. The report holds the peak to the ratings, which are given for DC. The ff corner is not in sign-off yet. Its steeper edge would raise the peak PAD current to about 14 mA if the ringing scales with the slope, and the LSBUF's PAD buses would then carry 1.25 times their rating (pending ``plan:lsbuf_pad_bus_ff``).
+
+The report does not model the Metal1 rails and the ring, which lie in parallel with the Metal4 buses through the LSBUF's own feed columns and through the ring stacks. Their share of an LSBUF's current is taken as none.
 
 8. Fillers
 ==========
@@ -509,7 +561,7 @@ The ring feeds the rails only at the row ends, so the LSBUF's Metal4 buses, whic
 
 The logic check of the LSBUF passes every driven vector and fails the high-impedance ones. It judges a floating output by a pull of about 4.3 MOhm, sized for a 2 fF load, which moves PAD's own capacitance of some picofarads too little within a vector, so PAD stays near its last level. The rows of ``bench/hiz.sp`` stand in: they force PAD to VSS and to VDD with both halves off and hold its current under 10 uA. The item is a ``tool:`` row of ``signoff/pending``.
 
-The routed block passes DRC and LVS. The run ends in SIGNOFF OPEN, not PASS. The Liberty of PREDRV and the LSBUF, and the LSBUF rows that miss stay open, and each of them is a row of ``signoff/pending`` with its reason, as are the cells and parts of the plan that are not built yet.
+The routed block passes DRC and LVS, and its current-density row passes at tt and ss (section 7.4). The run ends in SIGNOFF OPEN, not PASS. The Liberty of PREDRV and the LSBUF, and the LSBUF rows that miss stay open, and each of them is a row of ``signoff/pending`` with its reason, as are the cells and parts of the plan that are not built yet.
 
 9.2 Simulated netlists
 ----------------------
@@ -545,9 +597,12 @@ The CI time is counted in simulation runs and measured. With the merged netlists
    * - Mirror-matching deck (BIAS, LSBUF and block, each at tt and ss, and the rotated-unit fault)
      - none, 7 KLayout runs
      - 7 to 12 s
-   * - Routed block (OpenROAD placement and routing)
+   * - Block current density (tt and ss)
+     - 2 transients
+     - not timed alone; the same circuit and transient as the edge rows
+   * - Routed block (OpenROAD placement, power straps and routing)
      - none
-     - about 90 s
+     - about 105 s
    * - Liberty of the LSBUF
      - none, characterised outside CI
      -

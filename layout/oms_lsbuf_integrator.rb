@@ -76,6 +76,7 @@ WIDE_GAP      = 0.30            # between wide metals of two nets
 PAD_WIDTH     = 3.20            # PAD pin on Metal2 to Metal4, along x
 PAD_SPAN      = [0.60, 6.96]    # PAD pin along y
 PAD_METAL3    = [0.60, 3.40]    # local y, PAD bus of a half
+PAD_EXIT      = 1.00            # Metal3 bar across both PAD buses at the right edge, along x
 VSS_METAL4    = [0.14, 1.75]    # local y, VSS bus of a half
 VDD_METAL4    = [2.00, 5.56]    # VDD bus
 VSS_STRIP     = [0.145, 0.345]  # local y, Metal2 and Metal3 over the VSS feeds
@@ -283,20 +284,24 @@ def wire_output(canvas, d)
 end
 
 # Metal3 PAD buses over both halves, the PAD pin on Metal2 to Metal4 at
-# their left end, and Metal4 VSS and VDD buses fed from the rails by via
-# columns at every N4 source and along the VDD rail; returns the counts
+# their left end, a Metal3 exit bar across both at the right edge, and
+# Metal4 VSS and VDD buses fed from the rails by via columns at every N4
+# source and along the VDD rail; returns the counts
 def output_buses(canvas, d, x_pin, router)
-  w     = canvas.width
-  count = Hash.new(0)
-  x_end = w - EDGE_WIDE
-  x_bus = Route.nearest(x_pin + PAD_WIDTH + WIDE_GAP)
-  pin   = [x_pin, PAD_SPAN[0], x_pin + PAD_WIDTH, PAD_SPAN[1]]
+  w      = canvas.width
+  count  = Hash.new(0)
+  x_end  = w - EDGE_WIDE
+  x_exit = Route.nearest(x_end - PAD_EXIT)
+  x_bus  = Route.nearest(x_pin + PAD_WIDTH + WIDE_GAP)
+  pin    = [x_pin, PAD_SPAN[0], x_pin + PAD_WIDTH, PAD_SPAN[1]]
 
-  # PAD: buses, pin and the cuts between them
+  # PAD: buses, exit bar, pin and the cuts between them
   [:bottom, :top].each do |half|
     box = canvas.box(:metal3, x_pin, PAD_METAL3[0], x_end, PAD_METAL3[1], half)
     router.block(:metal3, box.left, box.bottom, box.right, box.top, "PAD")
   end
+  canvas.box(:metal3, x_exit, PAD_SPAN[0], x_end, PAD_SPAN[1])
+  router.block(:metal3, x_exit, PAD_SPAN[0], x_end, PAD_SPAN[1], "PAD")
   [:metal2, :metal3, :metal4].each do |metal|
     Route.pin(canvas, metal, "PAD", *pin)
     router.block(metal, *pin, "PAD") unless metal == :metal2
@@ -341,15 +346,17 @@ def output_buses(canvas, d, x_pin, router)
     end
   end
 
-  # VDD: the same over the middle rail, between the ntap contacts
-  [:metal2, :metal3].each do |metal|
-    box = canvas.box(metal, x_bus, VDD_STRIP[0], x_end, VDD_STRIP[1])
+  # VDD: the same over the middle rail, between the ntap contacts, with
+  # the Metal3 strip and its feeds ending short of the PAD exit bar
+  strip_end = x_exit - WIDE_GAP
+  { metal2: x_end, metal3: strip_end }.each do |metal, right|
+    box = canvas.box(metal, x_bus, VDD_STRIP[0], right, VDD_STRIP[1])
     router.block(metal, box.left, box.bottom, box.right, box.top, "VDD") if metal == :metal3
   end
   bus = Route.pin(canvas, :metal4, "VDD", x_bus, VDD_METAL4[0], x_end, VDD_METAL4[1])
   router.block(:metal4, bus.left, bus.bottom, bus.right, bus.top, "VDD")
   x = ((x_bus + 0.30) / VDD_PITCH).ceil * VDD_PITCH
-  while x <= x_end - 0.30
+  while x <= strip_end - 0.30
     [1, 2, 3].each { |level| Route.via(canvas, level, x, HALF_HEIGHT, nil, lower: nil, upper: nil) }
     count[:vdd_feed] += 1
     x = (x + VDD_PITCH).round(3)

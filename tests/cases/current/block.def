@@ -1,0 +1,55 @@
+###############################################################
+#  block.def           small routed block for the current-density tests
+###############################################################
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN omslope_block ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 25000 7560 ) ;
+VIAS 4 ;
+    - V4_7x30 + VIARULE via4Array + CUTSIZE 190 190  + LAYERS Metal4 Via4 Metal5  + CUTSPACING 290 290  + ENCLOSURE 440 140 440 140  + ROWCOL 7 30  ;
+    - V4_3x30 + VIARULE via4Array + CUTSIZE 190 190  + LAYERS Metal4 Via4 Metal5  + CUTSPACING 290 290  + ENCLOSURE 440 225 440 225  + ROWCOL 3 30  ;
+    - TV1_4x3 + VIARULE viaTop1Array + CUTSIZE 420 420  + LAYERS Metal5 TopVia1 TopMetal1  + CUTSPACING 420 420  + ENCLOSURE 450 300 450 300  + ROWCOL 4 3  ;
+    - TV1_2x3 + VIARULE viaTop1Array + CUTSIZE 420 420  + LAYERS Metal5 TopVia1 TopMetal1  + CUTSPACING 420 420  + ENCLOSURE 450 175 450 175  + ROWCOL 2 3  ;
+END VIAS
+COMPONENTS 1 ;
+    - lsbuf_p oms_lsbuf_integrator + FIXED ( 0 0 ) N ;
+END COMPONENTS
+PINS 3 ;
+    - DP + NET DP + DIRECTION INOUT + USE SIGNAL
+      + PORT
+        + LAYER Metal3 ( -3500 -3180 ) ( 3500 3180 )
+        + FIXED ( 21500 3780 ) N ;
+    - VDD + NET VDD + DIRECTION INOUT + USE POWER
+      + PORT
+        + LAYER TopMetal1 ( -1500 -3780 ) ( 1500 3780 )
+        + FIXED ( 11000 3780 ) N ;
+    - VSS + NET VSS + DIRECTION INOUT + USE GROUND
+      + PORT
+        + LAYER TopMetal1 ( -1500 -3780 ) ( 1500 3780 )
+        + LAYER TopMetal1 ( 8500 -3780 ) ( 11500 3780 )
+        + FIXED ( 6000 3780 ) N ;
+END PINS
+SPECIALNETS 2 ;
+    - VDD ( PIN VDD ) ( * VDD ) + USE POWER
+      + ROUTED Metal5 3560 + SHAPE STRIPE ( 4000 3780 ) ( 19000 3780 )
+      NEW Metal4 0 + SHAPE STRIPE ( 11500 3780 ) V4_7x30
+      NEW TopMetal1 3000 + SHAPE STRIPE ( 11000 0 ) ( 11000 7560 )
+      NEW Metal5 0 + SHAPE STRIPE ( 11000 3780 ) TV1_4x3 ;
+    - VSS ( PIN VSS ) ( * VSS ) + USE GROUND
+      + ROUTED Metal5 1610 + SHAPE STRIPE ( 4000 945 ) ( 19000 945 )
+      NEW Metal5 1610 + SHAPE STRIPE ( 4000 6615 ) ( 19000 6615 )
+      NEW Metal4 0 + SHAPE STRIPE ( 11500 945 ) V4_3x30
+      NEW Metal4 0 + SHAPE STRIPE ( 11500 6615 ) V4_3x30
+      NEW TopMetal1 3000 + SHAPE STRIPE ( 6000 0 ) ( 6000 7560 )
+      NEW TopMetal1 3000 + SHAPE STRIPE ( 16000 0 ) ( 16000 7560 )
+      NEW Metal5 0 + SHAPE STRIPE ( 6000 945 ) TV1_2x3
+      NEW Metal5 0 + SHAPE STRIPE ( 6000 6615 ) TV1_2x3
+      NEW Metal5 0 + SHAPE STRIPE ( 16000 945 ) TV1_2x3
+      NEW Metal5 0 + SHAPE STRIPE ( 16000 6615 ) TV1_2x3 ;
+END SPECIALNETS
+NETS 1 ;
+    - DP ( PIN DP ) ( lsbuf_p PAD ) + USE SIGNAL ;
+END NETS
+END DESIGN

@@ -18,9 +18,9 @@ Everything that is not built or not met yet is listed, with its reason, in `sign
 
 ## Tools
 
-The flow needs KLayout, ngspice, Magic and Netgen, Python 3 with the `klayout` module and pytest, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off tool that judges the views (`signoff help`). The library is signed off only where the last line of `signoff run signoff/omslope.toml` reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a sign-off.
+The flow needs KLayout, ngspice, Magic, Netgen and OpenROAD, Python 3, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off tool that judges the views (`signoff help`). The library is signed off only where the last line of `signoff run signoff/omslope.toml` reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a sign-off.
 
-`.ci/run` installs what the flow uses and runs both commands below.
+The Python packages that the project imports (pytest and the `klayout` module) are listed in `requirements.txt`. Both commands below check for them first and install them with `pip` into the Python that `PYTHON` names (default `python3`) where one is missing. `.ci/run` installs the system packages, then runs both commands exactly as they are given here.
 
 ## Use
 
@@ -36,7 +36,7 @@ The second command runs the tests and then `signoff run signoff/omslope.toml`.
 make check
 ```
 
-`make views` copies the rebuilt LEF and Liberty files over the committed ones in `lef/` and `lib/`. `make study` runs the BIAS corner study that writes `doc/bias_study.md`. The LSBUF sizing benches run on the schematic through `python3 -m pytest tests/test_sizing.py`, and `doc/lsbuf_sizing.md` gives their figures. The mirror-matching deck runs on one cell with `klayout -b -r rules/mirror_matching.rb -rd gds=build/gds/oms_bias.gds -rd schematic=cells/oms_bias.spice`, prints `mirror_violations = N` and writes a marker database to `build/mirror/`; `signoff` runs it on BIAS, the LSBUF and the routed block.
+`make views` copies the rebuilt LEF and Liberty files over the committed ones in `lef/` and `lib/`. `make study` runs the BIAS corner study that writes `doc/bias_study.md`. The LSBUF sizing benches run on the schematic through `python3 -m pytest tests/test_sizing.py`, and `doc/lsbuf_sizing.md` gives their figures. `python3 -m omslope.current_density FOLDER` writes the routed block's current-density report from a run of `bench/current.sp` in FOLDER; `signoff` runs it at every corner as the row `block_current_density`. The mirror-matching deck runs on one cell with `klayout -b -r rules/mirror_matching.rb -rd gds=build/gds/oms_bias.gds -rd schematic=cells/oms_bias.spice`, prints `mirror_violations = N` and writes a marker database to `build/mirror/`; `signoff` runs it on BIAS, the LSBUF and the routed block.
 
 ## Layout of the repository
 
