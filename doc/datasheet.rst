@@ -414,6 +414,34 @@ Every 10-90% time lies within the 75 to 300 ns of USB 1.1, chapter 7, at every c
 
 The crossover, rise/fall matching and skew rows miss in the cases the design review predicts (findings 1 and 2: the D- pull-up starts the K to J edge at once, while the driven edges take 60 to 128 ns to reach their 10% point, as ``omslope.edges`` reports in its dead-time figures). At ss and -40 C, the J to K crossover (1.27 and 1.29 V) and the rise/fall ratios of D+ at 50 pF (1.21) and D- at 350 pF (1.31) also miss, which no finding predicted. The schematic study traces them to the CBIAS window of BIAS, which drifts about 60 mV from CNTR at -40 C, and to P4 being 24% weaker than N4 at -40 C. Each miss is a row of ``signoff/pending`` with its value and reason.
 
+The skew row holds 10 ns as this library's own limit. USB 1.1, chapter 7, limits the low-speed source's jitter to the next transition to 25 ns and its jitter for paired transitions to 10 ns. The 25 ns includes the clock's own jitter and frequency tolerance, so the driver is given 10 ns of it as skew. ``bench/jitter.sp`` drives the transmitter through the bits J K J K K J J J K after an idle J and back to J, so that runs of one, two and three bits come before transitions of both senses. ``python3 -m omslope.jitter`` takes the delay from each data transition to the crossover that it causes. The error of each bit width between consecutive crossovers is the difference of the delays at its two ends, and the error of each interval between crossovers two transitions apart (two transitions of one sense) is the difference of the delays two transitions apart. The rows ``jitter_next`` (25 ns) and ``jitter_paired`` (10 ns) hold the largest of each. The following table gives the figures from ``signoff sim signoff/omslope.toml jitter`` on the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CL
+     - Jitter to the next transition
+     - Jitter for paired transitions
+     - Delay to the crossover
+   * - tt, 25 C
+     - 50 / 100 / 350 pF
+     - 36.9 / 11.9 / 10.1 ns
+     - 0.011 / 0.004 / 0.002 ns
+     - 91 to 147 ns
+   * - ss, 125 C
+     - 50 / 100 / 350 pF
+     - 51.2 / 21.3 / 14.6 ns
+     - 0.017 / 0.014 / 0.013 ns
+     - 122 to 201 ns
+   * - ss, -40 C
+     - 50 / 350 pF
+     - 79.1 / 18.9 ns
+     - 0.016 / 0.037 ns
+     - 100 to 196 ns
+
+The jitter to the next transition equals the skew of ``bench/edges.sp`` at every corner and load within 0.1 ns, which the two benches show independently, and it misses at 50 pF at tt and ss for the reasons of findings 1 and 2. The paired intervals keep their nominal length within 0.04 ns, so the run lengths before a transition leave no history in its delay, and the paired rows pass.
+
 Driven low against 1.5 kOhm to 3.6 V, PAD sits at 0.034 V at tt and 0.057 V at ss, and driven high against 15 kOhm to VSS at 3.297 V and 2.995 V (``bench/levels.sp``, limits 0.3 V and 2.8 V from USB 1.1, chapter 7). With P_EN low and N_EN_N high, the pad current with PAD forced to VSS or VDD is below 10 nA at tt and ss (``bench/hiz.sp``, limit 10 uA). Both benches are run by ``signoff run signoff/omslope.toml`` on one LSBUF and BIAS, and the transmitter's own rows through PREDRV wait for that cell.
 
 5.5 Views
@@ -597,6 +625,9 @@ The CI time is counted in simulation runs and measured. With the merged netlists
    * - Mirror-matching deck (BIAS, LSBUF and block, each at tt and ss, and the rotated-unit fault)
      - none, 7 KLayout runs
      - 7 to 12 s
+   * - Jitter rows (tt and ss at 50, 100 and 350 pF, ss at -40 C at 50 and 350 pF)
+     - 8 transients of 7.2 us
+     - about 40 s, from the file times of one ``signoff sim`` run with other runs beside it
    * - Block current density (tt and ss)
      - 2 transients
      - not timed alone; the same circuit and transient as the edge rows

@@ -17,15 +17,15 @@ The design review of the first-release plan raised the findings below. The table
      - Fix
      - Covered by
    * - 1
-     - K to J at 50 pF on D-: the 1.5 kOhm pull-up raises D- on a 68 ns time constant before the loop acts, so the crossover exceeds 2.0 V, the paired skew exceeds 10 ns and tr/tf on D- falls under 0.8 at ss.
+     - K to J at 50 pF on D-: the 1.5 kOhm pull-up raises D- on a 68 ns time constant before the loop acts, so the crossover exceeds 2.0 V, the skew exceeds 10 ns and tr/tf on D- falls under 0.8 at ss.
      - serious
      - None in this release. The rows stay binding, and the misses stay on the pending list until the pull-up compensation (guide section 2.4.2.2) is built.
-     - ``bench/edges.sp`` rows ``crossover_kj``, ``paired_skew`` and ``match_dm`` at 50, 100 and 350 pF, at tt, ss and ss at -40 C. They miss as predicted, and each miss is a row of ``signoff/pending`` with its value.
+     - ``bench/edges.sp`` rows ``crossover_kj``, ``skew`` and ``match_dm`` at 50, 100 and 350 pF, at tt, ss and ss at -40 C. They miss as predicted, and each miss is a row of ``signoff/pending`` with its value.
    * - 2
-     - Paired skew at ss into 200 and 350 pF: the pull-up edge of D- starts at once, while the other edges wait 20 to 50 ns for SUM and the output gate.
+     - Skew at ss into 200 and 350 pF: the pull-up edge of D- starts at once, while the other edges wait 20 to 50 ns for SUM and the output gate.
      - serious
      - None in this release. The skew row stays binding until the kicker (guide section 2.4.1) is built.
-     - ``bench/edges.sp`` rows ``paired_skew`` and ``paired_skew_cold`` and the dead-time figures of ``omslope.edges``. The driven edges take 60 to 128 ns to reach 10%, longer than the 20 to 50 ns estimated, and the skew misses at every load (pending, with values).
+     - ``bench/edges.sp`` rows ``skew`` and ``skew_cold`` (this library's 10 ns share of the 25 ns jitter to the next transition) and the dead-time figures of ``omslope.edges``, and the rows ``jitter_next`` and ``jitter_next_cold`` of ``bench/jitter.sp``, which miss at 50 pF with the same values. The driven edges take 60 to 128 ns to reach 10%, longer than the 20 to 50 ns estimated, and the skew misses at every load (pending, with values).
    * - 3
      - BIAS_EN_N high on the guide's BIAS: PBIAS1 floats to CNTR and BP3 conducts, so the disabled cell draws more current than the enabled one.
      - serious

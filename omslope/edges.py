@@ -97,13 +97,16 @@ def edge(time, values, start, stop, high, low, sense, what):
         first_level, last_level = low + LOW_SHARE * swing, low + HIGH_SHARE * swing
     else:
         first_level, last_level = low + HIGH_SHARE * swing, low + LOW_SHARE * swing
-    first = crossings(time, values, first_level, start, stop, sense)
-    if not first:
-        raise EdgeError(f"{what}: the edge does not start before {stop * 1e9:.1f} ns")
-    last = crossings(time, values, last_level, first[0], stop, sense)
+    # A glitch through the first level before the edge would start it early,
+    # so the edge runs from the last first-level crossing before the first
+    # last-level crossing.
+    last = crossings(time, values, last_level, start, stop, sense)
     if not last:
         raise EdgeError(f"{what}: the edge does not complete before {stop * 1e9:.1f} ns")
-    return first[0] - start, last[0] - first[0]
+    first = crossings(time, values, first_level, start, last[0], sense)
+    if not first:
+        raise EdgeError(f"{what}: the edge does not start before {last[0] * 1e9:.1f} ns")
+    return first[-1] - start, last[0] - first[-1]
 
 
 def crossover(wave, start, stop, sense, what):

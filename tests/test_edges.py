@@ -78,6 +78,23 @@ def test_edge_settled_just_before_the_window(tmp_path):
     assert values["tr_dp_ns"] == pytest.approx(0.8 * 639, abs=0.5)
 
 
+# The window's spread limit is 1% of the line's range. D+ ramps from 40 ns
+# after J to K for 640 ns plus the part that lies inside the 20 ns window,
+# so that part over the whole ramp is the spread.
+@pytest.mark.parametrize("inside_ns, settled", [(6.3, True), (6.7, False)])
+def test_edge_settle_spread_just_either_side_of_one_percent(tmp_path, inside_ns, settled):
+    duration = (640 + inside_ns) * 1e-9
+    assert (inside_ns * 1e-9 / duration < edges.SETTLED) is settled
+    if settled:
+        # the window's mean lies below 3.3 V by the ramp's part inside it
+        deficit = 0.5 * inside_ns * (inside_ns * 1e-9 / duration * 3.3) / 20
+        values = measure(tmp_path, dp_rise=(40e-9, duration))
+        assert values["tr_dp_ns"] == pytest.approx(0.8 * duration * 1e9 * (1 - deficit / 3.3), abs=0.2)
+    else:
+        with pytest.raises(edges.EdgeError, match="not settled"):
+            measure(tmp_path, dp_rise=(40e-9, duration))
+
+
 def test_edge_settling_inside_the_window_fails(tmp_path):
     # D+ still rises for the first 10 ns of the window, 1.6% of its swing
     with pytest.raises(edges.EdgeError):
@@ -97,6 +114,34 @@ def test_edge_that_never_starts_fails(tmp_path):
 def test_lines_that_never_cross_fail(tmp_path):
     with pytest.raises(edges.EdgeError):
         measure(tmp_path, dp=(3.3, 2.0), dm=(1.5, 0.0))
+
+
+#------------------------------------------------------------------------------
+# Glitches
+#------------------------------------------------------------------------------
+
+def glitched(rows, start, width, level):
+    """D+ held at level for width from start, as a glitch before its rise."""
+    return [(t, level if start <= t < start + width else p, m, d) for t, p, m, d in rows]
+
+
+def test_glitch_before_a_rise_does_not_start_the_edge(tmp_path):
+    # D+ rises from 540 ns for 200 ns (160 ns from 10% to 90%); a 20 ns glitch
+    # to 0.5 V at 510 ns crosses its 10% level (0.33 V) first
+    rows = glitched(waves.transmitter(), 510e-9, 20e-9, 0.5)
+    path = waves.write(tmp_path / edges.DATA_FILE, rows)
+    values = edges.figures(edges.read_wave(path))
+    assert values["tr_dp_ns"] == pytest.approx(160, abs=0.5)
+    assert values["dead_dp_rise_ns"] == pytest.approx(40 + 20, abs=0.5)
+
+
+def test_glitch_above_the_last_level_is_an_early_edge(tmp_path):
+    # a glitch through 90% completes the edge early, so the edge is measured
+    # to it and comes out short; the rows of tr/tf and the edge times judge it
+    rows = glitched(waves.transmitter(), 510e-9, 20e-9, 3.2)
+    path = waves.write(tmp_path / edges.DATA_FILE, rows)
+    values = edges.figures(edges.read_wave(path))
+    assert values["tr_dp_ns"] < 20
 
 
 #------------------------------------------------------------------------------
