@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from omslope.netlist import logical_lines
+from omslope.netlist import is_comment, logical_lines
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 SUMMED     = ("w", "ad", "as", "pd", "ps")
@@ -47,8 +47,12 @@ def mos_instance(words):
     for key in ("w", "l"):
         if key not in parameters:
             raise MergeError(f"{words[0]}: no {key}")
-    if number(parameters.get("m", "1")) != 1 or number(parameters.get("ng", "1")) != 1:
-        raise MergeError(f"{words[0]}: only single fingers with m = 1 are merged")
+
+    # the merged device writes its own m, and ngspice takes the last of two
+    if "m" in parameters:
+        raise MergeError(f"{words[0]}: m={parameters['m']} given, only fingers without m are merged")
+    if number(parameters.get("ng", "1")) != 1:
+        raise MergeError(f"{words[0]}: only single fingers with ng = 1 are merged")
     return words[0], words[1:5], words[5], parameters
 
 
@@ -58,13 +62,41 @@ def mos_instance(words):
 
 def merge(text):
     """The netlist with every group of equal parallel MOS fingers as one device of m fingers."""
-    lines = logical_lines(text)
     groups = {}
-    order = []
     body_lines = []
-    for line in lines:
+    subcircuit = None
+    subcircuits = 0
+    for line in logical_lines(text):
+        if is_comment(line):
+            body_lines.append(line)
+            continue
         words = line.split()
-        parsed = mos_instance(words) if words else None
+        keyword = words[0].lower()
+
+        # subcircuit bounds
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise MergeError(f"subcircuit without a name: {line.strip()!r}")
+            if subcircuit is not None:
+                raise MergeError(f".subckt {words[1]} opens inside .subckt {subcircuit}")
+            subcircuit = words[1]
+            subcircuits += 1
+            body_lines.append(line)
+            continue
+        if keyword == ".ends":
+            if subcircuit is None:
+                raise MergeError(f"{line.strip()!r} closes no subcircuit")
+            # the name is required so that a netlist cut inside its .ends line fails
+            if len(words) < 2 or words[1].lower() != subcircuit.lower():
+                raise MergeError(f"{line.strip()!r} does not name .subckt {subcircuit}")
+            subcircuit = None
+            body_lines.append(line)
+            continue
+        if subcircuit is None:
+            raise MergeError(f"line outside any subcircuit: {line.strip()!r}")
+
+        # fingers grouped within their subcircuit
+        parsed = mos_instance(words)
         if parsed is None:
             body_lines.append(line)
             continue
@@ -72,11 +104,10 @@ def merge(text):
         first, second = sorted((drain, source))
         flipped = drain != first
         fixed = tuple(sorted((k, v) for k, v in parameters.items() if k not in SUMMED))
-        key = (model, first, gate, second, bulk, number(parameters["w"]), fixed)
+        key = (subcircuits, model, first, gate, second, bulk, number(parameters["w"]), fixed)
         if key not in groups:
             groups[key] = {"count": 0, "w": 0.0, "area_first": 0.0, "area_second": 0.0,
                            "perimeter_first": 0.0, "perimeter_second": 0.0}
-            order.append(key)
             body_lines.append(("mos", key))
         group = groups[key]
         drain_area, source_area = number(parameters.get("ad", "0")), number(parameters.get("as", "0"))
@@ -91,11 +122,16 @@ def merge(text):
         group["perimeter_first"] += drain_perimeter
         group["perimeter_second"] += source_perimeter
 
+    if subcircuit is not None:
+        raise MergeError(f".subckt {subcircuit} has no .ends")
+    if subcircuits == 0:
+        raise MergeError("no subcircuit")
+
     out = []
     index = 0
     for line in body_lines:
         if isinstance(line, tuple):
-            model, first, gate, second, bulk, _, fixed = line[1]
+            _, model, first, gate, second, bulk, _, fixed = line[1]
             group = groups[line[1]]
             extra = " ".join(f"{k}={v}" for k, v in fixed)
             count = group["count"]
@@ -117,12 +153,9 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
-        text = Path(args.netlist).read_text()
-        if ".subckt" not in text.lower():
-            raise MergeError(f"{args.netlist}: no subcircuit")
-        merged, fingers, devices = merge(text)
+        merged, fingers, devices = merge(Path(args.netlist).read_text())
     except (MergeError, OSError) as error:
-        print(f"merge: {error}", file=sys.stderr)
+        print(f"merge: {args.netlist}: {error}", file=sys.stderr)
         return 1
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(merged)
