@@ -79,7 +79,7 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 # is simulated holds each group of equal parallel fingers as one device of m
 merge: $(MERGED)
 
-build/merged/%.spice: build/extracted/%.spice omslope/merge.py | packages
+build/merged/%.spice: build/extracted/%.spice omslope/merge.py omslope/netlist.py | packages
 	$(PYTHON) -m omslope.merge $< --out $@
 
 #------------------------------------------------------------------------------
