@@ -4,6 +4,7 @@
 #==============================================================================
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -81,10 +82,16 @@ def input_capacitance(cell, pin, corner, netlist, folder):
         raise LibertyError(f"{netlist}: {cell} has no port {pin}")
     deck = CAPACITANCE_DECK.format(cell=cell, pin=pin, netlist=Path(netlist).resolve(),
                                    header=spice.header(corner), ports=" ".join(ports), vdd=vdd)
-    figures = spice.run(deck, folder)
-    if "c_pf" not in figures or not figures["c_pf"] > 0:
-        raise LibertyError(f"{cell}/{pin} at {corner}: no positive capacitance")
-    return figures["c_pf"]
+    return positive_capacitance(spice.run(deck, folder), f"{cell}/{pin} at {corner}")
+
+
+def positive_capacitance(figures, what):
+    value = figures.get("c_pf")
+    if value is None:
+        raise LibertyError(f"{what}: the run printed no c_pf")
+    if not (math.isfinite(value) and value > 0):
+        raise LibertyError(f"{what}: capacitance {value!r} pF is not above zero")
+    return value
 
 
 #------------------------------------------------------------------------------

@@ -228,8 +228,19 @@ def record(folder, seconds, status):
 
 
 def read_ledger(path):
-    runs, seconds, failed = 0, 0.0, 0
-    text = Path(path).read_text(encoding="utf-8")
+    """Runs, seconds and failed runs of the ledger, in total and by run folder's parent."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{folder_name(path)} does not exist, so no ngspice run was recorded")
+    text = path.read_text(encoding="utf-8")
+
+    # record() creates the ledger with its first line, so an empty ledger was
+    # not left by a run and is refused rather than counted as no runs
+    if not text:
+        raise ValueError(f"{folder_name(path)} is empty, so it holds no run")
+
+    totals  = [0, 0.0, 0]
+    folders = {}
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split("\t")
         if len(fields) != 3 or not fields[0] or not fields[2]:
@@ -240,10 +251,12 @@ def read_ledger(path):
             raise ValueError(f"{path}:{number}: garbled seconds {fields[1]!r}")
         if not math.isfinite(spent) or spent < 0:
             raise ValueError(f"{path}:{number}: garbled seconds {fields[1]!r}")
-        runs    += 1
-        seconds += spent
-        failed  += fields[2] != "ok"
-    return runs, seconds, failed
+        group = folders.setdefault(str(Path(fields[0]).parent), [0, 0.0, 0])
+        for counts in (totals, group):
+            counts[0] += 1
+            counts[1] += spent
+            counts[2] += fields[2] != "ok"
+    return tuple(totals), {name: tuple(counts) for name, counts in folders.items()}
 
 
 #------------------------------------------------------------------------------
@@ -311,6 +324,19 @@ def run(deck_text, folder, expected=None):
 
 
 def check(returncode, log, output, expected):
+    text = checked_log(returncode, log, output)
+    try:
+        figures = read_figures(text, expected)
+    except FigureError as failure:
+        raise SimulationError(failure.message, log) from failure
+    if not figures:
+        raise SimulationError("ngspice printed no figures", log)
+    return figures
+
+
+def checked_log(returncode, log, output):
+    """Text of the log of a run that exited cleanly and logged no error line."""
+    log, output = Path(log), Path(output)
     if not log.is_file():
         raise SimulationError("ngspice wrote no log", log)
     text   = log.read_text(encoding="utf-8", errors="replace")
@@ -321,13 +347,7 @@ def check(returncode, log, output, expected):
     errors = error_lines(text) + error_lines(screen)
     if errors:
         raise SimulationError("ngspice error: " + " | ".join(errors[:5]), log)
-    try:
-        figures = read_figures(text, expected)
-    except FigureError as failure:
-        raise SimulationError(failure.message, log) from failure
-    if not figures:
-        raise SimulationError("ngspice printed no figures", log)
-    return figures
+    return text
 
 
 #------------------------------------------------------------------------------
@@ -394,7 +414,7 @@ def run_many(jobs, workers=None):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m omslope.spice")
     parser.add_argument("--ledger", action="store_true",
-                        help="print the number and time of recorded ngspice runs")
+                        help="print the ngspice runs recorded in the ledger")
     options = parser.parse_args(arguments)
     if not options.ledger:
         parser.print_usage(sys.stderr)
@@ -402,16 +422,16 @@ def main(arguments=None):
 
     path  = ledger_path()
     cores = len(os.sched_getaffinity(0))
-    if not path.is_file():
-        print(f"no ngspice runs recorded: {folder_name(path)} does not exist")
-        runs, seconds, failed = 0, 0.0, 0
-    else:
-        try:
-            runs, seconds, failed = read_ledger(path)
-        except (OSError, ValueError) as failure:
-            print(f"error: {failure}", file=sys.stderr)
-            return 1
+    try:
+        (runs, seconds, failed), folders = read_ledger(path)
+    except (OSError, ValueError) as failure:
+        print(f"error: {failure}", file=sys.stderr)
+        return 1
 
+    print(f"ngspice runs recorded in {folder_name(path)}, by folder")
+    width = max(len(name) for name in folders)
+    for name, (count, spent, lost) in sorted(folders.items()):
+        print(f"  {name:<{width}}  runs {count:>5}  seconds {spent:>8.1f}  failed {lost:>5}")
     print(f"ngspice_runs = {runs}")
     print(f"ngspice_seconds = {seconds:.1f}")
     print(f"ngspice_failed = {failed}")

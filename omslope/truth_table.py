@@ -71,7 +71,9 @@ def window(data, state):
     if data["time"][-1] < stop * (1 - 1e-6):
         raise TruthError(f"{state.name}: the run ends at {data['time'][-1] * 1e9:.1f} ns, "
                          f"before {state.end_ns:g} ns")
-    rows = [i for i, t in enumerate(data["time"]) if start <= t <= stop * (1 + 1e-9)]
+    # both ends take a sample that rounding leaves a hair outside
+    slack = stop * 1e-9
+    rows  = [i for i, t in enumerate(data["time"]) if start - slack <= t <= stop + slack]
     if len(rows) < MIN_SAMPLES:
         raise TruthError(f"{state.name}: fewer than {MIN_SAMPLES} samples in its window")
     return rows

@@ -107,6 +107,50 @@ def test_capacitance_of_missing_cell_fails(tmp_path):
 
 
 #------------------------------------------------------------------------------
+# Capacitance above zero
+#------------------------------------------------------------------------------
+
+SMALLEST = 5e-324       # smallest positive float
+
+
+@pytest.mark.parametrize("value", [SMALLEST, 1e-6, 0.05])
+def test_positive_capacitance_passes(value):
+    assert liberty.positive_capacitance({"c_pf": value}, "oms_fake/A") == value
+
+
+@pytest.mark.parametrize("value", [0.0, -0.0, -SMALLEST, -1e-9, float("nan"), float("inf")])
+def test_capacitance_not_above_zero_fails(value):
+    with pytest.raises(liberty.LibertyError, match="not above zero"):
+        liberty.positive_capacitance({"c_pf": value}, "oms_fake/A")
+
+
+def test_capacitance_not_printed_fails():
+    with pytest.raises(liberty.LibertyError, match="no c_pf"):
+        liberty.positive_capacitance({"q_rise": 1e-13}, "oms_fake/A")
+
+
+# a pin that reaches nothing inside the cell draws no charge
+def test_capacitance_of_an_unconnected_pin_fails(tmp_path):
+    netlist = tmp_path / "fake.spice"
+    netlist.write_text(FAKE_CELL.replace("c1 A VSS {farads}\n", ""))
+    with pytest.raises(liberty.LibertyError, match="0.0 pF is not above zero"):
+        liberty.input_capacitance("oms_fake", "A", "tt", netlist, tmp_path / "run")
+
+
+# the writer's own path, with the run's figures replaced
+@pytest.mark.parametrize("value, passes", [(0.0, False), (-1e-9, False), (SMALLEST, True)])
+def test_input_capacitance_judges_the_run(tmp_path, monkeypatch, value, passes):
+    netlist = tmp_path / "fake.spice"
+    netlist.write_text(FAKE_CELL.format(farads=1e-13))
+    monkeypatch.setattr(spice, "run", lambda deck, folder: {"c_pf": value})
+    if passes:
+        assert liberty.input_capacitance("oms_fake", "A", "tt", netlist, tmp_path / "run") == value
+    else:
+        with pytest.raises(liberty.LibertyError, match="oms_fake/A at tt"):
+            liberty.input_capacitance("oms_fake", "A", "tt", netlist, tmp_path / "run")
+
+
+#------------------------------------------------------------------------------
 # Committed BIAS_EN_N capacitance against a second simulation
 #------------------------------------------------------------------------------
 

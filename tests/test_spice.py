@@ -154,6 +154,40 @@ def test_log_missing(tmp_path):
 
 
 #------------------------------------------------------------------------------
+# Log judgement of a run without figures
+#------------------------------------------------------------------------------
+
+def judge_log(tmp_path, text, screen="Batch mode\n", returncode=0):
+    (tmp_path / "run.log").write_text(text)
+    (tmp_path / "ngspice.out").write_text(screen)
+    return spice.checked_log(returncode, tmp_path / "run.log", tmp_path / "ngspice.out")
+
+
+def test_checked_log_needs_no_figures(tmp_path):
+    assert judge_log(tmp_path, REPORT) == REPORT
+
+
+@pytest.mark.parametrize("where", ["log", "screen"])
+def test_checked_log_error_line(tmp_path, where):
+    line = "Error: no such vector v(dq)\n"
+    with pytest.raises(SimulationError, match="no such vector"):
+        if where == "log":
+            judge_log(tmp_path, REPORT + line)
+        else:
+            judge_log(tmp_path, REPORT, screen=line)
+
+
+def test_checked_log_exit_status(tmp_path):
+    with pytest.raises(SimulationError, match="status 1"):
+        judge_log(tmp_path, REPORT, returncode=1)
+
+
+def test_checked_log_missing(tmp_path):
+    with pytest.raises(SimulationError, match="no log"):
+        spice.checked_log(0, tmp_path / "run.log", tmp_path / "ngspice.out")
+
+
+#------------------------------------------------------------------------------
 # Headers
 #------------------------------------------------------------------------------
 
@@ -284,18 +318,56 @@ def test_ledger_summary(ledger, capsys):
     assert "cores = " in out
 
 
-def test_ledger_missing(ledger, capsys):
+def test_ledger_names_itself_and_its_folders(ledger, capsys):
+    ledger.write_text("build/runs/liberty/oms_bias_BIAS_EN_N_tt\t0.400\tok\n"
+                      "build/runs/bias/study/poly_tt\t1.000\tfailed\n"
+                      "build/runs/liberty/oms_bias_BIAS_EN_N_ss\t0.500\tok\n")
     assert spice.main(["--ledger"]) == 0
-    out = capsys.readouterr().out
-    assert "no ngspice runs recorded" in out
-    assert "ngspice_runs = 0\n" in out
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == f"ngspice runs recorded in {ledger}, by folder"
+    assert lines[1].split() == ["build/runs/bias/study", "runs", "1", "seconds", "1.0", "failed", "1"]
+    assert lines[2].split() == ["build/runs/liberty", "runs", "2", "seconds", "0.9", "failed", "0"]
+    assert "ngspice_runs = 3" in lines
 
 
-@pytest.mark.parametrize("line", ["build/runs/a\tabc\tok", "build/runs/a\t1.0", "\t1.0\tok"])
+def test_ledger_missing_fails(ledger, capsys):
+    assert not ledger.exists()
+    assert spice.main(["--ledger"]) == 1
+    captured = capsys.readouterr()
+    assert "does not exist" in captured.err
+    assert "ngspice_runs" not in captured.out
+
+
+# record() writes the ledger's first line as it creates it, so an empty ledger
+# is no record of zero runs
+def test_ledger_empty_fails(ledger, capsys):
+    ledger.write_text("")
+    assert spice.main(["--ledger"]) == 1
+    captured = capsys.readouterr()
+    assert "is empty" in captured.err
+    assert "ngspice_runs" not in captured.out
+
+
+def test_ledger_of_one_run_passes(ledger, capsys):
+    ledger.write_text("build/runs/a\t0.000\tok\n")
+    assert spice.main(["--ledger"]) == 0
+    assert "ngspice_runs = 1\n" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("line", ["build/runs/a\tabc\tok", "build/runs/a\t1.0", "\t1.0\tok",
+                                  "", "build/runs/a\t-0.001\tok", "build/runs/a\tinf\tok"])
 def test_ledger_garbled(ledger, capsys, line):
     ledger.write_text(line + "\n")
     assert spice.main(["--ledger"]) == 1
     assert "garbled" in capsys.readouterr().err
+
+
+def test_ledger_of_a_real_run(tmp_path, ledger, capsys):
+    spice.run(divider(), tmp_path / "divider", expected=["v(mid)"])
+    assert spice.main(["--ledger"]) == 0
+    out = capsys.readouterr().out
+    assert f"  {tmp_path}  runs     1  " in out
+    assert "ngspice_runs = 1\n" in out
 
 
 #------------------------------------------------------------------------------
