@@ -35,7 +35,7 @@ The design review of the first-release plan raised the findings below. The table
      - CI time: counting the LSBUF transients of Liberty, the sign-off logic and arc runs, the edge rows and the truth table gives more than CI's 60 minutes on two cores.
      - serious
      - The budget is counted in runs, not guessed. The first LSBUF issue measures one extracted transient and recounts, cutting grid points and loads before any check. See also case B1 below.
-     - CI prints the number of the project's ngspice runs, their total time and the cores used. The recount from the extracted LSBUF is in section 9.3 of the datasheet.
+     - CI prints the ngspice runs that the project's own driver records in ``build/runs/ledger.tsv`` (those of the Liberty writer under ``make``; the tests keep theirs apart, and ``signoff`` runs its own), their total time and the cores used. The recount from the extracted LSBUF is in section 9.3 of the datasheet.
    * - 5
      - P_EN and N_EN_N swapped at an LSBUF show only in the high-impedance row, where P1 and N1 cancel in SUM and the pad can sit at a level that looks idle.
      - moderate

@@ -146,7 +146,11 @@ def cell_text(name, area, capacitances):
         lines.append(f"    pin ({pin.name}) {{")
         lines.append(f"      direction : {pin.direction.lower()} ;")
         if pin.direction == "INPUT":
-            lines.append(f"      capacitance : {capacitances[pin.name]:.5f} ;")
+            written = f"{capacitances[pin.name]:.5f}"
+            if float(written) <= 0:
+                raise LibertyError(f"{cell.name}/{pin.name}: capacitance {capacitances[pin.name]!r} pF "
+                                   f"is written as {written}")
+            lines.append(f"      capacitance : {written} ;")
         lines.append("    }")
     lines.append("  }")
     return "\n".join(lines) + "\n"

@@ -75,6 +75,16 @@ def test_bias_pins():
         assert re.search(rf"pin \({name}\) \{{\s*direction : output ;\s*\}}", text)
 
 
+@pytest.mark.parametrize("value, written", [(0.000005, True), (0.000004, False)])
+def test_capacitance_that_prints_as_zero_fails(value, written):
+    # five decimals: 5e-6 pF rounds up to 0.00001, 4e-6 pF down to 0.00000
+    if written:
+        assert "capacitance : 0.00001 ;" in liberty.cell_text("oms_bias", 100.0, {"BIAS_EN_N": value})
+    else:
+        with pytest.raises(liberty.LibertyError, match="written as 0.00000"):
+            liberty.cell_text("oms_bias", 100.0, {"BIAS_EN_N": value})
+
+
 def test_missing_capacitance_fails():
     with pytest.raises(KeyError):
         liberty.cell_text("oms_bias", 100.0, {})
