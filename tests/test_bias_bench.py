@@ -2,6 +2,8 @@
 # test_bias_bench.py     BIAS bench, hand calculation and study
 #==============================================================================
 
+import math
+import re
 from pathlib import Path
 
 import pytest
@@ -10,24 +12,94 @@ from omslope import spice
 from omslope import study_bias as study
 from omslope.spice import FigureError, SimulationError
 from omslope.study_bias import Case, Resistor, Row, StudyError
+from omslope.waveform import read_columns
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 CELL_TEXT  = (REPOSITORY / "cells" / "oms_bias.spice").read_text(encoding="utf-8")
 BENCH_TEXT = (REPOSITORY / "bench" / "bias.sp").read_text(encoding="utf-8")
+PROBE_TEXT = (REPOSITORY / "tests" / "cases" / "bias_probe.sp").read_text(encoding="utf-8")
 RUNS       = REPOSITORY / "build" / "runs" / "bias" / "pytest"
 
+# 15% band, so that a factor of 2 either way falls outside
 TOLERANCE  = 0.15
 
 
 #------------------------------------------------------------------------------
-# Bench at tt against the hand calculation
+# Runs at tt
 #------------------------------------------------------------------------------
+
+BENCH_FIGURES = study.FIGURES + (
+    "t_edge_slow_ns", "t_edge_fast_ns", "cntr_offset_mv",
+    "t_settled_n_s", "t_settled_p_s",
+)
+PROBE_FIGURES = (
+    "ibn4_ua", "ibp4_ua", "icntr_probe_ua", "pbias1_probe_v", "nstr_probe_v",
+    "unit_n_ua", "unit_p_ua",
+)
+WAVE_COLUMNS  = ("time", "v(bias_en_n)", "i(vtn)", "i(vtp)")
+
 
 @pytest.fixture(scope="module")
 def typical():
     text = study.deck(CELL_TEXT, BENCH_TEXT, "tt", 25)
-    return spice.run(text, RUNS / "tt", study.FIGURES)
+    return spice.run(text, RUNS / "tt", BENCH_FIGURES)
 
+
+def swapped_bench(bench_text):
+    """The bench with the P test unit doubled and 5 pF more on NBIAS1."""
+    doubled, count = re.subn(r"^(xtp\s.*\s)m=1[ \t]*$", r"\1m=2", bench_text,
+                             flags=re.MULTILINE)
+    assert count == 1
+    slowed, count = re.subn(r"^\.control$", "cslow  nbias1  0  5p\n.control", doubled,
+                            flags=re.MULTILINE)
+    assert count == 1
+    return slowed
+
+
+# The doubled P unit puts the larger unit current on the P side and the
+# capacitor makes the N unit settle later, the reverse of both at tt.
+@pytest.fixture(scope="module")
+def swapped():
+    text = study.deck(CELL_TEXT, swapped_bench(BENCH_TEXT), "tt", 25)
+    return spice.run(text, RUNS / "swapped", BENCH_FIGURES)
+
+
+def probed_cell(cell_text):
+    """The cell with a zero-volt ammeter in the drain of BN4 and of BP4."""
+    text = cell_text
+    for device, drain in (("XBN4", "N4_DRAIN"), ("XBP4", "P4_DRAIN")):
+        text, count = re.subn(rf"^({device}\s+)CNTR\b", rf"\g<1>{drain}", text,
+                              flags=re.MULTILINE)
+        assert count == 1
+    ammeters = "VBN4  CNTR  N4_DRAIN  0\nVBP4  P4_DRAIN  CNTR  0\n.ends oms_bias"
+    text, count = re.subn(r"^\.ends oms_bias\b", ammeters, text, flags=re.MULTILINE)
+    assert count == 1
+    return text
+
+
+def probe_deck(cell_text, bench_text, probe_text):
+    """The circuit of the bench with the control block of the probe deck."""
+    bench = bench_text.splitlines()
+    probe = probe_text.splitlines()
+    assert bench.count(".control") == 1 and probe.count(".control") == 1
+    circuit = bench[1:bench.index(".control")]
+    control = probe[probe.index(".control"):]
+    text    = "\n".join([probe[0]] + circuit + control) + "\n"
+    return study.deck(probed_cell(cell_text), text, "tt", 25)
+
+
+@pytest.fixture(scope="module")
+def probe():
+    folder  = RUNS / "probe"
+    figures = spice.run(probe_deck(CELL_TEXT, BENCH_TEXT, PROBE_TEXT), folder,
+                        PROBE_FIGURES)
+    wave    = read_columns(folder / "bias_probe.dat", WAVE_COLUMNS, AssertionError)
+    return figures, wave
+
+
+#------------------------------------------------------------------------------
+# Unit current against the hand calculation
+#------------------------------------------------------------------------------
 
 def hand_unit_current(figures, cell_text):
     string = study.read_string(cell_text)
@@ -45,11 +117,153 @@ def test_unit_current_matches_hand_calculation(typical, figure):
     assert typical[figure] == pytest.approx(expected, rel=TOLERANCE)
 
 
-def test_hand_calculation_catches_a_factor_of_two(typical):
-    expected = hand_unit_current(typical, CELL_TEXT)
-    for wrong in (2 * expected, expected / 2):
-        assert typical["iunit_n_ua"] != pytest.approx(wrong, rel=TOLERANCE)
-        assert typical["iunit_p_ua"] != pytest.approx(wrong, rel=TOLERANCE)
+# A reading that did not follow the test unit would pass the band above but
+# not this doubling.
+def test_doubled_test_unit_doubles_its_reading(typical, swapped):
+    assert swapped["iunit_p_ua"] == pytest.approx(2 * typical["iunit_p_ua"], rel=0.01)
+    assert swapped["iunit_n_ua"] == pytest.approx(typical["iunit_n_ua"], rel=0.01)
+
+
+#------------------------------------------------------------------------------
+# Edge times against the hand calculation
+#------------------------------------------------------------------------------
+
+# The unit currents differ by 5% at tt, so a 1% band also catches slow and
+# fast swapped.
+EDGE_TOLERANCE = 0.01
+
+
+def hand_edge_ns(iunit_ua):
+    vdd = spice.CORNERS["tt"].vdd
+    return study.SWING * vdd * study.C1_PF * study.ALLOWANCE / iunit_ua * 1e3
+
+
+def test_unit_currents_in_both_orders(typical, swapped):
+    assert typical["iunit_n_ua"] > typical["iunit_p_ua"]
+    assert swapped["iunit_p_ua"] > swapped["iunit_n_ua"]
+
+
+@pytest.mark.parametrize("run", ["typical", "swapped"])
+def test_edges_match_hand_calculation(request, run):
+    figures = request.getfixturevalue(run)
+    least   = min(figures["iunit_n_ua"], figures["iunit_p_ua"])
+    most    = max(figures["iunit_n_ua"], figures["iunit_p_ua"])
+    assert figures["t_edge_slow_ns"] == pytest.approx(hand_edge_ns(least), rel=EDGE_TOLERANCE)
+    assert figures["t_edge_fast_ns"] == pytest.approx(hand_edge_ns(most), rel=EDGE_TOLERANCE)
+
+
+#------------------------------------------------------------------------------
+# CNTR against the probe deck
+#------------------------------------------------------------------------------
+
+# BN3 and BP3, one unit each, feed BN4 and BP4, so each ammeter reads about a
+# unit current, and a reversed ammeter reads its negative.
+def test_probe_ammeters_read_one_unit(typical, probe):
+    figures, wave = probe
+    assert figures["ibn4_ua"] == pytest.approx(typical["iunit_n_ua"], rel=TOLERANCE)
+    assert figures["ibp4_ua"] == pytest.approx(typical["iunit_p_ua"], rel=TOLERANCE)
+
+
+# 0.05 uA against 0.44 uA at tt, so that a factor of 2 or a sign fails
+def test_cntr_current_matches_ammeters(typical, probe):
+    figures, wave = probe
+    assert typical["icntr_ua"] == pytest.approx(figures["icntr_probe_ua"], abs=0.05)
+
+
+def hand_cntr_v(figures, cell_text):
+    """CNTR as the string tap between PBIAS1 and NSTR, with the BN4 and BP4 current."""
+    string = study.read_string(cell_text)
+    ohms   = {}
+    for name, resistor in string.items():
+        sheet      = study.sheet_resistance(resistor.material, "res_typ")
+        ohms[name] = sheet * resistor.length / resistor.width
+    upper = ohms["XR1"] + ohms["XR2"]
+    lower = ohms["XR3"] + ohms["XR4"]
+    top, bottom = figures["pbias1_probe_v"], figures["nstr_probe_v"]
+    tap = bottom + (top - bottom) * lower / (upper + lower)
+    return tap + figures["icntr_probe_ua"] * 1e-6 * upper * lower / (upper + lower)
+
+
+# 1 mV against -9 mV at tt, so that a factor of 2 or a sign fails
+def test_cntr_offset_matches_string_tap(typical, probe):
+    figures, wave = probe
+    supply   = spice.CORNERS["tt"].vdd
+    expected = (hand_cntr_v(figures, CELL_TEXT) - supply / 2) * 1e3
+    assert typical["cntr_offset_mv"] == pytest.approx(expected, abs=1.0)
+
+
+#------------------------------------------------------------------------------
+# Settle time against the probe waveform
+#------------------------------------------------------------------------------
+
+# 0.5 ns against 11.6 ns at tt, where N and P settle 6 ns apart
+SETTLE_TOLERANCE_NS = 0.5
+
+
+def crossing_s(time, values, level):
+    """First time values crosses level, by linear interpolation."""
+    for k in range(1, len(time)):
+        before, after = values[k - 1] - level, values[k] - level
+        if before * after <= 0 and values[k] != values[k - 1]:
+            return time[k - 1] + before / (before - after) * (time[k] - time[k - 1])
+    raise AssertionError(f"no crossing of {level}")
+
+
+def enable_s(wave):
+    """Start of the BIAS_EN_N fall, at 99% of the supply."""
+    supply = spice.CORNERS["tt"].vdd
+    return crossing_s(wave["time"], wave["v(bias_en_n)"], 0.99 * supply)
+
+
+def settled_s(wave, column, sign, final_ua):
+    """Last time the unit current leaves 5% of its enabled operating point."""
+    time    = wave["time"]
+    error   = [abs(sign * value * 1e6 - final_ua) / final_ua for value in wave[column]]
+    outside = [k for k in range(len(time)) if error[k] > 0.05]
+    if not outside or outside[-1] == len(time) - 1:
+        raise AssertionError(f"{column} never leaves or never settles within 5%")
+    k = outside[-1]
+    return crossing_s(time[k:k + 2], error[k:k + 2], 0.05)
+
+
+def exponential_wave(tau):
+    time    = [k * 0.5e-9 for k in range(801)]
+    current = [0.0 if t < 20e-9 else -20e-6 * (1 - math.exp(-(t - 20e-9) / tau))
+               for t in time]
+    return {"time": time, "i(vtn)": current}
+
+
+# 5% is left at 20 ns + tau ln 20
+def test_settle_measure_on_a_known_exponential():
+    settled = settled_s(exponential_wave(10e-9), "i(vtn)", -1, 20.0)
+    assert settled * 1e9 == pytest.approx(20 + 10 * math.log(20), abs=0.05)
+
+
+def test_settle_measure_fails_on_an_unsettled_wave():
+    with pytest.raises(AssertionError):
+        settled_s(exponential_wave(1e-6), "i(vtn)", -1, 20.0)
+
+
+def test_settle_times_match_waveform(typical, probe):
+    figures, wave = probe
+    settled = {"n": settled_s(wave, "i(vtn)", -1, figures["unit_n_ua"]),
+               "p": settled_s(wave, "i(vtp)", 1, figures["unit_p_ua"])}
+    for side in ("n", "p"):
+        assert typical[f"t_settled_{side}_s"] * 1e9 == pytest.approx(
+            settled[side] * 1e9, abs=SETTLE_TOLERANCE_NS), side
+    later = max(settled.values())
+    assert typical["t_settle_ns"] == pytest.approx(
+        (later - enable_s(wave)) * 1e9, abs=SETTLE_TOLERANCE_NS)
+
+
+def test_settle_takes_the_later_unit_in_both_orders(typical, swapped, probe):
+    figures, wave = probe
+    start_ns = enable_s(wave) * 1e9
+    assert typical["t_settled_p_s"] > typical["t_settled_n_s"]
+    assert swapped["t_settled_n_s"] > swapped["t_settled_p_s"]
+    for run, later in ((typical, "t_settled_p_s"), (swapped, "t_settled_n_s")):
+        assert run["t_settle_ns"] == pytest.approx(
+            run[later] * 1e9 - start_ns, abs=SETTLE_TOLERANCE_NS)
 
 
 #------------------------------------------------------------------------------

@@ -12,6 +12,7 @@ from omslope import study_bias as study
 REPOSITORY = Path(__file__).resolve().parent.parent
 CELLS      = "".join((REPOSITORY / "cells" / name).read_text()
                      for name in ("oms_bias.spice", "oms_lsbuf_integrator.spice"))
+LSBUF_TEXT = (REPOSITORY / "cells" / "oms_lsbuf_integrator.spice").read_text()
 RUNS       = REPOSITORY / "build" / "runs" / "lsbuf" / "pytest"
 
 
@@ -21,31 +22,82 @@ def bench(name, corner, temp):
 
 
 #------------------------------------------------------------------------------
+# Sizing note figures
+#------------------------------------------------------------------------------
+
+# Each figure must lie within 25% of the value that doc/lsbuf_sizing.md gives
+# for its corner, so that a factor of 2 either way fails.
+BAND = 0.25
+
+# ss, 125 C
+OUTPUT = {"n4_ma": 10.30, "p4_ma": 10.24, "n4_usb_um": 37.3}
+
+CLAMP = {
+    ("tt", 25):  {"gap_v": 0.414, "gap_centre_mv": -3.8},
+    ("ss", 125): {"gap_v": 0.435, "gap_centre_mv": -58.8},
+    ("ss", -40): {"gap_v": 0.430, "gap_centre_mv": 58.2},
+}
+
+# ss, by temperature
+HEADROOM = {
+    125: {"p5": 376, "n5": 405, "p11": 186, "n11": 227},
+    -40: {"p5": 377, "n5": 406, "p11": 210, "n11": 241},
+}
+
+# tt
+GAIN = {"gain_n": 472, "gain_p": 400}
+
+# cookbook step 3.3 and the USB DC load at 0.3 V
+TARGET_MA = 10.0
+USB_MA    = 2.4
+
+# The clamp centre lies within 4 mV of CNTR at tt, where no band can show a
+# factor of 2 or a sign, so the centre band is 20 mV, which both show at ss.
+CENTRE_BAND_MV = 20.0
+
+
+def lsbuf_width_um(device):
+    nodes, model, parameters = study.instances(LSBUF_TEXT)[device]
+    return study.microns(parameters["w"]) * float(parameters.get("m", "1"))
+
+
+#------------------------------------------------------------------------------
 # Cookbook targets
 #------------------------------------------------------------------------------
 
 def test_output_devices_sink_and_source_10_ma_at_ss_hot():
     figures = bench("output_sizing", "ss", 125)
-    assert figures["n4_ma"] >= 10.0
-    assert figures["p4_ma"] >= 10.0
-    assert 0 < figures["n4_usb_um"] < 160
+    for name in ("n4_ma", "p4_ma"):
+        assert figures[name] >= TARGET_MA, name
+        assert figures[name] == pytest.approx(OUTPUT[name], rel=BAND), name
+
+    # N4 width scaled by the USB load over the N4 current
+    usb_um = lsbuf_width_um("XN4") * USB_MA / figures["n4_ma"]
+    assert figures["n4_usb_um"] == pytest.approx(usb_um, rel=0.01)
+    assert figures["n4_usb_um"] == pytest.approx(OUTPUT["n4_usb_um"], rel=BAND)
 
 
-@pytest.mark.parametrize("corner, temp", [("tt", 25), ("ss", 125), ("ss", -40)])
+@pytest.mark.parametrize("corner, temp", list(CLAMP))
 def test_clamp_gap_is_open_and_near_cntr(corner, temp):
     figures = bench("clamp", corner, temp)
-    assert 0.2 < figures["gap_v"] < 0.6
+    note    = CLAMP[(corner, temp)]
+    assert figures["gap_v"] == pytest.approx(note["gap_v"], rel=BAND)
     assert abs(figures["gap_centre_mv"]) < 100
+    assert figures["gap_centre_mv"] == pytest.approx(note["gap_centre_mv"],
+                                                     abs=CENTRE_BAND_MV)
 
 
-@pytest.mark.parametrize("temp", [-40, 125])
+@pytest.mark.parametrize("temp", list(HEADROOM))
 def test_tail_and_load_keep_saturation_at_ss(temp):
     figures = bench("headroom", "ss", temp)
-    for name in ("p5", "n5", "p11", "n11"):
-        assert figures[f"vds_margin_{name}_mv"] > 0, name
+    for name, note in HEADROOM[temp].items():
+        margin = figures[f"vds_margin_{name}_mv"]
+        assert margin > 0, name
+        assert margin == pytest.approx(note, rel=BAND), name
 
 
 def test_amplifiers_have_gain():
     figures = bench("amplifier", "tt", 25)
-    assert figures["gain_n"] > 100
-    assert figures["gain_p"] > 100
+    for name, note in GAIN.items():
+        assert figures[name] > 100, name
+        assert figures[name] == pytest.approx(note, rel=BAND), name
