@@ -13,7 +13,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
 CELLS        := oms_fill_1 oms_fill_4 oms_bias oms_predrv oms_lsbuf_integrator
-CORNERS      := tt ss
+CORNERS      := tt ss ff
 
 GDS          := $(CELLS:%=build/gds/%.gds)
 LEF          := $(CELLS:%=build/lef/%.lef) build/lef/oms_hv_site.lef

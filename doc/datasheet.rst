@@ -64,11 +64,11 @@ The corners of sign-off are given in the next table. Device corners come from th
      - wcs
      - 3.0 V
      - 125 C, and -40 C for the rows marked cold
-   * - ff (study only)
+   * - ff
      - ``mos_ff``
      - bcs
      - 3.6 V
-     - -40 C and 125 C
+     - 125 C, and -40 C for the rows marked cold
 
 3. Site and cell template
 =========================
@@ -200,61 +200,85 @@ The following table gives the bench figures of the extracted cell, from the run 
      - tt, 3.3 V, 25 C
      - ss, 3.0 V, 125 C
      - ss, 3.0 V, -40 C
+     - ff, 3.6 V, 125 C
+     - ff, 3.6 V, -40 C
      - Limit
    * - Unit current, NMOS / PMOS test unit
      - 19.93 / 18.88 uA
      - 14.88 / 14.27 uA
      - 14.15 / 13.25 uA
+     - 26.79 / 25.66 uA
+     - 27.29 / 25.49 uA
      - ratio 0.9 to 1.1
    * - String current
      - 94.0 uA
      - 71.1 uA
      - 66.0 uA
+     - 127.6 uA
+     - 126.9 uA
      -
    * - CNTR
      - 1.641 V
      - 1.518 V
      - 1.467 V
+     - 1.827 V
+     - 1.772 V
      - VDD/2 within 100 mV
    * - NBIAS1 / NBIAS2
      - 0.867 / 1.392 V
      - 0.845 / 1.307 V
      - 0.875 / 1.275 V
+     - 0.854 / 1.517 V
+     - 0.853 / 1.472 V
      -
    * - PBIAS1 / PBIAS2
      - 2.378 / 1.889 V
      - 2.142 / 1.727 V
      - 2.031 / 1.657 V
+     - 2.746 / 2.136 V
+     - 2.663 / 2.072 V
      -
    * - CBIAS_N / CBIAS_P
      - 2.636 / 0.594 V
      - 2.433 / 0.490 V
      - 2.496 / 0.454 V
+     - 2.758 / 0.741 V
+     - 2.804 / 0.731 V
      -
    * - Net current into CNTR
      - 0.44 uA
      - 0.42 uA
      - 0.68 uA
+     - 0.21 uA
+     - 0.28 uA
      - 2 uA
    * - Edge from the lesser / greater unit current
      - 153.8 / 145.7 ns
      - 203.3 / 195.1 ns
      - 218.9 / 204.9 ns
+     - 111.2 / 106.6 ns
+     - 111.9 / 104.5 ns
      - 75 to 300 ns
    * - Supply current, enabled
      - 112.8 uA
      - 85.3 uA
      - 79.2 uA
+     - 153.2 uA
+     - 152.2 uA
      -
    * - Supply current, BIAS_EN_N high
      - 6.1e-7 uA
      - 2.8e-4 uA
      - 1.7e-8 uA
+     - 1.3e-3 uA
+     - 1.2e-6 uA
      - 1 uA
    * - BIAS_EN_N falling to both units within 5%
      - 12.6 ns
      - 16.1 ns
      - 15.3 ns
+     - 11.0 ns
+     - 9.8 ns
      - 667 ns
 
 The limits of 75 to 300 ns are those of USB 1.1, chapter 7, applied to the edge that the unit current gives with C1. The others are this datasheet's: 1 uA of off current keeps a suspended device's budget, 667 ns is one bit time at 1.5 Mb/s, and the CNTR, CNTR current and unit-ratio bounds keep the rise and fall currents within 10% of each other. The extracted figures equal the schematic's within 0.01%, except the settling time, which is about 9% longer because of the gate wiring on PBIAS1 (183 fF) and NBIAS1 (117 fF). The settling time is measured with one test unit on each line, and a block with several LSBUF cells settles more slowly.
@@ -409,12 +433,47 @@ The following table gives the edges of a transmitter (BIAS, PREDRV and two refer
      - 1.17 / 1.31
      - 1.29 / 1.42 V
      - 18.9 ns
+   * - ff, 125 C
+     - 50 pF
+     - 86 / 138 ns
+     - 100 / 152 ns
+     - 0.63 / 0.66
+     - 2.53 / 2.62 V
+     - 12.2 ns
+   * - ff, 125 C
+     - 100 pF
+     - 86 / 141 ns
+     - 106 / 151 ns
+     - 0.61 / 0.70
+     - 2.60 / 2.63 V
+     - 6.6 ns
+   * - ff, 125 C
+     - 350 pF
+     - 93 / 153 ns
+     - 98 / 160 ns
+     - 0.61 / 0.61
+     - 2.74 / 2.79 V
+     - 4.7 ns
+   * - ff, -40 C
+     - 50 pF
+     - 116 / 88 ns
+     - 119 / 92 ns
+     - 1.31 / 1.29
+     - 1.50 / 2.10 V
+     - 20.1 ns
+   * - ff, -40 C
+     - 350 pF
+     - 117 / 91 ns
+     - 119 / 92 ns
+     - 1.28 / 1.29
+     - 1.53 / 1.63 V
+     - 5.1 ns
 
 Every 10-90% time lies within the 75 to 300 ns of USB 1.1, chapter 7, at every corner and load. The edges follow the unit current: at tt, iUNIT / C1 gives 136 ns for 2.64 V, against the 130 to 165 ns measured. The edge spread (slowest over fastest 10-90% time of one edge from 50 to 350 pF) is at most 1.04 for the edges of D+ and 1.19 for the rise of D-, which the pull-up speeds at light loads.
 
-The crossover, rise/fall matching and skew rows miss in the cases the design review predicts (findings 1 and 2: the D- pull-up starts the K to J edge at once, while the driven edges take 60 to 128 ns to reach their 10% point, as ``omslope.edges`` reports in its dead-time figures). At ss and -40 C, the J to K crossover (1.27 and 1.29 V) and the rise/fall ratios of D+ at 50 pF (1.21) and D- at 350 pF (1.31) also miss, which no finding predicted. The schematic study traces them to the CBIAS window of BIAS, which drifts about 60 mV from CNTR at -40 C, and to P4 being 24% weaker than N4 at -40 C. Each miss is a row of ``signoff/pending`` with its value and reason.
+The crossover, rise/fall matching and skew rows miss in the cases the design review predicts (findings 1 and 2: the D- pull-up starts the K to J edge at once, while the driven edges take 60 to 128 ns to reach their 10% point, as ``omslope.edges`` reports in its dead-time figures). At ss and -40 C, the J to K crossover (1.27 and 1.29 V) and the rise/fall ratios of D+ at 50 pF (1.21) and D- at 350 pF (1.31) also miss, and at ff the rise/fall ratios are 0.61 to 0.70 at 125 C and 1.28 to 1.31 at -40 C, with both crossings at 2.53 to 2.79 V at 125 C. No finding predicted these, and section 5.6 gives their cause. Each miss is a row of ``signoff/pending`` with its value and reason.
 
-The skew row holds 10 ns as this library's own limit. USB 1.1, chapter 7, limits the low-speed source's jitter to the next transition to 25 ns and its jitter for paired transitions to 10 ns. The 25 ns includes the clock's own jitter and frequency tolerance, so the driver is given 10 ns of it as skew. ``bench/jitter.sp`` drives the transmitter through the bits J K J K K J J J K after an idle J and back to J, so that runs of one, two and three bits come before transitions of both senses. ``python3 -m omslope.jitter`` takes the delay from each data transition to the crossover that it causes. The error of each bit width between consecutive crossovers is the difference of the delays at its two ends, and the error of each interval between crossovers two transitions apart (two transitions of one sense) is the difference of the delays two transitions apart. The rows ``jitter_next`` (25 ns) and ``jitter_paired`` (10 ns) hold the largest of each. The following table gives the figures from ``signoff sim signoff/omslope.toml jitter`` on the extracted netlists.
+The skew row holds 10 ns as this library's own limit. USB 1.1, chapter 7, limits the low-speed source's jitter to the next transition to 25 ns and its jitter for paired transitions to 10 ns. The 25 ns includes the clock's own jitter and frequency tolerance, so the driver is given 10 ns of it as skew. ``bench/jitter.sp`` drives the transmitter through the bits J K J K K J J J K after an idle J and back to J, so that runs of one, two and three bits come before transitions of both senses. ``python3 -m omslope.jitter`` takes the delay from each data transition to the crossover that it causes. The error of each bit width between consecutive crossovers is the difference of the delays at its two ends, and the error of each interval between crossovers two transitions apart (two transitions of one sense) is the difference of the delays two transitions apart. The rows ``jitter_next`` (25 ns) and ``jitter_paired`` (10 ns) hold the largest of each. The following table gives the figures on the extracted netlists, at tt and ss from ``signoff sim signoff/omslope.toml jitter`` and at ff from the run ``signoff run signoff/omslope.toml`` that added that corner.
 
 .. list-table::
    :header-rows: 1
@@ -439,8 +498,18 @@ The skew row holds 10 ns as this library's own limit. USB 1.1, chapter 7, limits
      - 79.1 / 18.9 ns
      - 0.016 / 0.037 ns
      - 100 to 196 ns
+   * - ff, 125 C
+     - 50 / 100 / 350 pF
+     - 12.2 / 6.6 / 4.7 ns
+     - 0.010 / 0.016 / 0.012 ns
+     - 91 to 130 ns
+   * - ff, -40 C
+     - 50 / 350 pF
+     - 20.1 / 5.1 ns
+     - 0.009 / 0.007 ns
+     - 74 to 107 ns
 
-The jitter to the next transition equals the skew of ``bench/edges.sp`` at every corner and load within 0.1 ns, which the two benches show independently, and it misses at 50 pF at tt and ss for the reasons of findings 1 and 2. The paired intervals keep their nominal length within 0.04 ns, so the run lengths before a transition leave no history in its delay, and the paired rows pass.
+The jitter to the next transition equals the skew of ``bench/edges.sp`` at every corner and load within 0.1 ns, which the two benches show independently, and it misses at 50 pF at tt and ss for the reasons of findings 1 and 2. At ff it passes at every load. The paired intervals keep their nominal length within 0.04 ns, so the run lengths before a transition leave no history in its delay, and the paired rows pass.
 
 Driven low against 1.5 kOhm to 3.6 V, PAD sits at 0.034 V at tt and 0.057 V at ss, and driven high against 15 kOhm to VSS at 3.297 V and 2.995 V (``bench/levels.sp``, limits 0.3 V and 2.8 V from USB 1.1, chapter 7). With P_EN low and N_EN_N high, the pad current with PAD forced to VSS or VDD is below 10 nA at tt and ss (``bench/hiz.sp``, limit 10 uA). Both benches are run by ``signoff run signoff/omslope.toml`` on one LSBUF and BIAS, and the transmitter's own rows through PREDRV wait for that cell.
 
@@ -448,6 +517,17 @@ Driven low against 1.5 kOhm to 3.6 V, PAD sits at 0.034 V at tt and 0.057 V at s
 ---------
 
 The cell is 607.2 um wide (1265 sites) and 4590.4 um2 in area (``signoff`` figure ``oms_lsbuf_integrator.area_um2``), against the 400 to 450 um the plan expected, because N4 and N4A fill the NMOS lanes. C1 lies over the cell between Metal5 and TopMetal1 and is an obstruction in the LEF. PAD is one pin, 3.2 um wide on Metal2, Metal3 and Metal4 at the left end of the output stage, where C1's bottom plate lands, with a Metal3 PAD bus 2.8 um high over each half and a Metal3 exit bar 1 um wide and 6.36 um high across both buses at the cell's right edge, where a block takes the line out. Every drain of N4 and P4 reaches the buses through at least one contact and one via per finger. The 0.44 um Metal1 rails cannot carry the output stage's current, so the cell brings VSS and VDD up to Metal4 buses over x 414.3 to 607.1 um, which a block feeds from above (section 7.3). At 2.4 mA of DC current (D- low against the pull-up) and 6.2 mA of charging current, a contact carries at most 12 uA and 31 uA and a via 12 uA and 32 uA, against ratings of 0.3 mA and 0.4 mA (figures from the layout macro's wiring, not from a run). The charging current peaks higher than the mean slope gives, at 9.35 mA at tt (section 7.4), which scales those figures to 47 uA a contact and 48 uA a via. Liberty of this cell comes with the characterisation issue.
+
+5.6 Corners and the SUM clamp
+-----------------------------
+
+The rise/fall ratio at the corner extremes is set by the SUM clamp. ``python3 -m omslope.study_corners`` runs ``bench/edge_currents.sp`` on the schematics at tt, ss and ff, hot and cold, reads the currents at SUM of the D+ cell over each edge, and writes ``doc/corner_study.md``. The pad slope follows the current left at SUM over C1, the unit of the enabled side plus or minus the clamp currents, within 2.5% of the measured slope. In this release each clamp gate is set by a reference diode of the other type: CBIAS_N is CNTR plus the source-gate voltage of the PMOS diode BP4, and CBIAS_P is CNTR less the gate-source voltage of the NMOS diode BN4. The window therefore moves with the difference of an NMOS and a PMOS threshold, and with SUM near CNTR one clamp conducts during every edge.
+
+At ff and 125 C (tr/tf 0.61 at 350 pF), CP1 draws 8.7 uA of P1's 24.2 uA away from SUM during the fall, so the fall slows to 18.7 V/us against a rise of 30.6 V/us. At ff and -40 C (tr/tf 1.23), CN1 feeds 4.7 uA back against N1's 26.7 uA during the rise and adds 2.5 uA to the fall. At tt and at ss and -40 C the same CN1 current sets a ratio above 1, and at ss and 125 C the clamps nearly cancel and the 4% excess of the NMOS unit over the PMOS unit sets the ratio. The output devices do not take part: the one that works against an edge carries under 0.04 uA. The rows ``clamp_cn1`` and ``clamp_cp1`` of ``bench/clamp_leak.sp`` hold each clamp's current with SUM at CNTR to 1% of its unit on the extracted netlists. This release measures 3.1% to 7.0% for CN1 and up to 22% for CP1, so both rows are pending.
+
+A repair that gives each clamp a reference of its own type was laid out and run through sign-off, and ``doc/lsbuf_sizing.md`` (section 4.1) gives its figures. It brought every rise/fall ratio and the J to K crossing inside their limits on the schematic, but the wider clamp gap that it needs lengthens the slew of the output gate before each edge and raised the peak PAD current into 350 pF from 9.4 to 14.7 mA at tt, so the current-density row of the block failed. It is not in this release.
+
+The kit's rppd model logs "voltage greater than specified by vmax" on the string resistors of BIAS in some operating-point sweeps (``bench/amplifier.sp`` at tt, ``bench/clamp.sp`` at ff and -40 C). The model card sets no vmax, so the model's default of 9.9e9 V applies, and the largest terminal-to-body voltage at any solution is 2.75 V. The warnings come from evaluations that ngspice makes before it reaches the solution, every run converges, and moving the resistor bodies to VSS does not remove them (``doc/corner_study.md``, section 7).
 
 6. PREDRV
 =========
@@ -570,7 +650,7 @@ The following table gives the figures of ``bench/current.sp`` and the report fro
      - 5.80 mA of 75 mA
      - 4.02 mA of 75 mA
 
-The DC current of VSS is that of the pull-up, 3.3 V over 1.5 kOhm (2.2 mA) at tt and 3.0 V over 1.5 kOhm (2.0 mA) at ss, with the LSBUF's own bias current on top. The mean charging current that the edges give at tt is 0.8 of 3.3 V into 350 pF over their 10-90% times of 135 to 151 ns (``bench/edges.sp`` in the same run), 6.1 to 6.8 mA. The output current rings during the edge, between about 5 and 9.4 mA in the tt run's ``current.dat``, so the peak is about 1.4 to 1.5 times the mean. The report holds the peak to the ratings, which are given for DC. The ff corner is not in sign-off yet. Its steeper edge would raise the peak PAD current to about 14 mA if the ringing scales with the slope, and the LSBUF's PAD buses would then carry 1.25 times their rating (pending ``plan:lsbuf_pad_bus_ff``).
+The DC current of VSS is that of the pull-up, 3.3 V over 1.5 kOhm (2.2 mA) at tt and 3.0 V over 1.5 kOhm (2.0 mA) at ss, with the LSBUF's own bias current on top. The mean charging current that the edges give at tt is 0.8 of 3.3 V into 350 pF over their 10-90% times of 135 to 151 ns (``bench/edges.sp`` in the same run), 6.1 to 6.8 mA. The output current rings during the edge, between about 5 and 9.4 mA in the tt run's ``current.dat``, so the peak is about 1.4 to 1.5 times the mean. The report holds the peak to the ratings, which are given for DC. At ff the peak PAD current is 13.26 mA (the run that added ff to sign-off), close to the 14 mA that scaling the tt peak by the ff slope predicted, and each PAD bus of the LSBUF then carries 6.63 mA against its 5.6 mA, 1.18 times the rating. The row is pending at ff until the kicker removes the overshoot or the PAD buses get more metal.
 
 The report does not model the Metal1 rails and the ring, which lie in parallel with the Metal4 buses through the LSBUF's own feed columns and through the ring stacks. Their share of an LSBUF's current is taken as none.
 
@@ -585,11 +665,11 @@ The report does not model the Metal1 rails and the ring, which lie in parallel w
 9.1 Sign-off
 ------------
 
-``signoff run signoff/omslope.toml`` judges DRC, abutment, LVS, extraction, LEF, originality, Liberty, logic, the specification rows and the planted faults. For BIAS, PREDRV, the reference LSBUF and both fillers, DRC, abutment (all five cells, every pair and flip), LVS, extraction, LEF and originality pass. The BIAS rows, the edge-time, level and high-impedance rows of the LSBUF, and the truth-table and supply rows of the transmitter pass at tt and ss. The mirror-matching rows of BIAS, the LSBUF and the block pass (section 9.4), and the swapped-enable and rotated-unit faults are caught. PREDRV passes logic at tt and ss. BIAS has no logic, so its bench rows stand in for the logic and arc checks.
+``signoff run signoff/omslope.toml`` judges DRC, abutment, LVS, extraction, LEF, originality, Liberty, logic, the specification rows and the planted faults. For BIAS, PREDRV, the reference LSBUF and both fillers, DRC, abutment (all five cells, every pair and flip), LVS, extraction, LEF and originality pass. The BIAS rows, the edge-time, level and high-impedance rows of the LSBUF, and the truth-table and supply rows of the transmitter pass at tt, ss and ff. The mirror-matching rows of BIAS, the LSBUF and the block pass (section 9.4), and the swapped-enable and rotated-unit faults are caught. PREDRV passes logic at tt, ss and ff. BIAS has no logic, so its bench rows stand in for the logic and arc checks.
 
 The logic check of the LSBUF passes every driven vector and fails the high-impedance ones. It judges a floating output by a pull of about 4.3 MOhm, sized for a 2 fF load, which moves PAD's own capacitance of some picofarads too little within a vector, so PAD stays near its last level. The rows of ``bench/hiz.sp`` stand in: they force PAD to VSS and to VDD with both halves off and hold its current under 10 uA. The item is a ``tool:`` row of ``signoff/pending``.
 
-The routed block passes DRC and LVS, and its current-density row passes at tt and ss (section 7.4). The run ends in SIGNOFF OPEN, not PASS. The Liberty of PREDRV and the LSBUF, and the LSBUF rows that miss stay open, and each of them is a row of ``signoff/pending`` with its reason, as are the cells and parts of the plan that are not built yet.
+The routed block passes DRC and LVS, and its current-density row passes at tt and ss and misses at ff (section 7.4). The run ends in SIGNOFF OPEN, not PASS. The Liberty of PREDRV and the LSBUF, and the LSBUF rows that miss stay open, and each of them is a row of ``signoff/pending`` with its reason, as are the cells and parts of the plan that are not built yet.
 
 9.2 Simulated netlists
 ----------------------

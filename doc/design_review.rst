@@ -70,7 +70,7 @@ The design review of the first-release plan raised the findings below. The table
      - PAD current at ff: the edge takes about 105 ns, so 350 pF draws about 9.2 mA, 2.9 mA/um on a 3.2 um wire against 2 mA/um, and more for a driver whose current peaks late in the edge.
      - serious
      - DP and DM leave the block on 6.36 um of Metal3: the LSBUF's two PAD buses end in an exit bar across both halves, and the block pin lies over it. The block's power grid lands TopMetal1 straps on Metal5 straps over every LSBUF Metal4 bus. The block's current-density report takes the largest current of the transient, which is 9.35 mA at tt because the output current rings during the edge, not the 6.2 mA of the mean slope.
-     - The row ``block_current_density`` of ``bench/current.sp`` with ``omslope.current_density`` at tt and ss (datasheet section 7.4), with a hand calculation in ``tests/test_current_density.py``. ff is not a sign-off corner yet, and the LSBUF's Metal3 PAD buses are expected to exceed their rating there (pending ``plan:lsbuf_pad_bus_ff`` and ``plan:ff_corner``).
+     - The row ``block_current_density`` of ``bench/current.sp`` with ``omslope.current_density`` at tt, ss and ff (datasheet section 7.4), with a hand calculation in ``tests/test_current_density.py``. At ff the PAD current peaks at 13.26 mA and the LSBUF's Metal3 PAD buses carry 1.18 times their rating, so the row is pending there.
 
 2. Cases from the second reading of the plan
 ============================================

@@ -64,7 +64,7 @@ class Corner:
 CORNERS = {
     "tt": Corner(mos="mos_tt", res="res_typ", cap="cap_typ", vdd=3.3, temp=25.0),
     "ss": Corner(mos="mos_ss", res="res_wcs", cap="cap_wcs", vdd=3.0, temp=125.0),
-    "ff": Corner(mos="mos_ff", res="res_bcs", cap="cap_bcs", vdd=3.6, temp=-40.0),
+    "ff": Corner(mos="mos_ff", res="res_bcs", cap="cap_bcs", vdd=3.6, temp=125.0),
 }
 
 LIBRARIES = (

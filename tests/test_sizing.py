@@ -36,7 +36,16 @@ CLAMP = {
     ("tt", 25):  {"gap_v": 0.414, "gap_centre_mv": -3.8},
     ("ss", 125): {"gap_v": 0.435, "gap_centre_mv": -58.8},
     ("ss", -40): {"gap_v": 0.430, "gap_centre_mv": 58.2},
+    ("ff", 125): {"gap_v": 0.398, "gap_centre_mv": -98.1},
+    ("ff", -40): {"gap_v": 0.384, "gap_centre_mv": 33.8},
 }
+
+# the most that a clamp may carry with SUM at CNTR, over its unit; the first
+# release misses it at every corner (rows clamp_cn1 and clamp_cp1 of
+# bench/clamp_leak.sp, pending), so each case is a listed miss
+CLAMP_AT_CNTR = 0.01
+CLAMP_MISS    = "the clamp references of BIAS face clamps of the other type, so with SUM " \
+                "at CNTR a clamp carries 3% to 22% of a unit (pending clamp_cn1, clamp_cp1)"
 
 # ss, by temperature
 HEADROOM = {
@@ -52,7 +61,8 @@ TARGET_MA = 10.0
 USB_MA    = 2.4
 
 # The clamp centre lies within 4 mV of CNTR at tt, where no band can show a
-# factor of 2 or a sign, so the centre band is 20 mV, which both show at ss.
+# factor of 2 or a sign, so the centre band is 20 mV, which both show at ss
+# and ff.
 CENTRE_BAND_MV = 20.0
 
 
@@ -85,6 +95,14 @@ def test_clamp_gap_is_open_and_near_cntr(corner, temp):
     assert abs(figures["gap_centre_mv"]) < 100
     assert figures["gap_centre_mv"] == pytest.approx(note["gap_centre_mv"],
                                                      abs=CENTRE_BAND_MV)
+
+
+@pytest.mark.parametrize("corner, temp", list(CLAMP))
+@pytest.mark.xfail(strict=True, reason=CLAMP_MISS)
+def test_clamps_carry_under_one_percent_at_cntr(corner, temp):
+    figures = bench("clamp", corner, temp)
+    assert figures["icn1_ua"] < CLAMP_AT_CNTR * figures["iunit_n"] * 1e6
+    assert figures["icp1_ua"] < CLAMP_AT_CNTR * figures["iunit_p"] * 1e6
 
 
 @pytest.mark.parametrize("temp", list(HEADROOM))

@@ -194,7 +194,7 @@ def test_checked_log_missing(tmp_path):
 @pytest.mark.parametrize("corner, sections, temp, vdd", [
     ("tt", ("mos_tt", "res_typ", "cap_typ"), "25", "3.3"),
     ("ss", ("mos_ss", "res_wcs", "cap_wcs"), "125", "3"),
-    ("ff", ("mos_ff", "res_bcs", "cap_bcs"), "-40", "3.6"),
+    ("ff", ("mos_ff", "res_bcs", "cap_bcs"), "125", "3.6"),
 ])
 def test_header(corner, sections, temp, vdd, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")

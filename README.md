@@ -10,7 +10,7 @@ The following table lists the cells and their state in this release.
 |------|----------|-------|
 | `oms_bias` | Unit current and reference voltages for every LSBUF | laid out; its drawn checks, bench rows and mirror matching pass |
 | `oms_fill_1`, `oms_fill_4` | Fillers that carry rails, taps and wells | laid out |
-| `oms_lsbuf_integrator` | Reference LSBUF, capacitor-feedback integrator | laid out; its drawn checks, mirror matching and edge-time rows pass, several rise/fall matching, crossover and skew rows miss |
+| `oms_lsbuf_integrator` | Reference LSBUF, capacitor-feedback integrator | laid out; its drawn checks, mirror matching and edge-time rows pass at tt, ss and ff, several rise/fall matching, crossover, skew and clamp rows miss |
 | `oms_lsbuf_starved`, `oms_lsbuf_segmented` | Rival LSBUF topologies | not built yet |
 | `oms_predrv` | Enable decoder of both lines | laid out; its drawn checks and logic pass, and the transmitter's truth-table rows pass |
 
@@ -36,7 +36,7 @@ The second command runs the tests and then `signoff run signoff/omslope.toml`.
 make check
 ```
 
-`make views` copies the rebuilt LEF and Liberty files over the committed ones in `lef/` and `lib/`. `make study` runs the BIAS corner study that writes `doc/bias_study.md`. The LSBUF sizing benches run on the schematic through `python3 -m pytest tests/test_sizing.py`, and `doc/lsbuf_sizing.md` gives their figures. `python3 -m omslope.current_density FOLDER` writes the routed block's current-density report from a run of `bench/current.sp` in FOLDER; `signoff` runs it at every corner as the row `block_current_density`. The mirror-matching deck runs on one cell with `klayout -b -r rules/mirror_matching.rb -rd gds=build/gds/oms_bias.gds -rd schematic=cells/oms_bias.spice`, prints `mirror_violations = N` and writes a marker database to `build/mirror/`; `signoff` runs it on BIAS, the LSBUF and the routed block.
+`make views` copies the rebuilt LEF and Liberty files over the committed ones in `lef/` and `lib/`. `make study` runs the BIAS corner study that writes `doc/bias_study.md`, and `python3 -m omslope.study_corners` the study of the LSBUF's rise/fall ratio over the corners that writes `doc/corner_study.md`. The LSBUF sizing benches run on the schematic through `python3 -m pytest tests/test_sizing.py`, and `doc/lsbuf_sizing.md` gives their figures. `python3 -m omslope.current_density FOLDER` writes the routed block's current-density report from a run of `bench/current.sp` in FOLDER; `signoff` runs it at every corner as the row `block_current_density`. The mirror-matching deck runs on one cell with `klayout -b -r rules/mirror_matching.rb -rd gds=build/gds/oms_bias.gds -rd schematic=cells/oms_bias.spice`, prints `mirror_violations = N` and writes a marker database to `build/mirror/`; `signoff` runs it on BIAS, the LSBUF and the routed block.
 
 ## Layout of the repository
 

@@ -67,6 +67,40 @@ CN1 and CP1 keep the sizes of BN4 and BP4. The gap is 0.41 V at tt against the g
 
 That spread is the main limit of the clamp. The window moves by about -59 mV at 125 C and +58 mV at -40 C (ss), and by -98 mV at ff and 125 C, because the reference pairs of BIAS set a strongly inverted NMOS (BN4) against a weakly inverted PMOS (BP4), and their gate voltages have different temperature coefficients. Wider CN1 and narrower CP1 reduce the drift of their side, but only by moving the window off centre at tt. Near the window edge a clamp device takes part of the unit current through an edge, and the starting point of SUM sets how far it must travel before the amplifier turns, so both tr/tf and the crossover follow the drift (section 7). Removing the drift needs a change in BIAS.
 
+### 4.1 Replica references (trial, not adopted)
+
+A repair of the window drift was built and run through sign-off, and is not in this release. Each clamp took its gate from a replica of its own type, finger and length: BN4 became an NMOS diode fed by the BP3 unit from CBIAS_N down to NBIAS2, and BP4 a PMOS diode pulled by the BN3 unit from PBIAS2 down to CBIAS_P, with six and three times the fingers of CN1 and CP1. With SUM at CNTR each clamp then sits the R3 or R2 drop (about 0.25 V) under its replica's gate voltage, at a sixth or a third of the replica's current density. The scratch runs on the schematic (`bench/clamp.sp` with its sweep widened to +/-0.6 V, and the transient of `bench/edges.sp`, through `omslope.study_bias.deck`) gave the following figures.
+
+| Corner | `gap_v` | `gap_centre_mv` | `icn1_ua` | `icp1_ua` |
+|---|---|---|---|---|
+| tt, 3.3 V, 25 C | 0.636 | -51.4 | 0.005 | 0.006 |
+| ss, 3.0 V, 125 C | 0.603 | -61.2 | 0.056 | 0.056 |
+| ss, 3.0 V, -40 C | 0.484 | -32.2 | 0.003 | 0.004 |
+| ff, 3.6 V, 125 C | 0.820 | -79.3 | 0.019 | 0.015 |
+| ff, 3.6 V, -40 C | 0.705 | -45.1 | 0.000 | 0.000 |
+
+The clamps carried 0.4% of a unit at most, and the rise/fall ratios and the J to K crossing came inside their limits at every corner on the schematic, as the following table of the runs at 50, 100 and 350 pF shows.
+
+| Corner | CL (pF) | D+ tr/tf | D- tr/tf | Crossing J to K (V) | Crossing K to J (V) |
+|---|---|---|---|---|---|
+| tt 25 C | 50 | 0.912 | 0.951 | 1.73 | 2.18 |
+| tt 25 C | 100 | 0.904 | 1.073 | 1.67 | 1.92 |
+| tt 25 C | 350 | 0.873 | 0.903 | 1.67 | 1.83 |
+| ss 125 C | 50 | 0.953 | 0.896 | 1.64 | 2.08 |
+| ss 125 C | 100 | 0.906 | 1.005 | 1.63 | 1.78 |
+| ss 125 C | 350 | 0.889 | 0.998 | 1.59 | 1.73 |
+| ss -40 C | 50 | 0.944 | 0.854 | 1.50 | 2.10 |
+| ss -40 C | 100 | 0.904 | 0.997 | 1.59 | 1.75 |
+| ss -40 C | 350 | 0.894 | 0.982 | 1.51 | 1.67 |
+| ff 125 C | 50 | 0.934 | 1.027 | 1.82 | 2.15 |
+| ff 125 C | 100 | 0.863 | 1.119 | 1.83 | 2.03 |
+| ff 125 C | 350 | 0.898 | 0.946 | 1.92 | 2.01 |
+| ff -40 C | 50 | 0.918 | 0.954 | 1.92 | 2.08 |
+| ff -40 C | 100 | 0.841 | 0.997 | 1.74 | 2.01 |
+| ff -40 C | 350 | 0.843 | 0.876 | 1.80 | 1.93 |
+
+The wider gap has a cost that decided against the change. SUM starts further from CNTR, so each amplifier charges its output gate at full tail current for longer before the pad moves, and the overshoot of section 7 grows. The peak PAD current into 350 pF on the schematic (`bench/current.sp`) rose from 9.0 mA to 14.5 mA at tt and from 13.0 mA to 19.6 mA at ff and 125 C, and with replicas of two and three times it still rose to 12.0 and 13.1 mA at tt. After layout and extraction (BIAS 332.16 um wide, clean in DRC and LVS), the sign-off run of the trial cleared the cold misses (`match_dp_cold`, `match_dm_cold`, `crossover_jk_cold`) but failed `block_current_density` at tt (1.31, a row that passes in this release) and at ff (1.78), and put both crossings at ff and 350 pF above 2.0 V (2.22 and 2.34 V). Whatever sets the window must therefore come with the kicker, which starts each gate near its threshold and removes the overshoot, or with a wider PAD bus in the LSBUF. The trial's layout and its runs are not committed.
+
 ## 5. Amplifiers
 
 `bench/amplifier.sp` drives SUM at CNTR plus an offset swept over +/-0.3 V with the pad held, and reads the output of each amplifier into its output gate. A second pair of cells with the output gates held at VDD/2 gives the split of the tail between the inputs. The following table gives its figures (gain is the largest slope of the DC transfer, and steer is the SUM span over which the SUM input goes from 90% to 10% of the tail, or back).
