@@ -525,7 +525,7 @@ The rise/fall ratio at the corner extremes is set by the SUM clamp. ``python3 -m
 
 At ff and 125 C (tr/tf 0.61 at 350 pF), CP1 draws 8.7 uA of P1's 24.2 uA away from SUM during the fall, so the fall slows to 18.7 V/us against a rise of 30.6 V/us. At ff and -40 C (tr/tf 1.23), CN1 feeds 4.7 uA back against N1's 26.7 uA during the rise and adds 2.5 uA to the fall. At tt and at ss and -40 C the same CN1 current sets a ratio above 1, and at ss and 125 C the clamps nearly cancel and the 4% excess of the NMOS unit over the PMOS unit sets the ratio. The output devices do not take part: the one that works against an edge carries under 0.04 uA. The rows ``clamp_cn1`` and ``clamp_cp1`` of ``bench/clamp_leak.sp`` hold each clamp's current with SUM at CNTR to 1% of its unit on the extracted netlists. This release measures 3.1% to 7.0% for CN1 and up to 22% for CP1, so both rows are pending.
 
-A repair that gives each clamp a reference of its own type was laid out and run through sign-off, and ``doc/lsbuf_sizing.md`` (section 4.1) gives its figures. It brought every rise/fall ratio and the J to K crossing inside their limits on the schematic, but the wider clamp gap that it needs lengthens the slew of the output gate before each edge and raised the peak PAD current into 350 pF from 9.4 to 14.7 mA at tt, so the current-density row of the block failed. It is not in this release.
+A repair that gives each clamp a reference of its own type was laid out and run through sign-off, and ``doc/lsbuf_sizing.md`` (section 4.1) gives its figures. It brought every rise/fall ratio and the J to K crossing inside their limits on the schematic, but the wider clamp gap that it needs lengthens the slew of the output gate before each edge and raised the peak PAD current into 350 pF from 9.4 to 14.7 mA at tt, so the current-density row of the block failed. A variant with wider clamps kept the gap of this release and still raised the peak to 12.4 mA on the schematic, because the clamp current near CNTR also damps the loop. The repair therefore waits for the kicker or for damping of the loop, and it is not in this release.
 
 The kit's rppd model logs "voltage greater than specified by vmax" on the string resistors of BIAS in some operating-point sweeps (``bench/amplifier.sp`` at tt, ``bench/clamp.sp`` at ff and -40 C). The model card sets no vmax, so the model's default of 9.9e9 V applies, and the largest terminal-to-body voltage at any solution is 2.75 V. The warnings come from evaluations that ngspice makes before it reaches the solution, every run converges, and moving the resistor bodies to VSS does not remove them (``doc/corner_study.md``, section 7).
 
