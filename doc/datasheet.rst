@@ -511,7 +511,7 @@ The skew row holds 10 ns as this library's own limit. USB 1.1, chapter 7, limits
 
 The jitter to the next transition equals the skew of ``bench/edges.sp`` at every corner and load within 0.1 ns, which the two benches show independently, and it misses at 50 pF at tt and ss for the reasons of findings 1 and 2. At ff it passes at every load. The paired intervals keep their nominal length within 0.04 ns, so the run lengths before a transition leave no history in its delay, and the paired rows pass.
 
-Driven low against 1.5 kOhm to 3.6 V, PAD sits at 0.034 V at tt and 0.057 V at ss, and driven high against 15 kOhm to VSS at 3.297 V and 2.995 V (``bench/levels.sp``, limits 0.3 V and 2.8 V from USB 1.1, chapter 7). With P_EN low and N_EN_N high, the pad current with PAD forced to VSS or VDD is below 10 nA at tt and ss (``bench/hiz.sp``, limit 10 uA). Both benches are run by ``signoff run signoff/omslope.toml`` on one LSBUF and BIAS, and the transmitter's own rows through PREDRV wait for that cell.
+Driven low against 1.5 kOhm to 3.6 V, PAD sits at 0.034 V at tt, 0.057 V at ss and 0.045 V at ff, and driven high against 15 kOhm to VSS at 3.297 V, 2.995 V and 3.596 V (``bench/levels.sp``, limits 0.3 V and 2.8 V from USB 1.1, chapter 7). With P_EN low and N_EN_N high, the pad current with PAD forced to VSS or VDD is below 10 nA at tt and ss and below 50 nA at ff (``bench/hiz.sp``, limit 10 uA). Both benches are run by ``signoff run signoff/omslope.toml`` on one LSBUF and BIAS, and the transmitter's own rows through PREDRV wait for that cell.
 
 5.5 Views
 ---------
@@ -588,7 +588,7 @@ Into 0.3 pF at ss and 125 C, an output edge takes about 3.1 ns (10-90%) on the e
      - 0.073 uA
      - 10 uA max
 
-With BIAS_EN_N and OE_N high, the transmitter draws 0.00006 uA at tt and 0.012 uA at ss (``bench/supply.sp``, this datasheet's limit of 1 uA). At ss and -40 C the operating point of that bench on the schematic converges only through ngspice's transient operating point and reads 6.3 uA, which is not trusted, and the row is held at tt and ss (125 C) as the plan gives it. The case is a row of ``signoff/pending``.
+With BIAS_EN_N and OE_N high, the transmitter draws 0.00006 uA at tt, 0.012 uA at ss and 0.085 uA at ff (``bench/supply.sp``, this datasheet's limit of 1 uA). At ss and -40 C the operating point of that bench on the schematic converges only through ngspice's transient operating point and reads 6.3 uA, which is not trusted, and the row is held at tt and ss (125 C) as the plan gives it. The case is a row of ``signoff/pending``.
 
 7.2 The swapped-enable fault
 ----------------------------
@@ -687,29 +687,29 @@ The CI time is counted in simulation runs and measured. With the merged netlists
    * - Item
      - Runs
      - Time of one run
-   * - Edge rows (tt and ss at 50, 100 and 350 pF, ss at -40 C at 50 and 350 pF)
-     - 8 transients
+   * - Edge rows (tt, ss and ff at 50, 100 and 350 pF, ss and ff at -40 C at 50 and 350 pF)
+     - 13 transients
      - about 4 s
-   * - Logic of the LSBUF (36 vectors of 1.5 us, tt and ss)
-     - 2 transients
+   * - Logic of the LSBUF (36 vectors of 1.5 us, tt, ss and ff)
+     - 3 transients
      - about 50 s
    * - Levels, high-impedance and supply rows
      - 10 operating points
      - under 2 s
-   * - Truth table (tt and ss)
-     - 2 transients of 5.4 us
+   * - Truth table (tt, ss and ff)
+     - 3 transients of 5.4 us
      - about 14 s
    * - Swapped-enable fault (rebuild and the leakage row)
      - 2 transients
      - 42 s in all
-   * - Mirror-matching deck (BIAS, LSBUF and block, each at tt and ss, and the rotated-unit fault)
-     - none, 7 KLayout runs
+   * - Mirror-matching deck (BIAS, LSBUF and block, and the rotated-unit fault)
+     - none, one KLayout run each, at no corner
      - 7 to 12 s
-   * - Jitter rows (tt and ss at 50, 100 and 350 pF, ss at -40 C at 50 and 350 pF)
-     - 8 transients of 7.2 us
+   * - Jitter rows (tt, ss and ff at 50, 100 and 350 pF, ss and ff at -40 C at 50 and 350 pF)
+     - 13 transients of 7.2 us
      - about 40 s, from the file times of one ``signoff sim`` run with other runs beside it
-   * - Block current density (tt and ss)
-     - 2 transients
+   * - Block current density and clamp currents (tt, ss and ff)
+     - 3 transients and 3 operating points
      - not timed alone; the same circuit and transient as the edge rows
    * - Routed block (OpenROAD placement, power straps and routing)
      - none
