@@ -99,7 +99,7 @@ The clamps carried 0.4% of a unit at most, and the rise/fall ratios and the J to
 | ff -40 C | 100 | 0.841 | 0.997 | 1.74 | 2.01 |
 | ff -40 C | 350 | 0.843 | 0.876 | 1.80 | 1.93 |
 
-The wider gap has a cost that decided against the change. SUM starts further from CNTR, so each amplifier charges its output gate at full tail current for longer before the pad moves, and the overshoot of section 7 grows. The peak PAD current into 350 pF on the schematic (`bench/current.sp`) rose from 9.0 mA to 14.5 mA at tt and from 13.0 mA to 19.6 mA at ff and 125 C, and with replicas of two and three times it still rose to 12.0 and 13.1 mA at tt. After layout and extraction (BIAS 332.16 um wide, clean in DRC and LVS), the sign-off run of the trial cleared the cold misses (`match_dp_cold`, `match_dm_cold`, `crossover_jk_cold`) but failed `block_current_density` at tt (1.31, a row that passes in this release) and at ff (1.78), and put both crossings at ff and 350 pF above 2.0 V (2.22 and 2.34 V). A second scratch variant kept the gap near that of the first release. CN1 became 19.2/0.6 um in 48 fingers and CP1 54.88/0.5 um in 56 fingers, each in moderate inversion at its unit, with replicas of twice their fingers. With SUM at CNTR the clamps then carried 0.09 uA at most (0.6% of a unit, ss and 125 C), the gap was 0.36 to 0.58 V with its centre within 10 mV of CNTR at every corner, and tr/tf stayed between 0.87 and 1.02 at 350 pF. The peak PAD current into 350 pF still rose from 9.0 to 12.4 mA at tt and to 20.3 mA at ff and -40 C. The clamp current that the first release draws near CNTR thus also damps the loop of section 7, and removing it lets the output current ring higher whatever the gap. Whatever sets the window must therefore come with the kicker, which starts each gate near its threshold and removes the overshoot, or with damping of the loop or a wider PAD bus in the LSBUF. The trials' layouts and runs are not committed.
+The wider gap has a cost that decided against the change. SUM starts further from CNTR, so each amplifier charges its output gate at full tail current for longer before the pad moves, and the overshoot of section 7 grows. The peak PAD current into 350 pF on the schematic (`bench/current.sp`) rose from 9.0 mA to 14.5 mA at tt and from 13.0 mA to 19.6 mA at ff and 125 C, and with replicas of two and three times it still rose to 12.0 and 13.1 mA at tt. After layout and extraction (BIAS 332.16 um wide, clean in DRC and LVS), the sign-off run of the trial cleared the cold misses (`match_dp_cold`, `match_dm_cold`, `crossover_jk_cold`) but failed `block_current_density` at tt (1.31, a row that passes in this release) and at ff (1.78), and put both crossings at ff and 350 pF above 2.0 V (2.22 and 2.34 V). A second scratch variant kept the gap near that of the first release. CN1 became 19.2/0.6 um in 48 fingers and CP1 54.88/0.5 um in 56 fingers, each in moderate inversion at its unit, with replicas of twice their fingers. With SUM at CNTR the clamps then carried 0.09 uA at most (0.6% of a unit, ss and 125 C), the gap was 0.36 to 0.58 V with its centre within 10 mV of CNTR at every corner, and tr/tf stayed between 0.87 and 1.02 at 350 pF. The peak PAD current into 350 pF still rose from 9.0 to 12.4 mA at tt and to 20.3 mA at ff and -40 C. The clamp current that the first release draws near CNTR thus also damps the loop of section 7, and removing it lets the output current ring higher whatever the gap. Two quick remedies on that variant did not help. A resistor of 20 or 60 kOhm in series with C1 delayed the feedback and raised the peak to 16.7 and 22.5 mA at tt, and tails of one unit instead of two left D- unsettled at the end of its bit. Whatever sets the window must therefore come with the kicker, which starts each gate near its threshold and removes the overshoot, or with other damping of the loop or a wider PAD bus in the LSBUF. The trials' layouts and runs are not committed.
 
 ## 5. Amplifiers
 
