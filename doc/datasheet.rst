@@ -588,7 +588,7 @@ Into 0.3 pF at ss and 125 C, an output edge takes about 3.1 ns (10-90%) on the e
      - 0.073 uA
      - 10 uA max
 
-With BIAS_EN_N and OE_N high, the transmitter draws 0.00006 uA at tt, 0.012 uA at ss and 0.085 uA at ff (``bench/supply.sp``, this datasheet's limit of 1 uA). At ss and -40 C the operating point of that bench on the schematic converges only through ngspice's transient operating point and reads 6.3 uA, which is not trusted, and the row is held at tt and ss (125 C) as the plan gives it. The case is a row of ``signoff/pending``.
+With BIAS_EN_N and OE_N high, the transmitter draws 0.00006 uA at tt, 0.012 uA at ss and 0.085 uA at ff (``bench/supply.sp``, this datasheet's limit of 1 uA). At ss and -40 C the operating point of that bench on the schematic converges only through ngspice's transient operating point and reads 6.3 uA, which is not trusted, and the row is held at tt, ss and ff (125 C). The case is a row of ``signoff/pending``.
 
 7.2 The swapped-enable fault
 ----------------------------
