@@ -609,7 +609,7 @@ DP and DM leave the block on Metal3 6.36 um wide. The LSBUF's two Metal3 PAD bus
 
 ``python3 -m omslope.current_density`` writes the block's current-density report. It runs as the post script of ``bench/current.sp``, which drives one transmitter (BIAS, PREDRV and two LSBUF cells) through J, K and J into 350 pF with the 1.5 kOhm pull-up to VDD, as ``bench/edges.sp`` does, and measures each LSBUF's VDD, VSS and PAD current through 0 V sources. Two states are reported. The DC state takes the largest current averaged over the 20 ns before each data edge and at the end (D- held low against the pull-up in K), and the charging state takes the largest current of the transient. The script reads the routed DEF and the LSBUF LEF and lists every element on the path from the TopMetal1 pins to each LSBUF bus and from each LSBUF's PAD buses to its block pin, with its current, its width or cut count, and its rating from the SG13G2 Process Specification, section 2.15 (11 years at 105 C): 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1, 0.4 mA a Via4 cut and 1.4 mA a TopVia1 cut. The row ``block_current_density`` holds the largest current over its rating to 1 at every sign-off corner. The report goes to ``current_density.md`` in the run folder.
 
-The currents are divided by the following rules, which the report states and which ``tests/test_current_density.py`` compares with hand calculations on a small block in ``tests/cases/current/``.
+The currents are divided by the following rules, which the report states and which ``tests/test_current_density.py`` compares with hand calculations on a small block (``tests/cases/current_block.py`` and ``tests/cases/current/lsbuf.lef``).
 
 - An LSBUF's VSS current divides equally between its two VSS buses, because N4 has 200 fingers in each half. The VDD current flows in the one VDD bus.
 - A bus draws its current evenly along its length, because the output fingers are spread evenly under it. Each TopVia1 landing takes the part of the bus nearer to it than to any other landing of its net, and that share passes the landing's TopVia1 array and the Via4 cuts in its part of the bus.

@@ -4,14 +4,13 @@
 #==============================================================================
 
 import argparse
-import os
 import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from omslope.edges import crossings
-from omslope.waveform import read_columns
+from omslope.waveform import read_columns, run_folder
 
 DATA_FILE    = "current.dat"
 REPORT_FILE  = "current_density.md"
@@ -458,11 +457,9 @@ def main(argv=None):
     parser.add_argument("--lef", default=LEF_FILE)
     args = parser.parse_args(argv)
 
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("current_density: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+    folder = run_folder(args.folder, "current_density")
+    if folder is None:
         return 1
-    folder = Path(folder)
     try:
         currents = read_currents(folder / DATA_FILE)
         figures, worst, table = report(currents, read_def(args.def_file), read_lef(args.lef, MACRO))

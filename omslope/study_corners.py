@@ -13,7 +13,7 @@ from pathlib import Path
 
 from omslope import edges
 from omslope import spice
-from omslope.study_bias import NUMBER, Case, StudyError, deck, instances
+from omslope.study_bias import NUMBER, Case, StudyError, deck, instances, table
 from omslope.waveform import read_columns
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -668,11 +668,11 @@ def probe_rows(keys):
 # Report helpers
 #------------------------------------------------------------------------------
 
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |",
-             "|" + "|".join("---" for _ in header) + "|"]
-    lines += ["| " + " | ".join(row) + " |" for row in rows]
-    return "\n".join(lines)
+# the largest of a measure over the edges at the main load: (size, row, edge)
+def largest_edge(rows, measure):
+    return max(((measure(edge), row, edge)
+                for row in select(rows, load_pf=MAIN_LOAD_PF)
+                for edge in row.edges), key=lambda item: item[0])
 
 
 def select(rows, variant=None, load_pf=None):
@@ -875,9 +875,7 @@ def currents_section(out, rows):
                           "Clamp term", "SUM term", "Residual", "C1 (pF)",
                           "Predicted slope", "Slope"], lines))
         out.append("")
-    size, row, edge = max(((abs(edge.residual), row, edge)
-                           for row in select(rows, load_pf=MAIN_LOAD_PF)
-                           for edge in row.edges), key=lambda item: item[0])
+    size, row, edge = largest_edge(rows, lambda edge: abs(edge.residual))
     share = size / (edge.slope * edge.c1_pf)
     text  = (f"The largest residual is {size:.2f} uA ({VARIANTS[row.variant]}, "
              f"{row.case.label}, {edge.name}), {100 * share:.1f}% of the current in C1")
@@ -925,9 +923,7 @@ def window_section(out, rows):
     out.append(table(["BIAS", "Case", "Edge", "Driving (uA)", "Opposing (uA)",
                       "NDRV (V)", "VDD - PDRV (V)"], lines))
     out.append("")
-    size, row, edge = max(((edge.opposing, row, edge)
-                           for row in select(rows, load_pf=MAIN_LOAD_PF)
-                           for edge in row.edges), key=lambda item: item[0])
+    size, row, edge = largest_edge(rows, lambda edge: edge.opposing)
     text = (f"The largest opposing current is {size:.2g} uA ({VARIANTS[row.variant]}, "
             f"{row.case.label}, {edge.name})")
     if size < FIGHT_SHARE * edge.driving:

@@ -43,22 +43,31 @@ def read_columns(path, names, error):
     return columns
 
 
+def run_folder(argument, label):
+    """The run folder given, or else $SIGNOFF_DIR; None, with a message, if neither is.
+
+    There is no fallback to the working folder, where a stale table would be read."""
+    if argument is not None:
+        if not argument:
+            print(f"{label}: the run folder argument is empty", file=sys.stderr)
+            return None
+        return Path(argument)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{label}: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return None
+    return Path(folder)
+
+
 def post_main(argv, data_file, figures, error, label):
     """Print the figures of the waveform in the run folder, as a signoff post script."""
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) > 1:
         print(f"{label}: one run folder expected, not {len(argv)} arguments", file=sys.stderr)
         return 1
-
-    # no fallback to the working folder, where a stale table would be read
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if argv and not folder:
-        print(f"{label}: the run folder argument is empty", file=sys.stderr)
+    folder = run_folder(argv[0] if argv else None, label)
+    if folder is None:
         return 1
-    if not folder:
-        print(f"{label}: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    folder = Path(folder)
 
     try:
         values = figures(folder / data_file)

@@ -6,6 +6,7 @@ import shutil
 
 import pytest
 
+import current_block
 from conftest import CASES, REPOSITORY
 from omslope import current_density as cd
 
@@ -16,6 +17,10 @@ BUILT_LEF = REPOSITORY / "lef" / "oms_lsbuf_integrator.lef"
 J_END_NS  = 500
 K_END_NS  = 1167
 END_NS    = 1834
+
+
+def case_def(tmp_path):
+    return current_block.write(tmp_path / "block.def")
 
 
 def write_currents(path, dc=None, bump=None):
@@ -43,7 +48,8 @@ def every(current):
     return {name: current for name in cd.COLUMNS[1:-1]}
 
 
-def run(tmp_path, currents, def_file=CASE / "block.def", lef=CASE / "lsbuf.lef"):
+def run(tmp_path, currents, def_file=None, lef=CASE / "lsbuf.lef"):
+    def_file = def_file or case_def(tmp_path)
     write_currents(tmp_path / cd.DATA_FILE, **currents)
     code = cd.main([str(tmp_path), "--def", str(def_file), "--lef", str(lef)])
     return code
@@ -56,7 +62,7 @@ def figures(capsys):
 
 def elements(tmp_path, current, state="charging"):
     currents = cd.read_currents(write_currents(tmp_path / cd.DATA_FILE, dc=every(current)))
-    block = cd.read_def(CASE / "block.def")
+    block = cd.read_def(case_def(tmp_path))
     macro = cd.read_lef(CASE / "lsbuf.lef", cd.MACRO)
     return {e.name: e for e in cd.elements_of(block, macro, currents, state)}
 
@@ -167,7 +173,7 @@ def test_charging_takes_the_peak(tmp_path, capsys):
 #------------------------------------------------------------------------------
 
 def edited(tmp_path, old, new, name="block.def"):
-    text = (CASE / name).read_text()
+    text = current_block.DEF if name == "block.def" else (CASE / name).read_text()
     assert old in text
     path = tmp_path / name
     path.write_text(text.replace(old, new))
@@ -181,7 +187,7 @@ def test_missing_run_folder_fails(monkeypatch, capsys):
 
 
 def test_missing_currents_fail(tmp_path):
-    assert cd.main([str(tmp_path), "--def", str(CASE / "block.def"), "--lef", str(CASE / "lsbuf.lef")]) == 1
+    assert cd.main([str(tmp_path), "--def", str(case_def(tmp_path)), "--lef", str(CASE / "lsbuf.lef")]) == 1
 
 
 def test_garbled_currents_fail(tmp_path):
@@ -189,7 +195,7 @@ def test_garbled_currents_fail(tmp_path):
     lines = path.read_text().splitlines()
     lines[700] = lines[700].replace("e-03", "e-0x", 1)
     path.write_text("\n".join(lines) + "\n")
-    assert cd.main([str(tmp_path), "--def", str(CASE / "block.def"), "--lef", str(CASE / "lsbuf.lef")]) == 1
+    assert cd.main([str(tmp_path), "--def", str(case_def(tmp_path)), "--lef", str(CASE / "lsbuf.lef")]) == 1
 
 
 def test_one_data_edge_fails(tmp_path):
@@ -234,7 +240,7 @@ def test_broken_abstract_fails(tmp_path, old, new, message):
     path = edited(tmp_path, old, new, "lsbuf.lef")
     write_currents(tmp_path / cd.DATA_FILE, dc=every(1.0))
     with pytest.raises(cd.DensityError, match=message):
-        cd.report(cd.read_currents(tmp_path / cd.DATA_FILE), cd.read_def(CASE / "block.def"),
+        cd.report(cd.read_currents(tmp_path / cd.DATA_FILE), cd.read_def(case_def(tmp_path)),
                   cd.read_lef(path, cd.MACRO))
 
 

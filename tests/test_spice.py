@@ -330,21 +330,17 @@ def test_ledger_names_itself_and_its_folders(ledger, capsys):
     assert "ngspice_runs = 3" in lines
 
 
-def test_ledger_missing_fails(ledger, capsys):
-    assert not ledger.exists()
-    assert spice.main(["--ledger"]) == 1
-    captured = capsys.readouterr()
-    assert "does not exist" in captured.err
-    assert "ngspice_runs" not in captured.out
-
-
 # record() writes the ledger's first line as it creates it, so an empty ledger
 # is no record of zero runs
-def test_ledger_empty_fails(ledger, capsys):
-    ledger.write_text("")
+@pytest.mark.parametrize("text, message", [(None, "does not exist"), ("", "is empty")])
+def test_ledger_missing_or_empty_fails(ledger, capsys, text, message):
+    if text is None:
+        assert not ledger.exists()
+    else:
+        ledger.write_text(text)
     assert spice.main(["--ledger"]) == 1
     captured = capsys.readouterr()
-    assert "is empty" in captured.err
+    assert message in captured.err
     assert "ngspice_runs" not in captured.out
 
 

@@ -176,12 +176,12 @@ def test_window_sample_count(tmp_path, kept, passes):
 
 
 #------------------------------------------------------------------------------
-# Leakage by hand
+# Leakage against a hand calculation
 #------------------------------------------------------------------------------
 
 # 50 uA through the D+ sense source before the last 50 ns of zj_low, 1 mA in
 # the driven J row and 3 uA inside the window: only the 3 uA is leakage
-def test_ileak_by_hand(tmp_path):
+def test_ileak_against_hand_calculation(tmp_path):
     data = truth_rows.rows()
     data[time_index(data, 1600)][3] = -50e-6
     data[time_index(data, 500)][3]  = 1e-3

@@ -1,6 +1,12 @@
-###############################################################
-#  block.def           small routed block for the current-density tests
-###############################################################
+#==============================================================================
+# current_block.py       small routed block for the current-density tests
+#==============================================================================
+
+from pathlib import Path
+
+# DEF of one LSBUF (tests/cases/current/lsbuf.lef) with a VDD bus fed by one
+# TopMetal1 strap, two VSS buses fed by two, and the DP pin on its PAD exit
+DEF = """\
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
@@ -53,3 +59,9 @@ NETS 1 ;
     - DP ( PIN DP ) ( lsbuf_p PAD ) + USE SIGNAL ;
 END NETS
 END DESIGN
+"""
+
+
+def write(path, text=DEF):
+    Path(path).write_text(text)
+    return Path(path)
