@@ -38,9 +38,9 @@ irr2  0    rr2   100u
 *------------------------------------------------------------------------------
 * Feedback capacitor replica
 *------------------------------------------------------------------------------
-* C1 of the LSBUF, 1.0 pF of cap_cmim at cap_typ, measured at the corner so
+* C1 of the LSBUF, 1.05 pF of cap_cmim at cap_typ, measured at the corner so
 * that the edge the unit current gives can be judged here.
-xc1   c1  0  cap_cmim  w=6u    l=110.05u
+xc1   c1  0  cap_cmim  w=6u    l=115.55u
 vc1   c1  0  dc 0  ac 1
 
 *------------------------------------------------------------------------------

@@ -43,8 +43,8 @@ op
 let iunit_n  = -i(vtn)
 let iunit_p  = i(vtp)
 let centre   = v(cntr)
-let sweep_lo = centre - 0.3
-let sweep_hi = centre + 0.3
+let sweep_lo = centre - 0.6
+let sweep_hi = centre + 0.6
 set iunit_n  = "$&iunit_n"
 set iunit_p  = "$&iunit_p"
 set centre   = "$&centre"

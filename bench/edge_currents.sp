@@ -42,7 +42,7 @@ rpdm   dm  0    15k
 *------------------------------------------------------------------------------
 * C1 of the LSBUF at the corner of the run, so that the C1 current can be
 * turned into a slope without a second run.
-xc1    c1  0  cap_cmim  w=6u    l=110.05u
+xc1    c1  0  cap_cmim  w=6u    l=115.55u
 vc1    c1  0  dc 0  ac 1
 
 *------------------------------------------------------------------------------

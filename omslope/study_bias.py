@@ -24,7 +24,7 @@ COMMAND    = "python3 -m omslope.study_bias"
 #------------------------------------------------------------------------------
 
 UNITS        = 5        # reference devices in BN1 and in BP1
-C1_PF        = 1.0      # cap_cmim at cap_typ
+C1_PF        = 1.05     # cap_cmim at cap_typ
 SWING        = 0.8      # 10-90% share of VDD
 ALLOWANCE    = 1.1      # predriver losses on top of iCAP
 EDGE_MIN_NS  = 75.0     # USB 1.1 chapter 7
