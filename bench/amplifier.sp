@@ -18,11 +18,13 @@ vdelta delta  0  0
 * XN has its N side enabled (tail-up amplifier into NDRV) and XP its P side
 * (tail-down amplifier into PDRV). SUM is driven at CNTR plus the swept offset
 * through a buffer, so that the unit current does not load the string, and the
-* pads are held so that the loop through C1 is open.
+* pads are held so that the loop through C1 is open. The cells take CNTR
+* through a buffer too, because RD of each cell carries the swept offset.
 xbias ben nbias1 nbias2 pbias1 pbias2 cntr cbias_n cbias_p vdd 0 oms_bias
-xn    lo lo padn nbias1 nbias2 pbias1 pbias2 cntr cbias_n cbias_p vdd 0
+bcntr cntrb   0  v = v(cntr)
+xn    lo lo padn nbias1 nbias2 pbias1 pbias2 cntrb cbias_n cbias_p vdd 0
 + oms_lsbuf_integrator
-xp    hi hi padp nbias1 nbias2 pbias1 pbias2 cntr cbias_n cbias_p vdd 0
+xp    hi hi padp nbias1 nbias2 pbias1 pbias2 cntrb cbias_n cbias_p vdd 0
 + oms_lsbuf_integrator
 bsn   xn.sum  0  v = v(cntr) + v(delta)
 bsp   xp.sum  0  v = v(cntr) + v(delta)
@@ -34,9 +36,9 @@ vpadp padp    0  {vdd/2}
 *------------------------------------------------------------------------------
 * With the output gate held at mid supply, the output node takes whatever the
 * tail sends it, so the split of the tail between the inputs can be read.
-xns   lo lo padn nbias1 nbias2 pbias1 pbias2 cntr cbias_n cbias_p vdd 0
+xns   lo lo padn nbias1 nbias2 pbias1 pbias2 cntrb cbias_n cbias_p vdd 0
 + oms_lsbuf_integrator
-xps   hi hi padp nbias1 nbias2 pbias1 pbias2 cntr cbias_n cbias_p vdd 0
+xps   hi hi padp nbias1 nbias2 pbias1 pbias2 cntrb cbias_n cbias_p vdd 0
 + oms_lsbuf_integrator
 bsns  xns.sum   0  v = v(cntr) + v(delta)
 bsps  xps.sum   0  v = v(cntr) + v(delta)

@@ -16,9 +16,11 @@ vpad  pad   0  {vdd/2}
 * Cells
 *------------------------------------------------------------------------------
 * The LSBUF is disabled, so P1 and N1 are cut off and the amplifiers carry no
-* current, and SUM is forced from outside through its inner net.
+* current, and SUM is forced from outside through its inner net. The cell
+* takes CNTR through a buffer, so that RD does not pull the string with SUM.
 xbias ben nbias1 nbias2 pbias1 pbias2 cntr cbias_n cbias_p vdd 0 oms_bias
-xdut  pen nen pad nbias1 nbias2 pbias1 pbias2 cntr cbias_n cbias_p vdd 0
+bcntr cntrb 0  v = v(cntr)
+xdut  pen nen pad nbias1 nbias2 pbias1 pbias2 cntrb cbias_n cbias_p vdd 0
 + oms_lsbuf_integrator
 vsum  xdut.sum  0  dc {vdd/2}
 

@@ -33,36 +33,32 @@ BAND = 0.25
 OUTPUT = {"n4_ma": 10.30, "p4_ma": 10.24, "n4_usb_um": 37.3}
 
 CLAMP = {
-    ("tt", 25):  {"gap_v": 0.414, "gap_centre_mv": -3.8},
-    ("ss", 125): {"gap_v": 0.435, "gap_centre_mv": -58.8},
-    ("ss", -40): {"gap_v": 0.430, "gap_centre_mv": 58.2},
-    ("ff", 125): {"gap_v": 0.398, "gap_centre_mv": -98.1},
-    ("ff", -40): {"gap_v": 0.384, "gap_centre_mv": 33.8},
+    ("tt", 25):  {"gap_v": 0.532, "gap_centre_mv": 5.3},
+    ("ss", 125): {"gap_v": 0.487, "gap_centre_mv": 0.6},
+    ("ss", -40): {"gap_v": 0.412, "gap_centre_mv": 8.0},
+    ("ff", 125): {"gap_v": 0.670, "gap_centre_mv": 1.3},
+    ("ff", -40): {"gap_v": 0.605, "gap_centre_mv": 9.9},
 }
 
-# the most that a clamp may carry with SUM at CNTR, over its unit; the first
-# release misses it at every corner (rows clamp_cn1 and clamp_cp1 of
-# bench/clamp_leak.sp, pending), so each case is a listed miss
+# the most that a clamp may carry with SUM at CNTR, over its unit
 CLAMP_AT_CNTR = 0.01
-CLAMP_MISS    = "the clamp references of BIAS face clamps of the other type, so with SUM " \
-                "at CNTR a clamp carries 3% to 22% of a unit (pending clamp_cn1, clamp_cp1)"
 
 # ss, by temperature
 HEADROOM = {
-    125: {"p5": 376, "n5": 405, "p11": 186, "n11": 227},
-    -40: {"p5": 377, "n5": 406, "p11": 210, "n11": 241},
+    125: {"p5": 369, "n5": 397, "p11": 201, "n11": 245},
+    -40: {"p5": 371, "n5": 401, "p11": 224, "n11": 259},
 }
 
 # tt
-GAIN = {"gain_n": 472, "gain_p": 400}
+GAIN = {"gain_n": 481, "gain_p": 406}
 
 # cookbook step 3.3 and the USB DC load at 0.3 V
 TARGET_MA = 10.0
 USB_MA    = 2.4
 
-# The clamp centre lies within 4 mV of CNTR at tt, where no band can show a
-# factor of 2 or a sign, so the centre band is 20 mV, which both show at ss
-# and ff.
+# The clamp centre lies within 10 mV of CNTR at every corner, where no band
+# can show a sign, so it is held to 20 mV of the note; a swapped pair of clamp
+# points shows as a negative gap.
 CENTRE_BAND_MV = 20.0
 
 
@@ -98,7 +94,6 @@ def test_clamp_gap_is_open_and_near_cntr(corner, temp):
 
 
 @pytest.mark.parametrize("corner, temp", list(CLAMP))
-@pytest.mark.xfail(strict=True, reason=CLAMP_MISS)
 def test_clamps_carry_under_one_percent_at_cntr(corner, temp):
     figures = bench("clamp", corner, temp)
     assert figures["icn1_ua"] < CLAMP_AT_CNTR * figures["iunit_n"] * 1e6

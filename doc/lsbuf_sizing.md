@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-`oms_lsbuf_integrator` is the capacitor-feedback integrator of the design guide (Figures 2-2, 2-5, 2-6 and 2-7) on SG13G2 HV devices. P1 or N1 drives one unit of current into SUM, C1 (1.0 pF of `cap_cmim`) returns the pad slope into SUM, and the tail-up amplifier (P5 to P9, load N10/N11) or the tail-down amplifier (N5 to N9, load P10/P11) moves NDRV or PDRV until the pad slope carries the unit current through C1. CN1 and CP1 clamp SUM around CNTR between edges. N3 and P3 hold the output gates off while their side is disabled. The first release has neither the kicker (N12/N13, P12/P13) nor the pull-up compensation (N14/N15, N3A, P9A).
+`oms_lsbuf_integrator` is the capacitor-feedback integrator of the design guide (Figures 2-2, 2-5, 2-6 and 2-7) on SG13G2 HV devices. P1 or N1 drives one unit of current into SUM, C1 (1.0 pF of `cap_cmim`) returns the pad slope into SUM, and the tail-up amplifier (P5 to P9, load N10/N11) or the tail-down amplifier (N5 to N9, load P10/P11) moves NDRV or PDRV until the pad slope carries the unit current through C1. CN1 and CP1 clamp SUM around CNTR, and RD (9.0 kOhm of `rppd` from SUM to CNTR) holds SUM near CNTR between edges and damps the loop through each edge. N3 and P3 hold the output gates off while their side is disabled. The first release has neither the kicker (N12/N13, P12/P13) nor the pull-up compensation (N14/N15, N3A, P9A).
 
 The mirror units are the units of BIAS and are not sized here. N1, N11 and each unit of N5 are `sg13_hv_nmos` 8/2 um with 20 fingers, and P1, P11 and each unit of P5 are `sg13_hv_pmos` 31.36/2 um with 32 fingers. Every device uses the widest finger of its layout lane (0.40 um for NMOS, 0.98 um for PMOS).
 
@@ -12,8 +12,8 @@ The following table lists every device of `cells/oms_lsbuf_integrator.spice`. Wi
 
 | Device | Model | w (um) | l (um) | ng | m | Fingers | Role |
 |---|---|---|---|---|---|---|---|
-| `XCN1` | nmos | 3.2 | 1 | 8 | 1 | 8 | SUM clamp, equal to BN4 |
-| `XCP1` | pmos | 27.44 | 0.5 | 28 | 1 | 28 | SUM clamp, equal to BP4 |
+| `XCN1` | nmos | 6.4 | 0.6 | 16 | 1 | 16 | SUM clamp, a third of BN4 |
+| `XCP1` | pmos | 19.6 | 0.5 | 20 | 1 | 20 | SUM clamp, 20 of the 56 fingers of BP4 |
 | `XP1` | pmos | 31.36 | 2 | 32 | 1 | 32 | unit source into SUM |
 | `XP2` | pmos | 15.68 | 0.5 | 16 | 1 | 16 | P1 switch |
 | `XN1` | nmos | 8 | 2 | 20 | 1 | 20 | unit sink from SUM |
@@ -33,9 +33,10 @@ The following table lists every device of `cells/oms_lsbuf_integrator.spice`. Wi
 | `XN4` | nmos | 160 | 0.6 | 400 | 1 | 400 | output pull-down |
 | `XN4A` | nmos | 176 | 0.6 | 440 | 1 | 440 | NDRV balance capacitance |
 | `XP4` | pmos | 401.8 | 0.5 | 410 | 1 | 410 | output pull-up |
-| `XC1` | `cap_cmim` | 6 | 110.05 | | | | feedback capacitor, top plate on SUM |
+| `XRD` | `rppd` | 1 | 34.76 | | | | damping resistor from SUM to CNTR, 9.0 kOhm at res_typ, body on VSS |
+| `XC1` | `cap_cmim` | 6 | 115.55 | | | | feedback capacitor, 1.05 pF at cap_typ, top plate on SUM |
 
-C1 is drawn 6 um wide rather than 6.2 um with the same 660.3 um2 of area, because a 6.2 um plate in a cell of 7.56 um comes within the Metal5 and TopMetal1 spacings (M5.b, TM1.b) of the same plate in the row above. The cell holds 1112 NMOS and 766 PMOS fingers, of which N4, N4A and P4 take 1250. Every device that can see the full supply has at least L = 0.6 um (NMOS) or 0.5 um (PMOS).
+C1 is drawn 6 um wide rather than 6.2 um with 693.3 um2 of area, because a 6.2 um plate in a cell of 7.56 um comes within the Metal5 and TopMetal1 spacings (M5.b, TM1.b) of the same plate in the row above. The cell holds 1120 NMOS and 758 PMOS fingers, of which N4, N4A and P4 take 1250. Every device that can see the full supply has at least L = 0.6 um (NMOS) or 0.5 um (PMOS).
 
 ## 3. Output pair
 
@@ -51,69 +52,58 @@ N4 meets 10 mA at ss and 125 C with 400 fingers, and P4 matches it at that corne
 
 N4A is kept at 176 um. The small-signal capacitance of NDRV and PDRV in an enabled cell, with the pad held, is equal within 4% for a gate drive up to 0.6 V, where the dead time is spent, and NDRV is 17% to 22% larger once the output device is on (0.54 against 0.56 pF at 0.3 V, 1.01 against 0.83 pF at 1.5 V, tt). A larger N4A (264 um) changed tr/tf and the crossover by less than 0.05 in the scratch edge runs, so it was not worth its width.
 
-## 4. Clamp
+## 4. Clamp and damping resistor
 
-`bench/clamp.sp` disables the cell, forces SUM from CNTR - 0.3 V to CNTR + 0.3 V in 1 mV steps, and reads the currents of CN1 and CP1 from the operating point of the kit's inner devices. One unit is the current of a BN1 unit for CN1 and of a BP1 unit for CP1, because CP1 absorbs P1 and CN1 feeds N1 between edges. The following table gives its figures with the committed sizes.
+### 4.1 Clamp window
 
-| Corner | `gap_v` | `gap_centre_mv` | `icn1_ua` | `icp1_ua` |
-|---|---|---|---|---|
-| tt, 3.3 V, 25 C | 0.414 | -3.8 | 1.22 | 0.06 |
-| ss, 3.0 V, 125 C | 0.435 | -58.8 | 0.46 | 0.51 |
-| ss, 3.0 V, -40 C | 0.430 | +58.2 | 0.61 | 0.00 |
-| ff, 3.6 V, 125 C (study) | 0.398 | -98.1 | 1.82 | 5.66 |
-| ff, 3.6 V, -40 C (study) | 0.384 | +33.8 | 3.76 | 0.01 |
-
-CN1 and CP1 keep the sizes of BN4 and BP4. The gap is 0.41 V at tt against the guide's 300 mV, because CN1 and CP1 carry their sources at SUM while BN4 and BP4 carry theirs at CBIAS_P and CBIAS_N, and the larger body bias raises both clamp thresholds. Breaking the same-size rule was tried both ways in scratch runs of the edge transient. Doubling both clamp devices (which moves the gap towards 300 mV) raised the current they take from the unit near CNTR and moved tr/tf of D+ at tt and 50 pF from 1.09 to 1.24. Weaker clamps lower that current but push a unit-current point outside the +/-0.3 V window of the bench at ss (CN1 of 2.4 um puts it at -0.32 V at ss and 125 C), deepen the SUM excursion in each dead time, and leave the spread over temperature as it was.
-
-That spread is the main limit of the clamp. The window moves by about -59 mV at 125 C and +58 mV at -40 C (ss), and by -98 mV at ff and 125 C, because the reference pairs of BIAS set a strongly inverted NMOS (BN4) against a weakly inverted PMOS (BP4), and their gate voltages have different temperature coefficients. Wider CN1 and narrower CP1 reduce the drift of their side, but only by moving the window off centre at tt. Near the window edge a clamp device takes part of the unit current through an edge, and the starting point of SUM sets how far it must travel before the amplifier turns, so both tr/tf and the crossover follow the drift (section 7). Removing the drift needs a change in BIAS.
-
-### 4.1 Replica references (trial, not adopted)
-
-A repair of the window drift was built and run through sign-off, and is not in this release. Each clamp took its gate from a replica of its own type, finger and length: BN4 became an NMOS diode fed by the BP3 unit from CBIAS_N down to NBIAS2, and BP4 a PMOS diode pulled by the BN3 unit from PBIAS2 down to CBIAS_P, with six and three times the fingers of CN1 and CP1. With SUM at CNTR each clamp then sits the R3 or R2 drop (about 0.25 V) under its replica's gate voltage, at a sixth or a third of the replica's current density. The scratch runs on the schematic (`bench/clamp.sp` with its sweep widened to +/-0.6 V, and the transient of `bench/edges.sp`, through `omslope.study_bias.deck`) gave the following figures.
+`bench/clamp.sp` disables the cell, forces SUM from CNTR - 0.6 V to CNTR + 0.6 V in 1 mV steps, and reads the currents of CN1 and CP1 from the operating point of the kit's inner devices. The cell takes CNTR through a buffer, so that RD does not pull the string along with SUM. One unit is the current of a BN1 unit for CN1 and of a BP1 unit for CP1, because CP1 absorbs P1 and CN1 feeds N1 between edges. The following table gives its figures with the committed sizes.
 
 | Corner | `gap_v` | `gap_centre_mv` | `icn1_ua` | `icp1_ua` |
 |---|---|---|---|---|
-| tt, 3.3 V, 25 C | 0.636 | -51.4 | 0.005 | 0.006 |
-| ss, 3.0 V, 125 C | 0.603 | -61.2 | 0.056 | 0.056 |
-| ss, 3.0 V, -40 C | 0.484 | -32.2 | 0.003 | 0.004 |
-| ff, 3.6 V, 125 C | 0.820 | -79.3 | 0.019 | 0.015 |
-| ff, 3.6 V, -40 C | 0.705 | -45.1 | 0.000 | 0.000 |
+| tt, 3.3 V, 25 C | 0.532 | +5.3 | 0.008 | 0.009 |
+| ss, 3.0 V, 125 C | 0.487 | +0.6 | 0.082 | 0.074 |
+| ss, 3.0 V, -40 C | 0.412 | +8.0 | 0.005 | 0.006 |
+| ff, 3.6 V, 125 C | 0.670 | +1.3 | 0.025 | 0.022 |
+| ff, 3.6 V, -40 C | 0.605 | +9.9 | 0.000 | 0.000 |
 
-The clamps carried 0.4% of a unit at most, and the rise/fall ratios and the J to K crossing came inside their limits at every corner on the schematic, as the following table of the runs at 50, 100 and 350 pF shows.
+Each clamp takes its gate from a replica of its own type, length and finger width in BIAS. BN4 is an NMOS diode fed by the BP3 unit from CBIAS_N down to NBIAS2, and BP4 is a PMOS diode pulled by the BN3 unit from PBIAS2 down to CBIAS_P. With SUM at CNTR each clamp therefore sits the R3 or R2 drop (about 0.25 V) below the gate voltage of its replica, at a third (CN1, 16 of 48 fingers) or 0.36 (CP1, 20 of 56 fingers) of the replica's current density. Both threshold voltages then cancel, the window stays within 10 mV of CNTR at every corner, and no clamp carries more than 0.56% of its unit with SUM at CNTR (CN1 at ss and 125 C, from `bench/clamp_leak.sp` on the schematic). The rows `clamp_cn1` and `clamp_cp1` hold that figure after extraction.
 
-| Corner | CL (pF) | D+ tr/tf | D- tr/tf | Crossing J to K (V) | Crossing K to J (V) |
+The first release set each clamp against a reference of the other type (BN4 at CNTR set CBIAS_P for the PMOS CP1, BP4 set CBIAS_N for the NMOS CN1). Its window moved with the difference of two thresholds, by -59 mV at ss and 125 C, +58 mV at ss and -40 C and -98 mV at ff and 125 C, and with SUM at CNTR a clamp carried 3% to 22% of its unit. That current added to one edge's current through C1 and took from the other's, which set tr/tf at ff (0.61 to 0.70 at 125 C, 1.28 to 1.41 at -40 C) and the cold misses at ss (`doc/corner_study.md`).
+
+### 4.2 Damping resistor
+
+The loop of an edge holds two integrators, the output gate (charged by the amplifier's tail) and SUM (charged by the difference of the unit and the C1 current), and its damping comes from any conductance at SUM. In the first release the clamp current near CNTR gave that conductance by accident. With the replica references alone the clamps are off near CNTR, and the output current rang higher. A trial with these references and no other change (CN1 19.2/0.6 um in 48 fingers, CP1 54.88/0.5 um in 56 fingers, replicas of twice their fingers) met the matching and crossover rows on the schematic but raised the peak PAD current into 350 pF from 9.0 to 12.4 mA at tt and to 20.3 mA at ff and -40 C. A resistor of 20 or 60 kOhm in series with C1 made that worse, and tails of one unit instead of two left D- unsettled at the end of its bit.
+
+RD restores the conductance without the offset. It carries no current with SUM at CNTR, so it adds to neither edge, and between edges it holds SUM at CNTR plus or minus one unit times RD (0.18 V at tt), inside the clamp window. The following table gives the scratch runs that chose it, all with the replica references of twice the clamp fingers and the clamps of the trial above, and an ideal resistor for RD, except the last line, which holds the committed sizes. Each run is the transient of `bench/edges.sp` on the schematic with a 0 V source in each PAD, and lists the least and greatest tr/tf of both lines over 50, 100 and 350 pF at the five corners of section 7, and the peak PAD current into 350 pF.
+
+| RD (kOhm) | C1 (pF) | tr/tf, least | tr/tf, greatest | Peak PAD current, tt (mA) | Peak PAD current, ff 125 C (mA) |
 |---|---|---|---|---|---|
-| tt 25 C | 50 | 0.912 | 0.951 | 1.73 | 2.18 |
-| tt 25 C | 100 | 0.904 | 1.073 | 1.67 | 1.92 |
-| tt 25 C | 350 | 0.873 | 0.903 | 1.67 | 1.83 |
-| ss 125 C | 50 | 0.953 | 0.896 | 1.64 | 2.08 |
-| ss 125 C | 100 | 0.906 | 1.005 | 1.63 | 1.78 |
-| ss 125 C | 350 | 0.889 | 0.998 | 1.59 | 1.73 |
-| ss -40 C | 50 | 0.944 | 0.854 | 1.50 | 2.10 |
-| ss -40 C | 100 | 0.904 | 0.997 | 1.59 | 1.75 |
-| ss -40 C | 350 | 0.894 | 0.982 | 1.51 | 1.67 |
-| ff 125 C | 50 | 0.934 | 1.027 | 1.82 | 2.15 |
-| ff 125 C | 100 | 0.863 | 1.119 | 1.83 | 2.03 |
-| ff 125 C | 350 | 0.898 | 0.946 | 1.92 | 2.01 |
-| ff -40 C | 50 | 0.918 | 0.954 | 1.92 | 2.08 |
-| ff -40 C | 100 | 0.841 | 0.997 | 1.74 | 2.01 |
-| ff -40 C | 350 | 0.843 | 0.876 | 1.80 | 1.93 |
+| none | 1.0 | 0.838 | 1.111 | 12.36 | 16.49 |
+| 20 | 1.0 | 0.822 | 1.047 | 9.73 | 13.37 |
+| 10 | 1.0 | 0.875 | 1.108 | 7.86 | 11.17 |
+| 7 | 1.0 | 0.874 | 1.193 | 7.66 | 10.26 |
+| 5 | 1.0 | 0.874 | 1.330 | 7.53 | 9.88 |
+| 9.0 (`rppd`) | 1.05 | 0.850 | 1.103 | 7.46 | 10.23 |
 
-The wider gap has a cost that decided against the change. SUM starts further from CNTR, so each amplifier charges its output gate at full tail current for longer before the pad moves, and the overshoot of section 7 grows. The peak PAD current into 350 pF on the schematic (`bench/current.sp`) rose from 9.0 mA to 14.5 mA at tt and from 13.0 mA to 19.6 mA at ff and 125 C, and with replicas of two and three times it still rose to 12.0 and 13.1 mA at tt. After layout and extraction (BIAS 332.16 um wide, clean in DRC and LVS), the sign-off run of the trial cleared the cold misses (`match_dp_cold`, `match_dm_cold`, `crossover_jk_cold`) but failed `block_current_density` at tt (1.31, a row that passes in this release) and at ff (1.78), and put both crossings at ff and 350 pF above 2.0 V (2.22 and 2.34 V). A second scratch variant kept the gap near that of the first release. CN1 became 19.2/0.6 um in 48 fingers and CP1 54.88/0.5 um in 56 fingers, each in moderate inversion at its unit, with replicas of twice their fingers. With SUM at CNTR the clamps then carried 0.09 uA at most (0.6% of a unit, ss and 125 C), the gap was 0.36 to 0.58 V with its centre within 10 mV of CNTR at every corner, and tr/tf stayed between 0.87 and 1.02 at 350 pF. The peak PAD current into 350 pF still rose from 9.0 to 12.4 mA at tt and to 20.3 mA at ff and -40 C. The clamp current that the first release draws near CNTR thus also damps the loop of section 7, and removing it lets the output current ring higher whatever the gap. Two quick remedies on that variant did not help. A resistor of 20 or 60 kOhm in series with C1 delayed the feedback and raised the peak to 16.7 and 22.5 mA at tt, and tails of one unit instead of two left D- unsettled at the end of its bit. Whatever sets the window must therefore come with the kicker, which starts each gate near its threshold and removes the overshoot, or with other damping of the loop or a wider PAD bus in the LSBUF. The trials' layouts and runs are not committed.
+A smaller RD damps more, but the amplifier's input offset (-3 to -6 mV, section 5) then drives a larger share of the unit through RD in the same direction on both edges, which lengthens the D- rise at ss (tr/tf 1.33 at 5 kOhm). The block's PAD wires limit the peak current (the Metal3 PAD buses of the LSBUF carry 11.2 mA, section 7.4 of the datasheet), and the least current that an ideal edge at ff and 125 C draws into 350 pF is already about 10 mA. C1 therefore grew by 5% to 1.05 pF, which slows every edge by the same share and moves the tt edge to 140 to 165 ns, near the middle of the 75 to 300 ns range, and RD is 9.0 kOhm.
+
+The first-release clamps with the replica references (CN1 3.2/1 um and CP1 27.44/0.5 um, replicas of the same size) gave tr/tf up to 1.53 at ss and 125 C, because CN1 at L = 1 um no longer matched its replica. The committed clamps share the length and finger width of their replicas.
 
 ## 5. Amplifiers
 
-`bench/amplifier.sp` drives SUM at CNTR plus an offset swept over +/-0.3 V with the pad held, and reads the output of each amplifier into its output gate. A second pair of cells with the output gates held at VDD/2 gives the split of the tail between the inputs. The following table gives its figures (gain is the largest slope of the DC transfer, and steer is the SUM span over which the SUM input goes from 90% to 10% of the tail, or back).
+`bench/amplifier.sp` drives SUM at CNTR plus an offset swept over +/-0.3 V with the pad held, and gives the cells CNTR through a buffer, because RD carries the offset, and reads the output of each amplifier into its output gate. A second pair of cells with the output gates held at VDD/2 gives the split of the tail between the inputs. The following table gives its figures (gain is the largest slope of the DC transfer, and steer is the SUM span over which the SUM input goes from 90% to 10% of the tail, or back).
 
 | Corner | `gain_n` | `gain_p` | NDRV range (V) | PDRV range (V) | `steer_n_mv` | `steer_p_mv` |
 |---|---|---|---|---|---|---|
-| tt | 472 | 400 | 0.00 to 2.78 | 0.56 to 3.30 | 256 | 232 |
-| ss, 125 C | 468 | 371 | 0.00 to 2.57 | 0.48 to 3.00 | 303 | 291 |
-| ss, -40 C | 577 | 482 | 0.00 to 2.66 | 0.35 to 3.00 | 203 | 165 |
+| tt | 481 | 406 | 0.00 to 2.78 | 0.56 to 3.30 | 260 | 236 |
+| ss, 125 C | 456 | 374 | 0.00 to 2.57 | 0.48 to 3.00 | 306 | 295 |
+| ss, -40 C | 559 | 468 | 0.00 to 2.66 | 0.35 to 3.00 | 206 | 168 |
+| ff, 125 C | 353 | 302 | 0.00 to 2.88 | 0.82 to 3.60 | 341 | 341 |
+| ff, -40 C | 458 | 385 | 0.00 to 2.96 | 0.69 to 3.60 | 242 | 202 |
 
-The input offsets are -3 to -6 mV. The input pairs are twice the width of a mirror unit at a quarter of its length, so that the tail is steered within +/-0.15 V of CNTR at every corner of sign-off. The first pairs (31.36/1 um and 8/1 um) needed +/-0.23 V at ss and 125 C, more than the upper clamp level there (+0.16 V), so the tail-up amplifier did not turn fully. The wider pairs moved tr/tf of D- at 100 pF from 1.24 to 1.17 (tt) and from 1.28 to 1.23 (ss, -40 C), and lifted the J to K crossover at ss and -40 C by 0.03 to 0.06 V.
+The input offsets are -1 to -6 mV. The input pairs are twice the width of a mirror unit at a quarter of its length, so that the tail is steered within +/-0.15 V of CNTR at every corner of sign-off. The first pairs (31.36/1 um and 8/1 um) needed +/-0.23 V at ss and 125 C, more than the upper clamp level there (+0.16 V), so the tail-up amplifier did not turn fully. The wider pairs moved tr/tf of D- at 100 pF from 1.24 to 1.17 (tt) and from 1.28 to 1.23 (ss, -40 C), and lifted the J to K crossover at ss and -40 C by 0.03 to 0.06 V.
 
-The switches N2 and P2 sit between the mirror source and its rail, so their drop degenerates N1 and P1. With 3.2/0.6 um and 7.84/0.5 um they took 8% to 12% off the unit in the cell. N2 is now 16/0.6 um, and N1 runs 2% under a BN1 unit through an edge at ss and -40 C. P2 is 15.68/0.5 um, which leaves P1 7% under a BP1 unit there. This offsets the current that CN1 takes from N1 near CNTR at tt and at -40 C. In the runs with the first input pairs, P2 of 15.68 um in place of 39.2 um moved tr/tf of D+ from 1.21 to 1.23 down to 1.16 to 1.18 at ss and -40 C, and from 0.91 to 0.95 down to 0.89 to 0.91 at ss and 125 C.
+The switches N2 and P2 sit between the mirror source and its rail, so their drop degenerates N1 and P1. With 3.2/0.6 um and 7.84/0.5 um they took 8% to 12% off the unit in the cell. N2 is now 16/0.6 um, and N1 runs 2% under a BN1 unit through an edge at ss and -40 C. P2 is 15.68/0.5 um, which leaves P1 7% under a BP1 unit there. In the runs with the first input pairs, P2 of 15.68 um in place of 39.2 um moved tr/tf of D+ from 1.21 to 1.23 down to 1.16 to 1.18 at ss and -40 C, and from 0.91 to 0.95 down to 0.89 to 0.91 at ss and 125 C.
 
 ## 6. Headroom
 
@@ -121,50 +111,52 @@ The switches N2 and P2 sit between the mirror source and its rail, so their drop
 
 | Corner | P5 | N5 | P11 | N11 |
 |---|---|---|---|---|
-| tt, 3.3 V, 25 C | 498 | 544 | 278 | 325 |
-| ss, 3.0 V, 125 C | 376 | 405 | 186 | 227 |
-| ss, 3.0 V, -40 C | 377 | 406 | 210 | 241 |
+| tt, 3.3 V, 25 C | 490 | 537 | 297 | 348 |
+| ss, 3.0 V, 125 C | 369 | 397 | 201 | 245 |
+| ss, 3.0 V, -40 C | 371 | 401 | 224 | 259 |
 
-P10 (31.36/0.5 um) and N10 (16/0.6 um) run at low overdrive, so P11 keeps 186 mV at ss and 125 C and 210 mV at -40 C.
+P10 (31.36/0.5 um) and N10 (16/0.6 um) run at low overdrive, so P11 keeps 201 mV at ss and 125 C and 224 mV at -40 C.
 
 ## 7. Edges on the schematic
 
-A scratch transient with the arrangement of `bench/edges.sp` (BIAS, a D+ and a D- cell, CL on each line, 1.5 kOhm from D- to VDD and 15 kOhm from each line to VSS) gives the following figures. The enables follow Table 1 of the guide, so J is D+ low and D- high, and the run goes from J to K at 1 us and back at 2.5 us. Edge times are 10% to 90% of each line's settled swing. The skew is the delay from the enable step to the crossing for J to K less that for K to J. Peak slope is the fastest 10 ns slope inside the 10-90% span over the mean slope of the edge, taken over the four edges.
+A scratch transient with the arrangement of `bench/edges.sp` (BIAS, a D+ and a D- cell, CL on each line, 1.5 kOhm from D- to VDD, 15 kOhm from each line to VSS, and a 0 V source in each PAD) gives the following figures for the committed sizes. The enables follow Table 1 of the guide, so J is D+ low and D- high, and the run goes from J to K at 500 ns and back at 1167 ns. Edge times are 10% to 90% of each line's settled swing. The skew is the delay from the data step to the crossing for J to K less that for K to J, and the peak current is the largest PAD current of either line.
 
-| Corner | CL (pF) | D+ tr (ns) | D+ tf (ns) | D+ tr/tf | D- tr (ns) | D- tf (ns) | D- tr/tf | Crossing J to K (V) | Crossing K to J (V) | Skew (ns) | Peak slope |
+| Corner | CL (pF) | D+ tr (ns) | D+ tf (ns) | D+ tr/tf | D- tr (ns) | D- tf (ns) | D- tr/tf | Crossing J to K (V) | Crossing K to J (V) | Skew (ns) | Peak PAD current (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 50 | 145.1 | 133.3 | 1.09 | 134.8 | 136.6 | 0.99 | 1.53 | 2.13 | 32.4 | 1.97 |
-| tt | 100 | 144.4 | 134.9 | 1.07 | 161.1 | 137.3 | 1.17 | 1.53 | 1.71 | 11.5 | 1.70 |
-| tt | 350 | 145.0 | 137.5 | 1.05 | 148.9 | 138.2 | 1.08 | 1.49 | 1.62 | 8.2 | 1.39 |
-| ss 125 C | 50 | 176.4 | 192.4 | 0.92 | 156.3 | 197.2 | 0.79 | 1.65 | 2.13 | 51.6 | 2.30 |
-| ss 125 C | 100 | 173.2 | 193.5 | 0.90 | 189.8 | 197.7 | 0.96 | 1.67 | 1.83 | 16.9 | 1.88 |
-| ss 125 C | 350 | 175.2 | 197.7 | 0.89 | 187.9 | 199.6 | 0.94 | 1.65 | 1.77 | 14.2 | 1.52 |
-| ss -40 C | 50 | 205.1 | 177.3 | 1.16 | 183.5 | 183.7 | 1.00 | 1.23 | 2.02 | 70.3 | 2.83 |
-| ss -40 C | 100 | 203.5 | 178.1 | 1.14 | 223.7 | 182.6 | 1.23 | 1.24 | 1.65 | 38.5 | 2.54 |
-| ss -40 C | 350 | 201.6 | 178.3 | 1.13 | 225.7 | 179.1 | 1.26 | 1.18 | 1.35 | 12.1 | 1.92 |
+| tt | 50 | 140 | 135 | 1.038 | 144 | 156 | 0.923 | 1.64 | 2.22 | 28.6 | 2.73 |
+| tt | 100 | 140 | 143 | 0.978 | 165 | 155 | 1.062 | 1.63 | 1.80 | 10.8 | 3.48 |
+| tt | 350 | 144 | 153 | 0.943 | 153 | 158 | 0.969 | 1.62 | 1.72 | 6.8 | 7.46 |
+| ss 125 C | 50 | 194 | 181 | 1.074 | 185 | 215 | 0.861 | 1.49 | 2.24 | 52.4 | 2.19 |
+| ss 125 C | 100 | 195 | 186 | 1.049 | 230 | 212 | 1.083 | 1.48 | 1.84 | 26.8 | 2.66 |
+| ss 125 C | 350 | 204 | 201 | 1.014 | 233 | 213 | 1.095 | 1.46 | 1.60 | 12.3 | 5.24 |
+| ss -40 C | 50 | 202 | 183 | 1.103 | 182 | 214 | 0.850 | 1.45 | 2.20 | 55.0 | 2.29 |
+| ss -40 C | 100 | 201 | 195 | 1.032 | 225 | 214 | 1.051 | 1.45 | 1.80 | 25.6 | 2.78 |
+| ss -40 C | 350 | 204 | 205 | 0.995 | 222 | 212 | 1.045 | 1.44 | 1.57 | 10.9 | 5.37 |
+| ff 125 C | 50 | 102 | 104 | 0.973 | 116 | 119 | 0.977 | 1.80 | 2.21 | 15.7 | 3.14 |
+| ff 125 C | 100 | 102 | 111 | 0.921 | 124 | 120 | 1.035 | 1.80 | 1.94 | 7.9 | 4.23 |
+| ff 125 C | 350 | 110 | 120 | 0.917 | 117 | 123 | 0.947 | 1.77 | 1.87 | 4.8 | 10.23 |
+| ff -40 C | 50 | 97 | 104 | 0.931 | 107 | 114 | 0.936 | 1.80 | 2.14 | 12.6 | 5.91 |
+| ff -40 C | 100 | 96 | 110 | 0.874 | 113 | 116 | 0.981 | 1.79 | 1.94 | 6.4 | 7.78 |
+| ff -40 C | 350 | 100 | 114 | 0.876 | 103 | 116 | 0.885 | 1.77 | 1.87 | 4.0 | 12.65 |
 
-Every edge lies between 133 and 226 ns, inside the 75 to 300 ns limits. The following figures miss the specification's limits.
+Every edge lies between 96 and 233 ns, inside the 75 to 300 ns limits, tr/tf lies between 0.850 and 1.103 on both lines, and the J to K crossing lies between 1.44 and 1.80 V at every corner and load. The following figures miss the specification's limits, and both misses are those of the later work.
 
-- The K to J crossing is above 2.0 V at 50 pF (2.13 V at tt and at 125 C, 2.02 V at -40 C), and D- tr/tf is 0.79 at ss, 125 C and 50 pF. D- rises on the pull-up before the loop acts. Finding 1 of the design review predicts these misses, and the pull-up compensation is the remedy.
-- The paired skew exceeds 10 ns at 50 and 100 pF at every corner and at 350 pF at ss (14.2 ns at 125 C, 12.1 ns at -40 C). The edges driven by the amplifiers reach their 10% point 48 to 105 ns after the enable step, because one unit of current must first charge 0.5 to 1 pF of output gate to threshold, while the D- rise reaches it after 10 to 58 ns on the pull-up. Finding 2 predicts this, and the kicker is the remedy.
-- The J to K crossing is below 1.3 V at ss and -40 C (1.18 to 1.24 V), a miss that neither finding names. At that corner P4 is 24% weaker than N4 (section 3) and the clamp window sits 58 mV high (section 4), so SUM travels 0.27 V from the upper clamp before the tail-down amplifier turns, against 0.16 V for the other side. PDRV then starts later and must fall further than NDRV must rise, and D- falls before D+ rises.
-- D- tr/tf is 1.23 and 1.26 at ss, -40 C, 100 and 350 pF. The 10% point of the D- rise is reached on the pull-up during the PDRV dead time, so the rise time holds part of the dead time.
-- The output stage slews beyond the loop after each dead time. While SUM sits at the far clamp the amplifier charges the output gate at its full tail current, and when the pad starts to move the gate has overshot, so the pad runs up to 2.8 times its mean slope for 10 to 30 ns and SUM rings once or twice. The loop of two integrators (the output gate and the load) has little damping, because the gate-drain capacitance of N4 and P4 is small next to the gate node (0.03 and 0.07 pF against 0.54 and 0.56 pF below threshold, tt) and the clamp conducts little near CNTR. The overshoot falls with load (1.4 to 1.9 at 350 pF). The kicker, which starts each gate near its threshold, removes most of the overshoot.
+- The K to J crossing is above 2.0 V at 50 pF at every corner (2.14 to 2.24 V). D- rises on the pull-up before the loop acts. Finding 1 of the design review predicts this miss, and the pull-up compensation is the remedy.
+- The skew exceeds 10 ns at 50 and 100 pF at tt and ss, at 350 pF at ss (12.3 ns at 125 C, 10.9 ns at -40 C) and at 50 pF at ff (15.7 and 12.6 ns). The edges driven by the amplifiers reach their 10% point 30 to 105 ns after the data step, because one unit of current must first charge 0.5 to 1 pF of output gate to threshold, while the D- rise reaches it after 10 to 58 ns on the pull-up. Finding 2 predicts this, and the kicker is the remedy.
 
-The fast corner is outside sign-off, but the same runs at ff show how far the window drift reaches. At 3.6 V and 125 C, D+ tr/tf is 0.61 to 0.65 and the crossings are 2.36 to 2.51 V, because CP1 conducts 5.7 uA at CNTR and takes up to half of P1 through a falling edge, and the tail-up amplifier cannot turn fully below the upper clamp level of +0.10 V. At 3.6 V and -40 C, D+ tr/tf is 1.23 to 1.29, with CN1 at 3.8 uA near CNTR. These corners need BIAS to place the clamp references so that the window tracks CNTR over temperature.
+The first release, run the same way, missed tr/tf at ff (0.61 to 0.70 at 125 C and 1.23 to 1.37 at -40 C) and the J to K crossing at ss and -40 C (1.18 to 1.23 V), for the reason of section 4.1. Its peak PAD current into 350 pF was 9.00 mA at tt, 12.97 mA at ff and 125 C and 13.66 mA at ff and -40 C. RD lowers these to 7.46, 10.23 and 12.65 mA. The output stage still slews beyond the loop for a short time after each dead time, because the amplifier charges the output gate at its full tail current while SUM travels from its resting point, and the gate has overshot when the pad starts to move. The kicker, which starts each gate near its threshold, is to remove that part.
 
 ## 8. Commands
 
-The sizing benches run on a scratch configuration that lists `oms_bias` and `oms_lsbuf_integrator` with `layout = ""` and the corners of `build/scratch/bias/bias.toml`. Each figure above comes from one of the following commands, with `--corner tt`, `ss`, `ss_cold`, `ff_cold` or `ff_hot`.
+Section 3 came from a scratch configuration that lists `oms_bias` and `oms_lsbuf_integrator` with `layout = ""` (not committed), run with `--corner tt`, `ss`, `ss_cold`, `ff_cold` or `ff_hot`. The other figures come from the benches through `omslope.study_bias.deck`, which puts the corner's model sections, temperature and supply in front of the schematics. Each figure above comes from one of the following commands.
 
 | Figures | Command |
 |---|---|
 | Section 3, output pair | `signoff sim build/scratch/lsbuf/lsbuf.toml output_sizing --schematic --corner ss` |
 | Section 3, gate capacitance | `signoff sim build/scratch/lsbuf/lsbuf.toml gatecap --schematic --corner tt` (scratch deck `build/scratch/lsbuf/gatecap.sp`) |
-| Section 4, clamp | `signoff sim build/scratch/lsbuf/lsbuf.toml clamp --schematic --corner ss` |
-| Section 4, clamp alternatives | `python3 build/scratch/lsbuf/clampscan.py` and `build/scratch/lsbuf/batch.sh` on variant schematics in `build/scratch/lsbuf/var/` |
-| Section 5, amplifiers | `signoff sim build/scratch/lsbuf/lsbuf.toml amplifier --schematic --corner ss` |
+| Section 4.1, clamp | `bench/clamp.sp` and `bench/clamp_leak.sp` through `omslope.study_bias.deck` at each corner, as `tests/test_sizing.py` runs them |
+| Section 4.2, RD and C1 | a scratch script (not committed) that runs `bench/edges.sp` through `omslope.study_bias.deck` on variant schematics, with a 0 V source in each PAD |
+| Section 5, amplifiers | `bench/amplifier.sp` through `omslope.study_bias.deck` at each corner |
 | Section 5, switch and pair alternatives | `build/scratch/lsbuf/batch.sh` and `python3 build/scratch/lsbuf/grid.py` on variant schematics, and `python3 build/scratch/lsbuf/wave.py` on the edge waveform for the unit currents in the cell |
-| Section 6, headroom | `signoff sim build/scratch/lsbuf/lsbuf.toml headroom --schematic --corner ss_cold` |
-| Section 7, gate-drain capacitance | `signoff sim build/scratch/lsbuf/lsbuf.toml gatecap --schematic --corner tt` |
-| Section 7, edges | `signoff sim build/scratch/lsbuf/lsbuf.toml edges_scratch --schematic --corner ss_cold --at cl=50p,100p,350p` (scratch deck `build/scratch/lsbuf/edges_scratch.sp`) and `python3 build/scratch/lsbuf/slope.py` on its waveform |
+| Section 6, headroom | `bench/headroom.sp` through `omslope.study_bias.deck` at tt and at ss, 125 C and -40 C |
+| Section 7, edges | the scratch script of section 4.2 on the committed schematics, with `omslope.edges` for the figures |
