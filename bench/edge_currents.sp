@@ -46,11 +46,20 @@ xc1    c1  0  cap_cmim  w=6u    l=115.55u
 vc1    c1  0  dc 0  ac 1
 
 *------------------------------------------------------------------------------
+* Damping resistor replica
+*------------------------------------------------------------------------------
+* RD of the LSBUF with its body on ground, read at 1 V in the operating point.
+* omslope.study_corners sets both replicas to the geometry of the variant.
+xrd    rd  0  0  rppd  w=1u  l=34.76u  b=0
+vrd    rd  0  dc 1
+
+*------------------------------------------------------------------------------
 * Transient
 *------------------------------------------------------------------------------
-* omslope.study_corners reads edge_currents.dat. The C1 current is not saved,
-* because ngspice reports a capacitor or resistor current vector that is not
-* zero between edges, so the study takes it from the charge balance at SUM.
+* omslope.study_corners reads edge_currents.dat. The C1 and RD currents are
+* not saved, because ngspice reports a capacitor or resistor current vector
+* that is not zero between edges. The study takes the C1 current from the
+* charge balance at SUM and the RD current from SUM less CNTR.
 .options noopiter
 .control
 save all @n.xdp.xp1.nsg13_hv_pmos[ids] @n.xdp.xn1.nsg13_hv_nmos[ids]
@@ -61,6 +70,11 @@ save all @n.xdp.xp1.nsg13_hv_pmos[ids] @n.xdp.xn1.nsg13_hv_nmos[ids]
 ac lin 1 1meg 1meg
 let c1_pf = abs(imag(i(vc1)))/(2*pi*1e6)*1e12
 print c1_pf
+
+* damping resistor
+op
+let rd_kohm = abs(v(rd)/i(vrd))*1e-3
+print rd_kohm
 
 * edges
 tran 1n 1834n

@@ -48,24 +48,48 @@ FIGHT_SHARE    = 0.01   # opposing output current of the driving one
 
 VARIANTS = {
     "release": "first release",
-    "repair":  "repaired BIAS",
+    "repair":  "repair",
 }
 
-# clamp references of each variant, put in place of the cell's own four
-REFERENCES = {
+# lines of each variant by cell, put in place of the cell's own. None removes
+# a line, and a line that the cell lacks goes in after the one listed before it.
+VARIANT_LINES = {
     "release": {
-        "XBN3": "XBN3  CBIAS_P  NBIAS1     VSS      VSS  sg13_hv_nmos  w=8u      l=2u    ng=20  m=1",
-        "XBN4": "XBN4  CNTR     CNTR       CBIAS_P  VSS  sg13_hv_nmos  w=3.2u    l=1u    ng=8   m=1",
-        "XBP3": "XBP3  CBIAS_N  PBIAS1     VDD      VDD  sg13_hv_pmos  w=31.36u  l=2u    ng=32  m=1",
-        "XBP4": "XBP4  CNTR     CNTR       CBIAS_N  VDD  sg13_hv_pmos  w=27.44u  l=0.5u  ng=28  m=1",
+        "oms_bias": {
+            "XBN3": "XBN3  CBIAS_P  NBIAS1     VSS      VSS  sg13_hv_nmos  w=8u      l=2u    ng=20  m=1",
+            "XBN4": "XBN4  CNTR     CNTR       CBIAS_P  VSS  sg13_hv_nmos  w=3.2u    l=1u    ng=8   m=1",
+            "XBP3": "XBP3  CBIAS_N  PBIAS1     VDD      VDD  sg13_hv_pmos  w=31.36u  l=2u    ng=32  m=1",
+            "XBP4": "XBP4  CNTR     CNTR       CBIAS_N  VDD  sg13_hv_pmos  w=27.44u  l=0.5u  ng=28  m=1",
+        },
+        "oms_lsbuf_integrator": {
+            "XCN1": "XCN1  VDD   CBIAS_N  SUM   VSS  sg13_hv_nmos  w=3.2u    l=1u    ng=8    m=1",
+            "XCP1": "XCP1  VSS   CBIAS_P  SUM   VDD  sg13_hv_pmos  w=27.44u  l=0.5u  ng=28   m=1",
+            "XRD":  None,
+            "XC1":  "XC1   SUM   PAD      cap_cmim  w=6u    l=110.05u",
+        },
     },
     "repair": {
-        "XBN3": "XBN3  CBIAS_P  NBIAS1     VSS      VSS  sg13_hv_nmos  w=8u      l=2u    ng=20  m=1",
-        "XBP4": "XBP4  CBIAS_P  CBIAS_P    PBIAS2   VDD  sg13_hv_pmos  w=82.32u  l=0.5u  ng=84  m=1",
-        "XBP3": "XBP3  CBIAS_N  PBIAS1     VDD      VDD  sg13_hv_pmos  w=31.36u  l=2u    ng=32  m=1",
-        "XBN4": "XBN4  CBIAS_N  CBIAS_N    NBIAS2   VSS  sg13_hv_nmos  w=19.2u   l=1u    ng=48  m=1",
+        "oms_bias": {
+            "XBN3": "XBN3  CBIAS_P  NBIAS1     VSS      VSS  sg13_hv_nmos  w=8u      l=2u    ng=20  m=1",
+            "XBN4": "XBN4  CBIAS_N  CBIAS_N    NBIAS2   VSS  sg13_hv_nmos  w=19.2u   l=0.6u  ng=48  m=1",
+            "XBP3": "XBP3  CBIAS_N  PBIAS1     VDD      VDD  sg13_hv_pmos  w=31.36u  l=2u    ng=32  m=1",
+            "XBP4": "XBP4  CBIAS_P  CBIAS_P    PBIAS2   VDD  sg13_hv_pmos  w=54.88u  l=0.5u  ng=56  m=1",
+        },
+        "oms_lsbuf_integrator": {
+            "XCN1": "XCN1  VDD   CBIAS_N  SUM   VSS  sg13_hv_nmos  w=6.4u    l=0.6u  ng=16   m=1",
+            "XCP1": "XCP1  VSS   CBIAS_P  SUM   VDD  sg13_hv_pmos  w=19.6u   l=0.5u  ng=20   m=1",
+            "XRD":  "XRD   SUM   CNTR  VSS  rppd  w=1u  l=34.76u  b=0",
+            "XC1":  "XC1   SUM   PAD      cap_cmim  w=6u    l=115.55u",
+        },
     },
 }
+
+LSBUF = "oms_lsbuf_integrator"
+
+# LSBUF devices with a replica of the same name in the bench
+REPLICAS = ("XC1", "XRD")
+
+FIGURES = ("c1_pf", "rd_kohm")
 
 COLUMNS = (
     "time", "v(dp)", "v(dm)", "v(dat)",
@@ -83,18 +107,18 @@ STRING_NODES = (
     ("NSTR",   "v_nstr"),
 )
 
+# RD terminals of the D+ LSBUF and their columns, body on VSS
+RD_NODES = (
+    ("SUM",  "v_sum"),
+    ("CNTR", "v_cntr"),
+)
+
 #------------------------------------------------------------------------------
 # vmax probes
 #------------------------------------------------------------------------------
 
 # existing benches that run BIAS enabled, scanned at every case
 SCANS = ("bias", "amplifier", "clamp")
-
-# runs of those that log the warning with the committed cells
-PROBES = (
-    ("amplifier", Case("tt", 25)),
-    ("clamp",     Case("ff", -40)),
-)
 
 VMAX_STEPS = (1e20, 1e30, 1e40, 1e50, 1e60)
 STRING     = ("XR1", "XR2", "XR3", "XR4")
@@ -109,39 +133,118 @@ WARNING = re.compile(
 # Cell variants
 #------------------------------------------------------------------------------
 
-def with_references(bias_text, variant):
-    """BIAS with the clamp references of the variant in place of its own."""
-    if variant not in REFERENCES:
+def cell_names():
+    return [path.stem for path in CELLS]
+
+
+def variant_lines(variant):
+    if variant not in VARIANT_LINES:
         raise StudyError(f"unknown variant {variant!r}")
-    lines  = REFERENCES[variant]
-    found  = {name: 0 for name in lines}
-    result = []
-    for line in bias_text.split("\n"):
-        words = line.split()
-        name  = words[0].upper() if words else ""
-        if name in lines:
-            found[name] += 1
+    return VARIANT_LINES[variant]
+
+
+def instance_name(line):
+    words = line.split()
+    return words[0].upper() if words else ""
+
+
+def with_variant(cell, text, variant):
+    """Cell text with the lines of the variant in place of its own."""
+    lines  = variant_lines(variant).get(cell, {})
+    order  = list(lines)
+    counts = {name: 0 for own in VARIANT_LINES.values() for name in own.get(cell, {})}
+    for line in text.split("\n"):
+        if instance_name(line) in counts:
+            counts[instance_name(line)] += 1
+
+    # a line that some variant lacks may be missing, any other must be there once
+    for name, count in counts.items():
+        optional = any(own.get(cell, {}).get(name) is None
+                       for own in VARIANT_LINES.values())
+        if count > 1 or (count == 0 and not optional):
+            raise StudyError(f"expected one {name} line in {cell}, found {count}")
+
+    follow = {}
+    for name in order:
+        if lines[name] is not None and counts[name] == 0:
+            if order.index(name) == 0:
+                raise StudyError(f"no line before {name} in {cell} to put it after")
+            follow.setdefault(order[order.index(name) - 1], []).append(name)
+
+    result, placed = [], set()
+
+    def put(name):
+        placed.add(name)
+        if lines.get(name) is not None:
             result.append(lines[name])
+        for later in follow.get(name, []):
+            put(later)
+
+    for line in text.split("\n"):
+        if instance_name(line) in counts:
+            put(instance_name(line))
         else:
             result.append(line)
-    for name, count in found.items():
-        if count != 1:
-            raise StudyError(f"expected one {name} line in BIAS, found {count}")
+    lost = [name for names in follow.values() for name in names if name not in placed]
+    if lost:
+        raise StudyError(f"no place in {cell} for {', '.join(lost)}")
     return "\n".join(result)
 
 
-def committed_variant(bias_text):
-    """Variant whose clamp references the cell holds, None for neither."""
-    for variant in REFERENCES:
-        if with_references(bias_text, variant).split() == bias_text.split():
+def committed_variant(texts):
+    """Variant whose lines the cells hold, None for neither."""
+    for variant in VARIANT_LINES:
+        if all(with_variant(cell, text, variant).split() == text.split()
+               for cell, text in texts.items()):
             return variant
     return None
 
 
+def committed_texts():
+    return {path.stem: path.read_text(encoding="utf-8") for path in CELLS}
+
+
 def cell_texts(variant):
-    texts    = [path.read_text(encoding="utf-8") for path in CELLS]
-    texts[0] = with_references(texts[0], variant)
-    return "\n".join(texts)
+    texts = committed_texts()
+    return "\n".join(with_variant(cell, text, variant) for cell, text in texts.items())
+
+
+def has_rd(variant):
+    return variant_lines(variant)[LSBUF].get("XRD") is not None
+
+
+def with_replicas(bench_text, variant):
+    """Bench with the C1 and RD replicas at the geometry of the variant."""
+    lines  = variant_lines(variant)[LSBUF]
+    result = bench_text.split("\n")
+    for name in REPLICAS:
+        hits = [number for number, line in enumerate(result) if instance_name(line) == name]
+        if len(hits) != 1:
+            raise StudyError(f"expected one {name.lower()} replica in the bench, "
+                             f"found {len(hits)}")
+        if lines.get(name) is None:
+            continue
+        _, model, wanted = instances(lines[name])[name]
+        _, held,  _      = instances(result[hits[0]])[name]
+        if held != model:
+            raise StudyError(f"the {name.lower()} replica is a {held}, not a {model}")
+        for key in ("w", "l"):
+            line, count = re.subn(rf"(\s{key}=)\S+", rf"\g<1>{wanted[key]}",
+                                  result[hits[0]], flags=re.IGNORECASE)
+            if count != 1:
+                raise StudyError(f"expected one {key}= on the {name.lower()} replica")
+            result[hits[0]] = line
+    return "\n".join(result)
+
+
+def damping_kohm(figures, variant):
+    """RD of the run in kOhm, None for a variant without RD."""
+    if "rd_kohm" not in figures:
+        raise StudyError("the run printed no rd_kohm figure")
+    value = figures["rd_kohm"]
+    if not (isinstance(value, float) and math.isfinite(value) and value > 0):
+        raise StudyError(f"RD of {value!r} kOhm is not a positive number")
+    return value if has_rd(variant) else None
 
 
 def with_load(bench_text, load_pf):
@@ -206,6 +309,7 @@ class Edge:
     i_p4:      float     # uA
     v_ndrv:    float     # V
     v_sgp4:    float     # V, VDD less PDRV
+    rd_kohm:   float = None   # kOhm, None without RD
 
     @property
     def name(self):
@@ -221,13 +325,24 @@ class Edge:
         return self.sense * (self.cp1 - self.cn1)
 
     @property
+    def rd_term(self):
+        """Current leaving SUM through RD with the edge, in uA, zero without RD."""
+        if self.rd_kohm is None:
+            return 0.0
+        return self.sense * self.sum_shift / self.rd_kohm * 1e3
+
+    @property
+    def accounted(self):
+        return self.unit_term + self.clamp_term + self.rd_term + self.sum_term
+
+    @property
     def model_slope(self):
-        return (self.unit_term + self.clamp_term + self.sum_term) / self.c1_pf
+        return self.accounted / self.c1_pf
 
     @property
     def residual(self):
-        """Current at SUM that the three terms leave out, in uA."""
-        return self.slope * self.c1_pf - (self.unit_term + self.clamp_term + self.sum_term)
+        """Current at SUM that the four terms leave out, in uA."""
+        return self.slope * self.c1_pf - self.accounted
 
     @property
     def opposing(self):
@@ -239,9 +354,11 @@ class Edge:
         return self.i_p4 if self.sense > 0 else self.i_n4
 
 
-def edge_figures(columns, c1_pf, vdd, sense, start, stop, high, low):
+def edge_figures(columns, c1_pf, vdd, sense, start, stop, high, low, rd_kohm=None):
     if not c1_pf > 0:
         raise StudyError(f"C1 of {c1_pf} pF is not positive")
+    if rd_kohm is not None and not (math.isfinite(rd_kohm) and rd_kohm > 0):
+        raise StudyError(f"RD of {rd_kohm} kOhm is not a positive number")
     wave = wave_of(columns)
     time = columns["time"]
     what = "D+ rise" if sense > 0 else "D+ fall"
@@ -279,10 +396,11 @@ def edge_figures(columns, c1_pf, vdd, sense, start, stop, high, low):
         i_p4      = mean("i_p4") * 1e6,
         v_ndrv    = mean("v_ndrv"),
         v_sgp4    = vdd - mean("v_pdrv"),
+        rd_kohm   = rd_kohm,
     )
 
 
-def both_edges(columns, c1_pf, vdd):
+def both_edges(columns, c1_pf, vdd, rd_kohm=None):
     wave = wave_of(columns)
     try:
         jk, kj = edges.transitions(wave)
@@ -290,15 +408,15 @@ def both_edges(columns, c1_pf, vdd):
         high   = edges.level_before(wave.time, wave.dp, kj, "D+ in K")
     except edges.EdgeError as failure:
         raise StudyError(str(failure)) from None
-    rise = edge_figures(columns, c1_pf, vdd, +1, jk, kj, high, low)
-    fall = edge_figures(columns, c1_pf, vdd, -1, kj, wave.time[-1], high, low)
+    rise = edge_figures(columns, c1_pf, vdd, +1, jk, kj, high, low, rd_kohm)
+    fall = edge_figures(columns, c1_pf, vdd, -1, kj, wave.time[-1], high, low, rd_kohm)
     return rise, fall
 
 
-def string_body(columns, body_v):
-    """Largest string-node voltage against the resistor body, and its node."""
+def string_body(columns, body_v, nodes=STRING_NODES):
+    """Largest node voltage against the resistor body, and its node."""
     worst = None
-    for node, name in STRING_NODES:
+    for node, name in nodes:
         for value in columns[name]:
             if worst is None or abs(value - body_v) > abs(worst[1]):
                 worst = (node, value - body_v)
@@ -311,7 +429,8 @@ def string_body(columns, body_v):
 # Rise/fall ratio
 #------------------------------------------------------------------------------
 
-TERMS = ("unit", "clamp", "rest")
+TERMS       = ("unit", "clamp", "rd", "rest")
+TERM_LABELS = {"unit": "unit", "clamp": "clamp", "rd": "RD", "rest": "rest"}
 
 
 @dataclass(frozen=True)
@@ -319,11 +438,12 @@ class Ratio:
     value: float
     unit:  float
     clamp: float
+    rd:    float
     rest:  float
 
     @property
     def dominant(self):
-        return dominant_term({"unit": self.unit, "clamp": self.clamp, "rest": self.rest})
+        return dominant_term({name: getattr(self, name) for name in TERMS})
 
 
 def dominant_term(factors):
@@ -341,7 +461,7 @@ def dominant_term(factors):
 
 
 def ratio(rise, fall):
-    """tr/tf and its factors from the unit currents, the clamps and the rest."""
+    """tr/tf and its factors from the unit currents, the clamps, RD and the rest."""
     for edge in (rise, fall):
         if not edge.slope > 0:
             raise StudyError(f"{edge.name} slope {edge.slope} V/us is not positive")
@@ -349,11 +469,20 @@ def ratio(rise, fall):
             raise StudyError(f"{edge.name} unit term {edge.unit_term} uA is not positive")
         if not edge.unit_term + edge.clamp_term > 0:
             raise StudyError(f"the clamps take the whole unit on the {edge.name}")
+        if not edge.unit_term + edge.clamp_term + edge.rd_term > 0:
+            raise StudyError(f"the clamps and RD take the whole unit on the {edge.name}")
+
+    def after_clamps(edge):
+        return 1 + edge.clamp_term / edge.unit_term
+
+    def after_rd(edge):
+        return 1 + edge.rd_term / (edge.unit_term + edge.clamp_term)
+
     value = fall.slope / rise.slope
     unit  = fall.unit_term / rise.unit_term
-    clamp = ((1 + fall.clamp_term / fall.unit_term)
-             / (1 + rise.clamp_term / rise.unit_term))
-    return Ratio(value, unit, clamp, value / (unit * clamp))
+    clamp = after_clamps(fall) / after_clamps(rise)
+    rd    = after_rd(fall) / after_rd(rise)
+    return Ratio(value, unit, clamp, rd, value / (unit * clamp * rd))
 
 
 @dataclass(frozen=True)
@@ -368,6 +497,7 @@ class Row:
     body:       tuple    # string node and its voltage against the body
     warnings:   int
     data_edges: tuple    # s, J to K and K to J of the D+ data
+    rd_body:    tuple = None   # RD node and its voltage against VSS, None without RD
 
     @property
     def ratio(self):
@@ -402,17 +532,25 @@ def worst(rows):
     return best
 
 
-def largest_clamp_share(rows):
-    """Edge whose clamp term is the largest share of its unit, and its row."""
+def largest_share(rows, measure):
+    """Edge whose term is the largest share of its unit, and its row."""
     if not rows:
         raise StudyError("no rows to compare")
     best = None
     for row in rows:
         for edge in row.edges:
-            share = abs(edge.clamp_term) / edge.unit_term
+            share = abs(measure(edge)) / edge.unit_term
             if best is None or share > best[0]:
                 best = (share, row, edge)
     return best
+
+
+def largest_clamp_share(rows):
+    return largest_share(rows, lambda edge: edge.clamp_term)
+
+
+def largest_rd_share(rows):
+    return largest_share(rows, lambda edge: edge.rd_term)
 
 
 def ratio_limits(text):
@@ -498,6 +636,18 @@ def string_lines(bias_text, model=None, body=None):
     return "\n".join(result)
 
 
+def rd_model(lsbuf_text, model):
+    """LSBUF with RD moved to another model, unchanged without RD."""
+    result = []
+    for line in lsbuf_text.split("\n"):
+        if instance_name(line) == "XRD":
+            line, count = re.subn(r"(\s)rppd\b", rf"\g<1>{model}", line, count=1)
+            if count != 1:
+                raise StudyError(f"garbled RD line: {line.strip()!r}")
+        result.append(line)
+    return "\n".join(result)
+
+
 def analysis_commands(bench_text):
     """Analysis commands of the bench's control section, in order."""
     commands, inside = [], False
@@ -548,9 +698,14 @@ def read_warnings(text):
     return Warnings(count, tuple(sorted(ends)), analysis, after)
 
 
-def end_node(bias_text, resistor, end):
-    nodes = instances(bias_text)[resistor][0]
-    return nodes[0] if end == "i1" else nodes[1]
+def end_node(texts, resistor, end):
+    """Node of the cells behind an inner terminal of a resistor."""
+    for text in texts.values():
+        found = instances(text)
+        if resistor in found:
+            nodes = found[resistor][0]
+            return nodes[0] if end == "i1" else nodes[1]
+    raise StudyError(f"no resistor {resistor} in the cells")
 
 
 def power(value):
@@ -587,13 +742,14 @@ def last_seconds(ledger_text, folders):
 def edge_jobs(bench_text):
     jobs, keys = [], []
     for variant in VARIANTS:
-        cells = cell_texts(variant)
+        cells    = cell_texts(variant)
+        replicas = with_replicas(bench_text, variant)
         for load_pf in LOADS_PF:
-            bench = with_load(bench_text, load_pf)
+            bench = with_load(replicas, load_pf)
             for case in CASES:
                 folder = RUNS / "edges" / f"{variant}_{load_pf:g}p_{case.folder}"
                 jobs.append((deck(cells, bench, case.corner, case.temp), str(folder),
-                             ("c1_pf",)))
+                             FIGURES))
                 keys.append((variant, load_pf, case, folder))
     return jobs, keys
 
@@ -603,13 +759,15 @@ def edge_rows(keys, results):
     for (variant, load_pf, case, folder), figures in zip(keys, results):
         columns    = read_table(Path(folder) / DATA_FILE)
         vdd        = spice.CORNERS[case.corner].vdd
-        rise, fall = both_edges(columns, figures["c1_pf"], vdd)
+        rise, fall = both_edges(columns, figures["c1_pf"], vdd,
+                                damping_kohm(figures, variant))
         timing     = edges.figures(wave_of(columns))
         log        = (Path(folder) / "run.log").read_text(encoding="utf-8", errors="replace")
+        rd_body    = string_body(columns, 0.0, RD_NODES) if has_rd(variant) else None
         rows.append(Row(variant, case, load_pf, rise, fall,
                         timing["tr_dp_ns"], timing["tf_dp_ns"],
                         string_body(columns, vdd), read_warnings(log).count,
-                        edges.transitions(wave_of(columns))))
+                        edges.transitions(wave_of(columns)), rd_body))
     return rows
 
 
@@ -623,30 +781,45 @@ class Probe:
     command:  str        # analysis command of the first warning
 
 
-def probe_jobs(vmax_kit):
-    cells = [path.read_text(encoding="utf-8") for path in CELLS]
-    kit   = kit_rppd()
-    jobs, keys = [], []
-    for bench, case in ((bench, case) for bench in SCANS for case in CASES):
-        bench_text = (REPOSITORY / "bench" / f"{bench}.sp").read_text(encoding="utf-8")
-        settings   = [(None, "VDD")]
-        if (bench, case) in PROBES:
-            settings += [(None, "VSS")]
-            settings += [(vmax, "VDD") for vmax in (vmax_kit,) + VMAX_STEPS]
-        for vmax, body in settings:
-            bias, extra = cells[0], ""
-            if body != "VDD":
-                bias = string_lines(bias, body=body)
-            if vmax is not None:
-                bias  = string_lines(bias, model="rppd_probe")
-                extra = probe_rppd(kit, vmax) + "\n"
-            text = extra + "\n".join([bias] + cells[1:])
-            name = f"{bench}_{case.folder}_{body.lower()}_"
-            name += "kit" if vmax is None else power(vmax)
-            folder = RUNS / "vmax" / name
-            jobs.append((deck(text, bench_text, case.corner, case.temp), str(folder)))
-            keys.append((bench, case, vmax, body, folder, analysis_commands(bench_text)))
-    return jobs, keys
+def probe_job(bench, case, vmax, body, texts, kit):
+    """Run of a scanned bench with the string bodies and the rppd card moved."""
+    bench_text = (REPOSITORY / "bench" / f"{bench}.sp").read_text(encoding="utf-8")
+    texts, extra = dict(texts), ""
+    if body != "VDD":
+        texts["oms_bias"] = string_lines(texts["oms_bias"], body=body)
+    if vmax is not None:
+        texts["oms_bias"] = string_lines(texts["oms_bias"], model="rppd_probe")
+        texts[LSBUF]      = rd_model(texts[LSBUF], "rppd_probe")
+        extra = probe_rppd(kit, vmax) + "\n"
+    text = extra + "\n".join(texts.values())
+    name = f"{bench}_{case.folder}_{body.lower()}_"
+    name += "kit" if vmax is None else power(vmax)
+    folder = RUNS / "vmax" / name
+    return ((deck(text, bench_text, case.corner, case.temp), str(folder)),
+            (bench, case, vmax, body, folder, analysis_commands(bench_text)))
+
+
+def scan_jobs():
+    """Every scanned bench at every case with the kit's card."""
+    texts, kit = committed_texts(), kit_rppd()
+    pairs = [probe_job(bench, case, None, "VDD", texts, kit)
+             for bench in SCANS for case in CASES]
+    return [job for job, _ in pairs], [key for _, key in pairs]
+
+
+def logging_runs(scans):
+    """Bench and case of the scan runs that log the warning, in scan order."""
+    return [(probe.bench, probe.case) for probe in scans
+            if probe.vmax is None and probe.body == "VDD" and probe.warnings.count]
+
+
+def probe_jobs(vmax_kit, chosen):
+    """Runs of the chosen scans with the bodies on VSS and with vmax set."""
+    texts, kit = committed_texts(), kit_rppd()
+    settings   = [(None, "VSS")] + [(vmax, "VDD") for vmax in (vmax_kit,) + VMAX_STEPS]
+    pairs = [probe_job(bench, case, vmax, body, texts, kit)
+             for bench, case in chosen for vmax, body in settings]
+    return [job for job, _ in pairs], [key for _, key in pairs]
 
 
 def probe_rows(keys):
@@ -695,26 +868,69 @@ def side(shift_v):
     return f"{millivolts:.0f} mV {'above' if shift_v > 0 else 'below'} CNTR"
 
 
+# what sets the ratio, by the term of the dominant factor
+SETTERS = {
+    "unit":  "the unit currents set",
+    "clamp": "the clamp currents set",
+    "rd":    "the current through RD sets",
+    "rest":  "the SUM term and the residual set",
+}
+
+
+def rd_text(edge):
+    """RD clause of an edge, empty without RD."""
+    if edge.rd_kohm is None:
+        return ""
+    leaving = edge.sum_shift / edge.rd_kohm * 1e3
+    if round(abs(leaving), 2) == 0:
+        return f", so RD ({edge.rd_kohm:.2f} kOhm) carries under 0.01 uA"
+    flow  = (f"draws {leaving:.2f} uA from SUM" if leaving > 0
+             else f"feeds {-leaving:.2f} uA into SUM")
+    sense = "with" if edge.rd_term > 0 else "against"
+    return f", so RD ({edge.rd_kohm:.2f} kOhm) {flow} {sense} the edge"
+
+
 def mechanism(row):
     rise, fall, share = row.rise, row.fall, row.ratio
-    names = {"unit": "the unit currents", "clamp": "the clamp currents",
-             "rest": "the SUM term and the residual"}
+    damped = rise.rd_kohm is not None
+    terms  = (f"The clamp term is {percent(rise.clamp_term / rise.unit_term)} of the "
+              f"unit on the rise and {percent(fall.clamp_term / fall.unit_term)} on the "
+              "fall")
+    if damped:
+        terms += (f", and the RD term {percent(rise.rd_term / rise.unit_term)} and "
+                  f"{percent(fall.rd_term / fall.unit_term)}")
+    factors = f"the clamps {share.clamp:.3f}"
+    if damped:
+        factors += f", RD {share.rd:.3f}"
     return " ".join([
         f"At {row.case.label} the {VARIANTS[row.variant]} has tr/tf {share.value:.2f} "
         f"at {row.load_pf:g} pF, with the rise at {rise.slope:.1f} V/us and the fall "
         f"at {fall.slope:.1f} V/us.",
         f"On the rise N1 draws {rise.unit:.2f} uA from SUM. CN1 feeds "
         f"{rise.cn1:.2f} uA back against the edge and CP1 draws {rise.cp1:.2f} uA "
-        f"with it, while SUM sits {side(rise.sum_shift)}.",
+        f"with it, while SUM sits {side(rise.sum_shift)}{rd_text(rise)}.",
         f"On the fall P1 feeds {fall.unit:.2f} uA into SUM. CP1 draws "
         f"{fall.cp1:.2f} uA away against the edge and CN1 feeds {fall.cn1:.2f} uA "
-        f"with it, while SUM sits {side(fall.sum_shift)}.",
-        f"The clamp term is {percent(rise.clamp_term / rise.unit_term)} of the "
-        f"unit on the rise and {percent(fall.clamp_term / fall.unit_term)} on the "
-        f"fall. The unit currents alone give a factor of {share.unit:.3f}, the clamps "
-        f"{share.clamp:.3f} and the rest {share.rest:.3f}, so {names[share.dominant]} "
-        "set the ratio.",
+        f"with it, while SUM sits {side(fall.sum_shift)}{rd_text(fall)}.",
+        f"{terms}. The unit currents alone give a factor of {share.unit:.3f}, "
+        f"{factors} and the rest {share.rest:.3f}, so {SETTERS[share.dominant]} "
+        "the ratio.",
     ])
+
+
+def limit_text(rows, limits):
+    """Which runs of each variant lie outside the specification's limits."""
+    parts = []
+    for variant, label in VARIANTS.items():
+        own     = select(rows, variant)
+        outside = [row for row in own if not limits[0] <= row.ratio.value <= limits[1]]
+        if not outside:
+            parts.append(f"All {len(own)} runs of the {label} lie inside them.")
+            continue
+        names = ", ".join(f"{row.case.label} at {row.load_pf:g} pF" for row in outside)
+        parts.append(f"Of the {len(own)} runs of the {label}, {len(outside)} lie "
+                     f"outside them ({names}).")
+    return " ".join(parts)
 
 
 def percent(share):
@@ -730,8 +946,8 @@ def seconds_text(seconds):
 # Report
 #------------------------------------------------------------------------------
 
-def design_section(out, bias_text):
-    committed = committed_variant(bias_text)
+def design_section(out, texts):
+    committed = committed_variant(texts)
     out.append("## 1. Design")
     out.append("")
     out.append(
@@ -743,33 +959,45 @@ def design_section(out, bias_text):
         "from it, so CN1 slows the rise and speeds the fall, and CP1 does the reverse.")
     out.append("")
     out.append(
-        "The study runs two BIAS cells. In the first release, CBIAS_N is CNTR plus "
-        "the source-gate voltage of the PMOS diode BP4, and CBIAS_P is CNTR less the "
-        "gate-source voltage of the NMOS diode BN4, so that the gate of each clamp "
-        "is set by a device of the other type. In the repair, the clamp references "
-        "are diodes of the clamp's own type on the string taps one drop beyond CNTR "
-        "(BN4 on NBIAS2 for CN1, BP4 on PBIAS2 for CP1).")
+        "The study runs two variants of BIAS and the LSBUF. In the first release, "
+        "CBIAS_N is CNTR plus the source-gate voltage of the PMOS diode BP4, and "
+        "CBIAS_P is CNTR less the gate-source voltage of the NMOS diode BN4, so that "
+        "the gate of each clamp is set by a device of the other type. In the repair, "
+        "the clamp references are replica diodes of the clamp's own type and length "
+        "on the string taps one drop beyond CNTR (BN4 on NBIAS2 for CN1, BP4 on "
+        "PBIAS2 for CP1), and CN1, CP1 and C1 are resized.")
     out.append("")
-    out.append("The following table gives the clamp-reference lines of both cells, "
-               "which the command puts in place of those of `cells/oms_bias.spice`.")
+    out.append(
+        "The repair also adds RD, an `rppd` from SUM to CNTR. RD carries no current "
+        "while SUM sits at CNTR, and during an edge it carries SUM less CNTR over its "
+        "resistance. It damps the loop of the output gate and the pad, which in the "
+        "first release was damped by the clamp current.")
     out.append("")
-    release = instances(with_references(bias_text, "release"))
-    repair  = instances(with_references(bias_text, "repair"))
-    lines   = []
-    for name in REFERENCES["release"]:
-        old_nodes, model, old = release[name]
-        new_nodes, _,     new = repair[name]
-        lines.append([f"`{name}`", f"`{model}`", " ".join(old_nodes), " ".join(new_nodes),
-                      f"{old['w']} / {old['l']}", f"{new['w']} / {new['l']}"])
-    out.append(table(["Device", "Model", "Nodes, first release", "Nodes, repair",
+    out.append("The following table gives the lines of both variants, which the "
+               "command puts in place of those in `cells/`.")
+    out.append("")
+    lines = []
+    for cell in cell_names():
+        for name in VARIANT_LINES["release"].get(cell, {}):
+            held = {}
+            for variant in VARIANTS:
+                line = VARIANT_LINES[variant][cell][name]
+                held[variant] = None if line is None else instances(line)[name]
+            model = next(entry[1] for entry in held.values() if entry is not None)
+            cells = [f"`{cell}`", f"`{name}`", f"`{model}`"]
+            cells += ["none" if entry is None else " ".join(entry[0])
+                      for entry in held.values()]
+            cells += ["none" if entry is None else f"{entry[2]['w']} / {entry[2]['l']}"
+                      for entry in held.values()]
+            lines.append(cells)
+    out.append(table(["Cell", "Device", "Model", "Nodes, first release", "Nodes, repair",
                       "w / l, first release", "w / l, repair"], lines))
     out.append("")
     if committed is None:
-        out.append("The committed `cells/oms_bias.spice` holds neither set of clamp "
-                   "references.")
+        out.append("The cells in `cells/` that the command read hold neither variant.")
     else:
-        out.append(f"The committed `cells/oms_bias.spice` holds the clamp references "
-                   f"of the {VARIANTS[committed]}.")
+        out.append(f"The cells in `cells/` that the command read hold the "
+                   f"{VARIANTS[committed]}.")
     out.append("")
 
 
@@ -784,8 +1012,10 @@ def method_section(out, edge_seconds, probe_seconds, data_edges):
         f"{1e9 * data_edges[1]:.1f} ns) and saves the device currents of the D+ "
         "LSBUF by instance, so it runs on the schematic. Every case uses the "
         "`cornerMOShv`, `cornerRES` and `cornerCAP` sections of its corner "
-        f"({supplies}). C1 is measured in the same run on a replica "
-        "of the kit's `cap_cmim`. The edge times are those of `omslope.edges` on the "
+        f"({supplies}). C1 is measured in the same run on a replica of the kit's "
+        "`cap_cmim` at the geometry of the variant, and RD on a replica of the kit's "
+        "`rppd` held at 1 V in the operating point. The RD figure of a variant without "
+        "RD is not used. The edge times are those of `omslope.edges` on the "
         "same waveform. Currents and voltages are time averages over the 10-90% span "
         "of each edge, and the slope is the 10-90% swing over that span, so that "
         "tr/tf equals the fall slope over the rise slope.")
@@ -793,19 +1023,23 @@ def method_section(out, edge_seconds, probe_seconds, data_edges):
     out.append(
         "The charge balance at SUM gives the slope. The unit term is the unit of the "
         "enabled side less that of the other side. The clamp term is CP1 less CN1 on "
-        "the rise and CN1 less CP1 on the fall. The SUM term is C1 times the SUM "
-        "slope over the span, in the sense of the edge. The predicted slope is the sum "
-        "of the three over C1, and the residual is the current at SUM that the three "
-        "leave out (for example the gates of P7 and N7 and the junctions at SUM). The ratio tr/tf "
-        "then splits into a unit factor (fall unit term over rise unit term), a clamp "
-        "factor (1 + clamp term / unit term of the fall, over that of the rise) and a "
-        "rest factor that holds the SUM term and the residual. The factor farthest "
-        "from one on a log scale is named as the term that sets the ratio.")
+        "the rise and CN1 less CP1 on the fall. The RD term is the current that "
+        "leaves SUM through RD (SUM less CNTR over RD) on the rise and the current "
+        "that enters SUM through it on the fall. It is zero for a variant without RD. "
+        "The SUM term is C1 times the SUM slope over the span, in the sense of the "
+        "edge. The predicted slope is the sum of the four terms over C1, and the "
+        "residual is the current at SUM that they leave out (for example the gates of "
+        "P7 and N7 and the junctions at SUM). The ratio tr/tf then splits into a unit "
+        "factor (fall unit term over rise unit term), a clamp factor (1 + clamp term / "
+        "unit term of the fall, over that of the rise), an RD factor (1 + RD term / "
+        "(unit term + clamp term) of the fall, over that of the rise) and a rest factor "
+        "that holds the SUM term and the residual. The factor farthest from one on a "
+        "log scale is named as the term that sets the ratio.")
     out.append("")
     out.append(
         f"The command makes {len(edge_seconds) + len(probe_seconds)} ngspice runs of "
         f"one thread each. The {len(edge_seconds)} runs of `bench/edge_currents.sp` "
-        f"({len(VARIANTS)} BIAS cells, {len(LOADS_PF)} loads, {len(CASES)} cases) took "
+        f"({len(VARIANTS)} variants, {len(LOADS_PF)} loads, {len(CASES)} cases) took "
         f"{seconds_text(edge_seconds)} each, and the {len(probe_seconds)} runs of "
         f"section 7 took {seconds_text(probe_seconds)} each, as the run ledger records.")
     out.append("")
@@ -814,7 +1048,7 @@ def method_section(out, edge_seconds, probe_seconds, data_edges):
 def times_section(out, rows, limits):
     out.append("## 3. Edge times")
     out.append("")
-    out.append("The following table gives the D+ edge times of both BIAS cells at both "
+    out.append("The following table gives the D+ edge times of both variants at both "
                "loads.")
     out.append("")
     lines = []
@@ -835,7 +1069,7 @@ def times_section(out, rows, limits):
                      f"to {greatest.ratio.value:.3f} ({greatest.case.label})")
     out.append(f"At {MAIN_LOAD_PF} pF tr/tf runs for {' and for '.join(spans)}. The "
                f"specification's limits are {limits[0]:g} and {limits[1]:g} "
-               f"(`{RATIO_SPEC}`).")
+               f"(`{RATIO_SPEC}`). {limit_text(rows, limits)}")
     out.append("")
     changes = []
     for variant in VARIANTS:
@@ -858,32 +1092,37 @@ def currents_section(out, rows):
     out.append("## 4. Currents at SUM")
     out.append("")
     for variant, label in VARIANTS.items():
-        out.append(f"The following table gives the currents at SUM of the {label} at "
-                   f"{MAIN_LOAD_PF} pF in uA, with the slope they predict and the "
-                   "measured slope in V/us.")
+        text = (f"The following table gives the currents at SUM of the {label} at "
+                f"{MAIN_LOAD_PF} pF in uA, with the slope they predict and the "
+                "measured slope in V/us.")
+        if not has_rd(variant):
+            text += f" The {label} has no RD, so its RD term is zero."
+        out.append(text)
         out.append("")
         lines = []
         for case in CASES:
             row = find(rows, variant, MAIN_LOAD_PF, case)
             for edge in row.edges:
+                resistance = "none" if edge.rd_kohm is None else f"{edge.rd_kohm:.2f}"
                 lines.append([
                     case.label, edge.name, f"{edge.unit:.2f}", f"{edge.other:.3f}",
                     f"{edge.cn1:.2f}", f"{edge.cp1:.2f}", f"{edge.clamp_term:+.2f}",
-                    f"{edge.sum_term:+.2f}", f"{edge.residual:+.2f}", f"{edge.c1_pf:.3f}",
+                    resistance, f"{edge.rd_term:+.2f}", f"{edge.sum_term:+.2f}",
+                    f"{edge.residual:+.2f}", f"{edge.c1_pf:.3f}",
                     f"{edge.model_slope:.2f}", f"{edge.slope:.2f}"])
         out.append(table(["Case", "Edge", "Unit", "Other unit", "CN1", "CP1",
-                          "Clamp term", "SUM term", "Residual", "C1 (pF)",
-                          "Predicted slope", "Slope"], lines))
+                          "Clamp term", "RD (kOhm)", "RD term", "SUM term", "Residual",
+                          "C1 (pF)", "Predicted slope", "Slope"], lines))
         out.append("")
     size, row, edge = largest_edge(rows, lambda edge: abs(edge.residual))
     share = size / (edge.slope * edge.c1_pf)
     text  = (f"The largest residual is {size:.2f} uA ({VARIANTS[row.variant]}, "
              f"{row.case.label}, {edge.name}), {100 * share:.1f}% of the current in C1")
     if share < RESIDUAL_SHARE:
-        text += ", so the three terms account for the slope."
+        text += ", so the unit, clamp, RD and SUM terms account for the slope."
     else:
-        text += (f", more than {100 * RESIDUAL_SHARE:.0f}%, so the three terms leave "
-                 "part of the slope unexplained.")
+        text += (f", more than {100 * RESIDUAL_SHARE:.0f}%, so the unit, clamp, RD and "
+                 "SUM terms leave part of the slope unexplained.")
     out.append(text)
     out.append("")
 
@@ -920,7 +1159,7 @@ def window_section(out, rows):
                 lines.append([label, case.label, edge.name, f"{edge.driving:.0f}",
                               f"{edge.opposing:.2g}", f"{edge.v_ndrv:.3f}",
                               f"{edge.v_sgp4:.3f}"])
-    out.append(table(["BIAS", "Case", "Edge", "Driving (uA)", "Opposing (uA)",
+    out.append(table(["Variant", "Case", "Edge", "Driving (uA)", "Opposing (uA)",
                       "NDRV (V)", "VDD - PDRV (V)"], lines))
     out.append("")
     size, row, edge = largest_edge(rows, lambda edge: edge.opposing)
@@ -948,9 +1187,10 @@ def ratio_section(out, rows):
             for case in CASES:
                 share = find(rows, variant, load_pf, case).ratio
                 lines.append([label, case.label, f"{share.value:.3f}", f"{share.unit:.3f}",
-                              f"{share.clamp:.3f}", f"{share.rest:.3f}", share.dominant])
-        out.append(table(["BIAS", "Case", "tr/tf", "Unit factor", "Clamp factor",
-                          "Rest factor", "Sets the ratio"], lines))
+                              f"{share.clamp:.3f}", f"{share.rd:.3f}", f"{share.rest:.3f}",
+                              TERM_LABELS[share.dominant]])
+        out.append(table(["Variant", "Case", "tr/tf", "Unit factor", "Clamp factor",
+                          "RD factor", "Rest factor", "Sets the ratio"], lines))
         out.append("")
     out.append(f"The following paragraphs take the extremes of tr/tf at {MAIN_LOAD_PF} pF.")
     out.append("")
@@ -960,15 +1200,19 @@ def ratio_section(out, rows):
             out.append(mechanism(row))
             out.append("")
         share, row, edge = largest_clamp_share(own)
-        far = worst(own)
-        out.append(
-            f"In the {VARIANTS[variant]} the clamp term reaches {100 * share:.0f}% of the "
-            f"unit ({row.case.label}, {edge.name}), and the ratio farthest from one is "
-            f"{far.ratio.value:.3f} at {far.case.label}.")
+        far  = worst(own)
+        text = (f"In the {VARIANTS[variant]} the clamp term reaches {100 * share:.0f}% of "
+                f"the unit ({row.case.label}, {edge.name})")
+        if has_rd(variant):
+            share, row, edge = largest_rd_share(own)
+            text += (f", the RD term {100 * share:.0f}% ({row.case.label}, "
+                     f"{edge.name})")
+        out.append(f"{text}, and the ratio farthest from one is "
+                   f"{far.ratio.value:.3f} at {far.case.label}.")
         out.append("")
 
 
-def vmax_section(out, rows, probes, bias_text, vmax_kit):
+def vmax_section(out, rows, probes, texts, vmax_kit):
     out.append("## 7. rppd vmax warnings")
     out.append("")
     origin = ("sets no vmax, so the default of the model source "
@@ -979,11 +1223,12 @@ def vmax_section(out, rows, probes, bias_text, vmax_kit):
         "\"V(i1,c) voltage is greater than specified by vmax\" (and the same for i2) "
         "when an inner terminal node (i1 behind terminal 1, i2 behind terminal 2) "
         "differs from the body node c by more than vmax. The card `res_rppd` in "
-        f"`resistors_mod.lib` {origin}, which is {power(vmax_kit[0])} V.")
+        f"`resistors_mod.lib` {origin}, which is {power(vmax_kit[0])} V. The string "
+        "resistors of BIAS and RD of the repair are `rppd`.")
     out.append("")
     out.append(
         "The following table gives the number of warnings that the existing benches "
-        "with BIAS enabled log at each case, with the committed cells and the kit's "
+        "with BIAS enabled log at each case, with the cells in `cells/` and the kit's "
         "card.")
     out.append("")
     lines = []
@@ -996,15 +1241,26 @@ def vmax_section(out, rows, probes, bias_text, vmax_kit):
         lines.append(cells)
     out.append(table(["Bench"] + [case.label for case in CASES], lines))
     out.append("")
+    chosen = logging_runs(probes)
+    if not chosen:
+        out.append("No run of the scan logs the warning, so no probe runs were made.")
+        out.append("")
+    else:
+        probe_tables(out, probes, chosen, texts)
+    body_table(out, rows, probes, vmax_kit)
+
+
+def probe_tables(out, probes, chosen, texts):
     out.append(
         "The following table gives the warnings of the runs that log them, with the "
         "kit's card, with the string bodies on VSS instead of VDD, and with a copy of "
-        "the kit's `rppd` whose card sets vmax to each value.")
+        "the kit's `rppd` whose card sets vmax to each value, used for the string "
+        "resistors and RD.")
     out.append("")
     lines = []
-    for probe in (probe for probe in probes if (probe.bench, probe.case) in PROBES):
+    for probe in (probe for probe in probes if (probe.bench, probe.case) in chosen):
         model = "kit card" if probe.vmax is None else f"vmax = {power(probe.vmax)} V"
-        ends  = ", ".join(f"{name} {end} ({end_node(bias_text, name, end)})"
+        ends  = ", ".join(f"{name} {end} ({end_node(texts, name, end)})"
                           for name, end in probe.warnings.ends) or "none"
         where = (f"{probe.warnings.analysis} ({probe.command})"
                  if probe.warnings.analysis else "none")
@@ -1013,7 +1269,7 @@ def vmax_section(out, rows, probes, bias_text, vmax_kit):
     out.append(table(["Bench", "Case", "Model", "Body", "Warnings", "Analysis",
                       "Terminals (node)"], lines))
     out.append("")
-    for bench, case in PROBES:
+    for bench, case in chosen:
         group = [probe for probe in probes if probe.bench == bench and probe.case == case]
         kit   = next(probe for probe in group if probe.vmax is None and probe.body == "VDD")
         vss   = next(probe for probe in group if probe.vmax is None and probe.body == "VSS")
@@ -1025,7 +1281,7 @@ def vmax_section(out, rows, probes, bias_text, vmax_kit):
         if kit.warnings.count:
             text += (f", all in analysis {kit.warnings.analysis} (`{kit.command}`), "
                      f"and the log line after them is \"{kit.warnings.after}\"")
-        text += f". With the bodies on VSS it logs {vss.warnings.count}."
+        text += f". With the string bodies on VSS it logs {vss.warnings.count}."
         if trips and quiet and max(trips) < min(quiet):
             text += (f" The voltage that trips the warning lies between "
                      f"{power(max(trips))} V and {power(min(quiet))} V. No node of "
@@ -1037,33 +1293,43 @@ def vmax_section(out, rows, probes, bias_text, vmax_kit):
                      "the quiet ones.")
         out.append(text)
         out.append("")
+
+
+def body_table(out, rows, probes, vmax_kit):
     out.append(
         "The following table gives the largest voltage of a string node against the "
-        f"resistor body (VDD) over the whole transient of each edge-current run at "
-        f"{MAIN_LOAD_PF} pF, and the warnings that the run logged.")
+        "string body (VDD) and of an RD terminal against the RD body (VSS) over the "
+        f"whole transient of each edge-current run at {MAIN_LOAD_PF} pF, and the "
+        "warnings that the run logged.")
     out.append("")
     lines = []
     for variant, label in VARIANTS.items():
         for case in CASES:
             row = find(rows, variant, MAIN_LOAD_PF, case)
-            lines.append([label, case.label, row.body[0], f"{row.body[1]:+.3f}",
-                          str(row.warnings)])
-    out.append(table(["BIAS", "Case", "Node", "Against body (V)", "vmax warnings"], lines))
+            rd  = ["none", "none"] if row.rd_body is None else [
+                row.rd_body[0], f"{row.rd_body[1]:+.3f}"]
+            lines.append([label, case.label, row.body[0], f"{row.body[1]:+.3f}"] + rd
+                         + [str(row.warnings)])
+    out.append(table(["Variant", "Case", "String node", "Against VDD (V)", "RD node",
+                      "Against VSS (V)", "vmax warnings"], lines))
     out.append("")
-    largest = max(abs(row.body[1]) for row in rows)
+    largest = max(abs(voltage) for row in rows
+                  for _, voltage in (row.body, row.rd_body or ("", 0.0)))
     vss     = [probe.warnings.count for probe in probes
                if probe.vmax is None and probe.body == "VSS"]
-    verdict = ("does not remove them" if all(vss) else
-               "removes them in some of the probes" if any(vss) else "removes them")
-    out.append(
-        f"At the solution the largest terminal-to-body voltage is {largest:.2f} V, "
-        f"{power(vmax_kit[0] / largest)} times below vmax, so the model is used inside "
-        "its range. The warnings come from evaluations on the way to a solution that "
-        f"every run reaches, and moving the bodies to VSS {verdict}.")
+    text    = (f"At the solution the largest terminal-to-body voltage is {largest:.2f} V, "
+               f"{power(vmax_kit[0] / largest)} times below vmax, so the model is used "
+               "inside its range.")
+    if vss:
+        verdict = ("does not remove them" if all(vss) else
+                   "removes them in some of the probes" if any(vss) else "removes them")
+        text += (" The warnings come from evaluations on the way to a solution that "
+                 f"every run reaches, and moving the string bodies to VSS {verdict}.")
+    out.append(text)
     out.append("")
 
 
-def render(rows, probes, edge_seconds, probe_seconds, bias_text, vmax_kit, limits):
+def render(rows, probes, edge_seconds, probe_seconds, texts, vmax_kit, limits):
     out = [
         f"<!-- Generated by `{COMMAND}` from bench/edge_currents.sp, the cells and the "
         "kit's rppd model. Edit those and rerun the command. -->",
@@ -1075,13 +1341,13 @@ def render(rows, probes, edge_seconds, probe_seconds, bias_text, vmax_kit, limit
         "kit's model files.",
         "",
     ]
-    design_section(out, bias_text)
+    design_section(out, texts)
     method_section(out, edge_seconds, probe_seconds, rows[0].data_edges)
     times_section(out, rows, limits)
     currents_section(out, rows)
     window_section(out, rows)
     ratio_section(out, rows)
-    vmax_section(out, rows, probes, bias_text, vmax_kit)
+    vmax_section(out, rows, probes, texts, vmax_kit)
     return "\n".join(out)
 
 
@@ -1096,18 +1362,23 @@ def main(arguments=None):
 
     try:
         bench_text = BENCH.read_text(encoding="utf-8")
-        bias_text  = CELLS[0].read_text(encoding="utf-8")
+        texts      = committed_texts()
         limits     = ratio_limits(LIMITS.read_text(encoding="utf-8"))
         vmax_kit   = kit_vmax()
-        edge_list,  edge_keys  = edge_jobs(bench_text)
-        probe_list, probe_keys = probe_jobs(vmax_kit[0])
-        results = spice.run_many(edge_list + probe_list)
+        edge_list, edge_keys = edge_jobs(bench_text)
+        scan_list, scan_keys = scan_jobs()
+        results = spice.run_many(edge_list + scan_list)
         rows    = edge_rows(edge_keys, results[:len(edge_list)])
-        probes  = probe_rows(probe_keys)
+        scans   = probe_rows(scan_keys)
+
+        # the probes depend on which scan runs log the warning
+        probe_list, probe_keys = probe_jobs(vmax_kit[0], logging_runs(scans))
+        spice.run_many(probe_list)
+        probes  = scans + probe_rows(probe_keys)
         ledger  = spice.ledger_path().read_text(encoding="utf-8")
         edge_seconds  = last_seconds(ledger, [key[3] for key in edge_keys])
-        probe_seconds = last_seconds(ledger, [key[4] for key in probe_keys])
-        report = render(rows, probes, edge_seconds, probe_seconds, bias_text,
+        probe_seconds = last_seconds(ledger, [key[4] for key in scan_keys + probe_keys])
+        report = render(rows, probes, edge_seconds, probe_seconds, texts,
                         vmax_kit, limits)
     except (OSError, StudyError, edges.EdgeError, spice.SimulationError) as failure:
         print(f"error: {failure}", file=sys.stderr)
@@ -1119,6 +1390,9 @@ def main(arguments=None):
         least, greatest = extremes(select(rows, variant, MAIN_LOAD_PF))
         print(f"{label}: tr/tf {least.ratio.value:.3f} ({least.case.label}) to "
               f"{greatest.ratio.value:.3f} ({greatest.case.label}) at {MAIN_LOAD_PF} pF")
+    size, row, edge = largest_edge(rows, lambda edge: abs(edge.residual))
+    print(f"largest residual at {MAIN_LOAD_PF} pF: {size:.2f} uA "
+          f"({VARIANTS[row.variant]}, {row.case.label}, {edge.name})")
     print(f"ngspice runs: {len(edge_seconds)} edge, {len(probe_seconds)} vmax probe")
     return 0
 

@@ -146,6 +146,93 @@ def test_edge_that_does_not_finish_fails(tmp_path):
 
 
 #------------------------------------------------------------------------------
+# Damping resistor
+#------------------------------------------------------------------------------
+
+def test_rd_term_by_hand(tmp_path):
+    columns = study.read_table(edge_table(tmp_path / study.DATA_FILE))
+    rise, fall = study.both_edges(columns, 1.0, VDD, 9.0)
+    # SUM 36 mV below CNTR on the rise and 50 mV above it on the fall, over 9 kOhm
+    assert rise.rd_term == pytest.approx(-4.0, rel=1e-6)
+    assert fall.rd_term == pytest.approx(-50 / 9, rel=1e-6)
+    assert rise.model_slope == pytest.approx(20 - 1.5 - 4.0 + 0.1, rel=1e-6)
+    assert rise.residual == pytest.approx(16.5 - 14.6, rel=1e-6)
+    assert fall.residual == pytest.approx(22.0 - (18 + 1.5 - 50 / 9), rel=1e-6)
+
+
+@pytest.mark.parametrize("sense, shift, expected", [
+    (+1, +0.018, +2.0),     # SUM above CNTR drains SUM with the rise
+    (+1, -0.018, -2.0),
+    (-1, -0.018, +2.0),     # SUM below CNTR feeds SUM with the fall
+    (-1, +0.018, -2.0),
+])
+def test_rd_term_in_both_senses(sense, shift, expected):
+    assert edge(sense, 10.0, sum_shift=shift, rd_kohm=9.0).rd_term == pytest.approx(expected)
+
+
+def test_release_has_no_rd_term(measured):
+    assert all(edge.rd_term == 0.0 for edge in measured)
+    assert study.damping_kohm({"c1_pf": 1.0, "rd_kohm": 9.0}, "release") is None
+    assert study.damping_kohm({"c1_pf": 1.0, "rd_kohm": 9.0}, "repair") == 9.0
+    assert study.ratio(*measured).rd == 1.0
+
+
+def test_rd_factor_by_hand():
+    rise = edge(+1, 10.0, cn1=1.0, sum_shift=-0.018, rd_kohm=9.0)
+    fall = edge(-1, 9.0, cp1=1.0, sum_shift=+0.009, rd_kohm=9.0)
+    share = study.ratio(rise, fall)
+    # RD takes 2 uA of 19 on the rise and 1 uA of 19 on the fall
+    assert share.rd == pytest.approx((1 - 1 / 19) / (1 - 2 / 19))
+    assert share.value == pytest.approx(share.unit * share.clamp * share.rd * share.rest)
+
+
+@pytest.mark.parametrize("figures, message", [
+    ({"c1_pf": 1.0}, "no rd_kohm"),
+    ({"c1_pf": 1.0, "rd_kohm": 0.0}, "not a positive"),
+    ({"c1_pf": 1.0, "rd_kohm": -9.0}, "not a positive"),
+    ({"c1_pf": 1.0, "rd_kohm": float("nan")}, "not a positive"),
+])
+@pytest.mark.parametrize("variant", ["release", "repair"])
+def test_missing_or_bad_rd_figure_fails(figures, message, variant):
+    with pytest.raises(StudyError, match=message):
+        study.damping_kohm(figures, variant)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("c1_pf = 1.000e+00\n", "missing figures: rd_kohm"),
+    ("c1_pf = 1.000e+00\nrd_kohm = 9.0k\n", "rd_kohm is not a number"),
+])
+def test_missing_or_garbled_rd_line_fails(log, message):
+    with pytest.raises(study.spice.FigureError, match=message):
+        study.spice.read_figures(log, study.FIGURES)
+
+
+def test_non_positive_rd_fails(tmp_path):
+    columns = study.read_table(edge_table(tmp_path / study.DATA_FILE))
+    with pytest.raises(StudyError, match="RD of 0.0 kOhm"):
+        study.both_edges(columns, 1.0, VDD, 0.0)
+
+
+def test_ratio_refuses_rd_that_takes_the_unit():
+    rise = edge(+1, 10.0, sum_shift=-0.2, rd_kohm=9.0)
+    with pytest.raises(StudyError, match="clamps and RD take the whole unit on the rise"):
+        study.ratio(rise, edge(-1, 10.0))
+
+
+def test_mechanism_names_rd_only_where_there_is_one():
+    plain  = study.Row("release", Case("tt", 25), 350, edge(+1, 10.0), edge(-1, 9.0),
+                       100.0, 90.0, ("NSTR", -2.0), 0, (JK, KJ))
+    damped = study.Row("repair", Case("tt", 25), 350,
+                       edge(+1, 10.0, sum_shift=-0.018, rd_kohm=9.0),
+                       edge(-1, 9.0, sum_shift=+0.009, rd_kohm=9.0),
+                       100.0, 90.0, ("NSTR", -2.0), 0, (JK, KJ))
+    assert "RD" not in study.mechanism(plain)
+    text = study.mechanism(damped)
+    assert "RD (9.00 kOhm) feeds 2.00 uA into SUM against the edge" in text
+    assert "RD (9.00 kOhm) draws 1.00 uA from SUM against the edge" in text
+
+
+#------------------------------------------------------------------------------
 # Time average
 #------------------------------------------------------------------------------
 
@@ -200,11 +287,11 @@ def test_ratio_factors_by_hand(measured):
     assert share.dominant == "rest"
 
 
-def edge(sense, slope, unit=20.0, cn1=0.0, cp1=0.0):
+def edge(sense, slope, unit=20.0, cn1=0.0, cp1=0.0, sum_shift=0.0, rd_kohm=None):
     return study.Edge(sense=sense, start=0.0, stop=1e-7, slope=slope, unit=unit,
                       other=0.0, cn1=cn1, cp1=cp1, sum_term=0.0, c1_pf=1.0,
-                      sum_shift=0.0, window_n=1.0, window_p=1.0, i_n4=0.0, i_p4=0.0,
-                      v_ndrv=0.0, v_sgp4=0.0)
+                      sum_shift=sum_shift, window_n=1.0, window_p=1.0, i_n4=0.0,
+                      i_p4=0.0, v_ndrv=0.0, v_sgp4=0.0, rd_kohm=rd_kohm)
 
 
 def bad_edge(sense, fault):
@@ -236,22 +323,24 @@ def test_ratio_refuses_a_bad_edge_on_either_side(fault, message, side):
     ("rest", "unit", "unit"),
 ])
 def test_dominant_term_in_both_orders(small, large, expected):
-    factors = {"unit": 1.0, "clamp": 1.0, "rest": 1.0}
+    factors = {"unit": 1.0, "clamp": 1.0, "rd": 1.0, "rest": 1.0}
     factors[small], factors[large] = 0.95, 1.2
     assert study.dominant_term(factors) == expected
 
 
 def test_dominant_term_is_on_a_log_scale():
     # 0.8 lies farther from one than 1.24, and 1.26 farther than 0.8
-    assert study.dominant_term({"unit": 0.8, "clamp": 1.24, "rest": 1.0}) == "unit"
-    assert study.dominant_term({"unit": 0.8, "clamp": 1.26, "rest": 1.0}) == "clamp"
-    assert study.dominant_term({"unit": 1.26, "clamp": 0.8, "rest": 1.0}) == "unit"
+    assert study.dominant_term({"unit": 0.8, "clamp": 1.24, "rd": 1.0, "rest": 1.0}) == "unit"
+    assert study.dominant_term({"unit": 0.8, "clamp": 1.26, "rd": 1.0, "rest": 1.0}) == "clamp"
+    assert study.dominant_term({"unit": 1.26, "clamp": 0.8, "rd": 1.0, "rest": 1.0}) == "unit"
 
 
 @pytest.mark.parametrize("factors, message", [
-    ({"unit": 1.0, "clamp": 0.0, "rest": 1.0}, "not positive"),
-    ({"unit": 1.0, "clamp": -1.1, "rest": 1.0}, "not positive"),
-    ({"unit": 1.0, "clamp": 1.1}, "no rest factor"),
+    ({"unit": 1.0, "clamp": 0.0, "rd": 1.0, "rest": 1.0}, "not positive"),
+    ({"unit": 1.0, "clamp": -1.1, "rd": 1.0, "rest": 1.0}, "not positive"),
+    ({"unit": 1.0, "clamp": 1.1, "rd": 1.0}, "no rest factor"),
+    ({"unit": 1.0, "clamp": 1.1, "rest": 1.0}, "no rd factor"),
+    ({"unit": 1.0, "clamp": 1.1, "rd": 0.0, "rest": 1.0}, "not positive"),
 ])
 def test_dominant_term_refuses_bad_factors(factors, message):
     with pytest.raises(StudyError, match=message):
@@ -323,33 +412,120 @@ def test_string_body_picks_the_largest_magnitude_in_both_orders():
 
 def bias_cell(variant="release"):
     lines = ["* bias", ".subckt oms_bias A B", "XBN1 a b c d sg13_hv_nmos w=1u l=1u"]
-    lines += list(study.REFERENCES[variant].values())
+    lines += list(study.VARIANT_LINES[variant]["oms_bias"].values())
     lines += [f"{name} n{i} n{i + 1} VDD  rppd  w=1u  l=10u  b=0"
               for i, name in enumerate(study.STRING)]
     lines += [".ends oms_bias"]
     return "\n".join(lines)
 
 
+def lsbuf_cell(variant="release"):
+    lines = ["* lsbuf", ".subckt oms_lsbuf_integrator A B",
+             "XP1 SUM PBIAS1 ND1 VDD sg13_hv_pmos w=1u l=1u"]
+    lines += [line for line in study.VARIANT_LINES[variant][study.LSBUF].values()
+              if line is not None]
+    lines += ["XP4 PAD PDRV VDD VDD sg13_hv_pmos w=1u l=1u", ".ends oms_lsbuf_integrator"]
+    return "\n".join(lines)
+
+
+def cells(variant="release"):
+    return {"oms_bias": bias_cell(variant), study.LSBUF: lsbuf_cell(variant)}
+
+
+def swapped(texts, variant):
+    return {cell: study.with_variant(cell, text, variant) for cell, text in texts.items()}
+
+
 def test_references_swap_both_ways():
-    release, repair = bias_cell("release"), bias_cell("repair")
+    release, repair = cells("release"), cells("repair")
     assert study.committed_variant(release) == "release"
     assert study.committed_variant(repair) == "repair"
-    assert study.committed_variant(study.with_references(release, "repair")) == "repair"
-    assert study.committed_variant(study.with_references(repair, "release")) == "release"
+    assert swapped(release, "repair") == repair
+    assert swapped(repair, "release") == release
+    assert study.committed_variant(swapped(release, "repair")) == "repair"
+    assert study.committed_variant(swapped(repair, "release")) == "release"
 
 
 def test_references_need_each_line_once():
     text = bias_cell().replace("XBN4", "XBN9")
     with pytest.raises(StudyError, match="one XBN4"):
-        study.with_references(text, "repair")
-    text = bias_cell() + "\n" + study.REFERENCES["release"]["XBP3"]
+        study.with_variant("oms_bias", text, "repair")
+    text = bias_cell() + "\n" + study.VARIANT_LINES["release"]["oms_bias"]["XBP3"]
     with pytest.raises(StudyError, match="one XBP3"):
-        study.with_references(text, "repair")
+        study.with_variant("oms_bias", text, "repair")
 
 
 def test_neither_variant_is_recognised():
-    text = bias_cell().replace("w=3.2u", "w=6.4u")
-    assert study.committed_variant(text) is None
+    texts = cells()
+    texts["oms_bias"] = texts["oms_bias"].replace("w=3.2u", "w=6.4u")
+    assert study.committed_variant(texts) is None
+
+
+def test_lsbuf_lines_of_each_variant():
+    release = swapped(cells("repair"), "release")[study.LSBUF]
+    assert "XRD" not in release and "l=110.05u" in release and "w=3.2u" in release
+    repair = swapped(cells("release"), "repair")[study.LSBUF].split("\n")
+    names  = [study.instance_name(line) for line in repair]
+    assert names.index("XRD") == names.index("XCP1") + 1
+    assert "l=115.55u" in repair[names.index("XC1")]
+
+
+@pytest.mark.parametrize("variant", ["release", "repair"])
+@pytest.mark.parametrize("name", ["XCN1", "XCP1", "XC1"])
+def test_variant_needs_each_lsbuf_line(variant, name):
+    lines = [line for line in lsbuf_cell("repair").split("\n")
+             if study.instance_name(line) != name]
+    with pytest.raises(StudyError, match=f"one {name} line in oms_lsbuf_integrator, found 0"):
+        study.with_variant(study.LSBUF, "\n".join(lines), variant)
+
+
+def test_variant_refuses_a_second_rd():
+    text = lsbuf_cell("repair") + "\n" + study.VARIANT_LINES["repair"][study.LSBUF]["XRD"]
+    with pytest.raises(StudyError, match="one XRD line in oms_lsbuf_integrator, found 2"):
+        study.with_variant(study.LSBUF, text, "release")
+
+
+def test_repair_without_rd_is_neither_variant():
+    texts = cells("repair")
+    texts[study.LSBUF] = "\n".join(line for line in texts[study.LSBUF].split("\n")
+                                   if study.instance_name(line) != "XRD")
+    assert study.committed_variant(texts) is None
+
+
+def test_unknown_variant_fails():
+    with pytest.raises(StudyError, match="unknown variant"):
+        study.with_variant("oms_bias", bias_cell(), "other")
+
+
+BENCH = """* bench
+xc1    c1  0  cap_cmim  w=6u    l=115.55u
+vc1    c1  0  dc 0  ac 1
+xrd    rd  0  0  rppd  w=1u  l=20u  b=0
+vrd    rd  0  dc 1
+"""
+
+
+def replica(text, name):
+    return next(line.split() for line in text.split("\n") if line.startswith(name))
+
+
+def test_replicas_follow_the_variant():
+    release = study.with_replicas(BENCH, "release")
+    assert replica(release, "xc1")[4:6] == ["w=6u", "l=110.05u"]
+    assert replica(release, "xrd")[5:7] == ["w=1u", "l=20u"]
+    repair = study.with_replicas(BENCH, "repair")
+    assert replica(repair, "xc1")[4:6] == ["w=6u", "l=115.55u"]
+    assert replica(repair, "xrd")[5:8] == ["w=1u", "l=34.76u", "b=0"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("xrd    rd  0  0  rppd  w=1u  l=20u  b=0\n", "", "one xrd replica"),
+    ("xc1 ", "xc9 ", "one xc1 replica"),
+    ("rppd", "rhigh", "replica is a rhigh"),
+])
+def test_replicas_refuse_a_bad_bench(old, new, message):
+    with pytest.raises(StudyError, match=message):
+        study.with_replicas(BENCH.replace(old, new), "repair")
 
 
 def test_load_swap():
@@ -427,6 +603,30 @@ def test_garbled_warning_fails():
             "OSDI(debug) nr1: WARNING: V(i1,c) voltage is greater than specified by vmax\n")
     with pytest.raises(StudyError, match="garbled warning"):
         study.read_warnings(text)
+
+
+def test_end_node_finds_rd_in_the_lsbuf():
+    texts = cells("repair")
+    assert study.end_node(texts, "XRD", "i1") == "SUM"
+    assert study.end_node(texts, "XRD", "i2") == "CNTR"
+    assert study.end_node(texts, "XR3", "i2") == "n3"
+    with pytest.raises(StudyError, match="no resistor XRD"):
+        study.end_node(cells("release"), "XRD", "i1")
+
+
+def test_rd_model_moves_only_rd():
+    text = study.rd_model(lsbuf_cell("repair"), "rppd_probe")
+    assert "XRD   SUM   CNTR  VSS  rppd_probe  w=1u" in text
+    assert study.rd_model(lsbuf_cell("release"), "rppd_probe") == lsbuf_cell("release")
+
+
+def test_logging_runs_are_the_kit_runs_that_warn():
+    quiet, loud = study.Warnings(0, (), 0, ""), study.Warnings(3, (), 1, "")
+    probes = [study.Probe("bias", Case("tt", 25), None, "VDD", quiet, ""),
+              study.Probe("clamp", Case("ff", -40), None, "VDD", loud, "dc"),
+              study.Probe("clamp", Case("ff", -40), None, "VSS", loud, "dc"),
+              study.Probe("amplifier", Case("tt", 25), 1e20, "VDD", loud, "dc")]
+    assert study.logging_runs(probes) == [("clamp", Case("ff", -40))]
 
 
 def test_analysis_commands_of_the_control_section():
