@@ -21,10 +21,14 @@ XR4   NBIAS2   NSTR       VDD  rppd  w=1u  l=20u  b=0
 *------------------------------------------------------------------------------
 * Clamp references
 *------------------------------------------------------------------------------
+* BN4 and BP4 are replicas of the LSBUF clamps CN1 and CP1 at three and about
+* 2.8 times their fingers. Each carries the one unit of BP3 or BN3, so it runs
+* at about a third of the current density of a clamp at one unit. With SUM at
+* CNTR, each clamp then sits the R3 or R2 drop below its replica.
 XBN3  CBIAS_P  NBIAS1     VSS      VSS  sg13_hv_nmos  w=8u      l=2u    ng=20  m=1
-XBN4  CNTR     CNTR       CBIAS_P  VSS  sg13_hv_nmos  w=3.2u    l=1u    ng=8   m=1
+XBN4  CBIAS_N  CBIAS_N    NBIAS2   VSS  sg13_hv_nmos  w=19.2u   l=0.6u  ng=48  m=1
 XBP3  CBIAS_N  PBIAS1     VDD      VDD  sg13_hv_pmos  w=31.36u  l=2u    ng=32  m=1
-XBP4  CNTR     CNTR       CBIAS_N  VDD  sg13_hv_pmos  w=27.44u  l=0.5u  ng=28  m=1
+XBP4  CBIAS_P  CBIAS_P    PBIAS2   VDD  sg13_hv_pmos  w=54.88u  l=0.5u  ng=56  m=1
 
 *------------------------------------------------------------------------------
 * Enables

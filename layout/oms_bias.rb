@@ -12,8 +12,8 @@ require_relative "lib/rows"
 # um, as in cells/oms_bias.spice
 BN_UNIT     = { w: 8.0,   l: 2.0, ng: 20 }    # BN1 unit and BN3
 BP_UNIT     = { w: 31.36, l: 2.0, ng: 32 }    # BP1 unit and BP3
-BN4         = { w: 3.2,   l: 1.0, ng: 8  }
-BP4         = { w: 27.44, l: 0.5, ng: 28 }
+BN4         = { w: 19.2,  l: 0.6, ng: 48 }
+BP4         = { w: 54.88, l: 0.5, ng: 56 }
 NI          = { w: 0.8,   l: 0.6, ng: 2  }
 PI          = { w: 1.96,  l: 0.5, ng: 2  }
 BN2         = { w: 0.8,   l: 0.6, ng: 2  }
@@ -50,9 +50,8 @@ HEAD_STUB     = 1.35            # top of a pin stub on a resistor head
 HEAD_VIA_LOW  = 0.90            # a pin's Via1 on a resistor head
 HEAD_VIA_Y    = 1.50            # a wire's Via1 on a resistor head
 FEED_Y        = 1.20            # Via2 of a pin stub on a resistor head
-NMOS_TAP      = 0.65            # Via2 on BN4's source bar, from its right edge, along x
-PMOS_TAP      = 0.25            # Via2 on BP4's source bar, from its right edge, along x
 VIA_REACH     = VIA_SIZE / 2 + VIA_ENDCAP
+STRIP_LENGTH  = Route.up(METAL_AREA / METAL_WIDTH)  # Mn.d, Metal2 strip from a head via
 
 def activ_width(spec)
   spec[:ng] * (spec[:l] + FINGER_SPACE) + ACTIV_EXTRA
@@ -103,12 +102,14 @@ def place(canvas)
   row = lane(canvas, :nmos, b, DEVICE_MARGIN, [NI, BN2] + [BN_UNIT] * (UNITS - BN1_LOWER) + [BN5])
   d[:ni], d[:bn2], *d[:bn1b], d[:bn5] = row
 
-  # R4 and R1 after the upper PMOS, R3 and R2 after BP4, with R3's low
-  # head straight below R4's high head
-  r3_x = Route.up(d[:bp4].act_right + RESISTOR_PMOS)
-  r4_x = Route.up(d[:bp1b].last.act_right + RESISTOR_PMOS)
-  r4_x = [r4_x, r3_x - (R4_LENGTH + 2 * RESISTOR_END - 2 * RESISTOR_HEAD)].max
-  r3_x = Route.nearest(r4_x + R4_LENGTH + 2 * RESISTOR_END - 2 * RESISTOR_HEAD)
+  # R3 alone after BP4, R2 straight above it, and R4 and R1 before R2.
+  # BP4 makes the lower PMOS lane the longer one, so only the short R3
+  # follows it.
+  outline = ->(length) { length + 2 * RESISTOR_END }
+  r1_room = outline.(R1_LENGTH) + BLOCK_SPACE
+  r4_room = outline.(R4_LENGTH) + BLOCK_SPACE
+  r3_x    = [Route.up(d[:bp4].act_right + RESISTOR_PMOS),
+             Route.up(d[:bp1b].last.act_right + RESISTOR_PMOS) + r4_room + r1_room].max
   string = lambda do |half, x, length|
     res = Rows.resistor(canvas, "rppd", x: x, y: RESISTOR_LOW, half: half, w: R_WIDTH, l: length, along: :x)
     heads = res.ends.map { |e| centre(e) - res.outline[0] }
@@ -118,10 +119,10 @@ def place(canvas)
     end
     res
   end
-  d[:r4] = string.(b, r4_x, R4_LENGTH)
-  d[:r1] = string.(b, Rows.after_resistor(d[:r4]), R1_LENGTH)
   d[:r3] = string.(a, r3_x, R3_LENGTH)
-  d[:r2] = string.(a, Rows.after_resistor(d[:r3]), R2_LENGTH)
+  d[:r2] = string.(b, r3_x, R2_LENGTH)
+  d[:r1] = string.(b, Route.nearest(r3_x - r1_room), R1_LENGTH)
+  d[:r4] = string.(b, Route.nearest(r3_x - r1_room - r4_room), R4_LENGTH)
   d
 end
 
@@ -164,12 +165,14 @@ def finger_centre(dev, finger)
   Route.nearest((dev.gates[finger][0] + dev.gates[finger][1]) / 2)
 end
 
-# a split device's source bar run left to a drain column of its neighbour
-# and up or down to that neighbour's drain bar
-def source_to_drain(canvas, dev, source, neighbour)
-  x = neighbour.drains.last
-  Route.hwire(canvas, :metal2, x - METAL_WIDTH / 2, source[0], dev.outer_y, OUTER_BAR_WIDTH, dev.half)
-  Route.vwire(canvas, :metal2, x, dev.outer_y, neighbour.drain_y, METAL_WIDTH, dev.half)
+# Via1 on a resistor head and a Metal2 strip from it of the metal's least
+# area, towards the lane; returns the Via2 spot on the strip in cell
+# coordinates
+def head_strip(canvas, res, index, x)
+  Rows.head_via(canvas, res, index, x, HEAD_VIA_LOW, upper: :y)
+  strip = [HEAD_VIA_LOW - VIA_REACH, HEAD_VIA_LOW - VIA_REACH + STRIP_LENGTH]
+  Route.vwire(canvas, :metal2, x, *strip, METAL_WIDTH, res.half)
+  canvas.y(res.half, strip[1] - VIA_REACH)
 end
 
 def wire_lower(canvas, d)
@@ -182,7 +185,6 @@ def wire_lower(canvas, d)
   w[:bp4] = Rows.wire_split(canvas, d[:bp4])
   Rows.diode(canvas, d[:bp4], split: true)
   Rows.join_bars(canvas, a, PMOS_DRAIN_Y, DRAIN_BAR_WIDTH, w[:bp1a].map { |bars| bars[:drain] })
-  source_to_drain(canvas, d[:bp4], w[:bp4][:source], d[:bp3])
 
   # BP5 drain to the PBIAS1 gate bar over the first finger of BP1
   x = finger_centre(d[:bp1a][0], 0)
@@ -206,20 +208,16 @@ def wire_lower(canvas, d)
   w[:bn4] = Rows.wire_split(canvas, d[:bn4])
   Rows.diode(canvas, d[:bn4], split: true)
   Rows.join_bars(canvas, a, NMOS_DRAIN_Y, DRAIN_BAR_WIDTH, w[:bn1a].map { |bars| bars[:drain] })
-  source_to_drain(canvas, d[:bn4], w[:bn4][:source], d[:bn3])
 
-  # CNTR: BN4 and BP4 drains, then on to the R3-R2 junction
-  x = d[:bn4].drains.last
-  Route.vwire(canvas, :metal2, x, NMOS_GATE_Y, PMOS_GATE_Y, METAL_WIDTH, a)
-  bridge = [d[:r3].ends[1][0], [d[:r3].ends[1][1], d[:r2].ends[0][1]].max,
-            d[:r2].ends[0][2], [d[:r3].ends[1][3], d[:r2].ends[0][3]].min]
-  canvas.box(:metal1, *bridge, a)
-  w[:bridge] = bridge
-  junction = Route.nearest(bridge[2] - VIA_REACH)
-  Route.hwire(canvas, :metal2, w[:bp4][:drain][2], junction + METAL_WIDTH / 2, PMOS_GATE_Y,
+  # CBIAS_P: BP4 gate and drains along the gap to the last drain column of
+  # BN3, and down it to BN3's drain bar
+  x = d[:bn3].drains.last
+  if w[:bn4][:gate][0] - (x + METAL_WIDTH / 2) < METAL_SPACE - 1e-9
+    raise "#{canvas.name}: the CBIAS_P link at x #{x} is too close to BN4's gate pad"
+  end
+  Route.hwire(canvas, :metal2, x - METAL_WIDTH / 2, finger_centre(d[:bp4], 0), PMOS_GATE_Y,
               GATE_TRACK_WIDTH, a)
-  Route.vwire(canvas, :metal2, junction, HEAD_VIA_Y - VIA_REACH, PMOS_GATE_Y, METAL_WIDTH, a)
-  Route.via(canvas, 1, junction, HEAD_VIA_Y, a, lower: :x, upper: nil)
+  Route.vwire(canvas, :metal2, x, NMOS_DRAIN_Y, PMOS_GATE_Y, METAL_WIDTH, a)
   w
 end
 
@@ -274,6 +272,12 @@ def wire_upper(canvas, d)
   x = centre(d[:r4].ends[0])
   Route.hwire(canvas, :metal2, w[:bn5][:drain][2], x, NMOS_GATE_Y, GATE_TRACK_WIDTH, b)
   Rows.head_via(canvas, d[:r4], 0, x, NMOS_GATE_Y, upper: :x)
+
+  # PBIAS2: R1's high head to R2's low head
+  bridge = [d[:r1].ends[1][0], [d[:r1].ends[1][1], d[:r2].ends[0][1]].max,
+            d[:r2].ends[0][2], [d[:r1].ends[1][3], d[:r2].ends[0][3]].min]
+  canvas.box(:metal1, *bridge, b)
+  w[:bridge] = bridge
   w
 end
 
@@ -345,51 +349,57 @@ def cross(canvas, d, w)
   metal3(canvas, [[x, y.(a, PMOS_DRAIN_Y)], [x, y.(b, PMOS_DRAIN_Y)]],
          [[x, y.(a, PMOS_DRAIN_Y), :y], [x, y.(b, PMOS_DRAIN_Y), :y]])
 
-  # NBIAS2: pin on R3's low head, Metal3 up to R4's high head
-  x = grid_pin_x(centre(d[:r3].ends[0]))
+  # NBIAS2: pin on R3's low head, BN4's source bar on to it, and Metal3
+  # across and up to R4's high head
+  x  = grid_pin_x(centre(d[:r3].ends[0]))
+  x4 = centre(d[:r4].ends[1])
   stub(canvas, "NBIAS2", x, y.(a, STUB_LOW[0]), y.(a, HEAD_STUB))
   Rows.head_via(canvas, d[:r3], 0, x, HEAD_VIA_LOW, upper: nil)
-  Rows.head_via(canvas, d[:r4], 1, x, HEAD_VIA_LOW, upper: :y)
-  strip = [HEAD_VIA_LOW - VIA_REACH, HEAD_VIA_LOW + 0.72 - VIA_REACH]
-  Route.vwire(canvas, :metal2, x, *strip, METAL_WIDTH, b)
-  feed_b = y.(b, strip[1] - VIA_SIZE / 2 - VIA_ENDCAP)
-  metal3(canvas, [[x, y.(a, FEED_Y)], [x, feed_b]], [[x, y.(a, FEED_Y), :y], [x, feed_b, :y]])
+  Route.hwire(canvas, :metal2, w[:bn4][:source][2], x + METAL_WIDTH / 2, NMOS_OUTER_Y,
+              OUTER_BAR_WIDTH, a)
+  feed = head_strip(canvas, d[:r4], 1, x4)
+  metal3(canvas, [[x, y.(a, FEED_Y)], [x4, y.(a, FEED_Y)], [x4, feed]],
+         [[x, y.(a, FEED_Y), :x], [x4, feed, :y]])
 
-  # CNTR: pin on the R3-R2 junction
+  # CNTR: pin on R3's high head, Metal3 up to R2's high head above it
+  x = grid_pin_x(centre(d[:r3].ends[1]))
+  stub(canvas, "CNTR", x, y.(a, STUB_LOW[0]), y.(a, HEAD_STUB))
+  Rows.head_via(canvas, d[:r3], 1, x, HEAD_VIA_LOW, upper: nil)
+  feed = head_strip(canvas, d[:r2], 1, x)
+  metal3(canvas, [[x, y.(a, FEED_Y)], [x, feed]], [[x, y.(a, FEED_Y), :y], [x, feed, :y]])
+
+  # PBIAS2: pin on the R1-R2 junction, BP4's source bar on and Metal3 up
+  # to it
   bridge = w[:bridge]
   x = grid_pin_x(bridge[0] + VIA_REACH)
   x += PIN_PITCH if x - VIA_SIZE / 2 - VIA1_RIM < bridge[0] - 1e-9
-  stub(canvas, "CNTR", x, y.(a, STUB_LOW[0]), y.(a, HEAD_STUB))
-  Route.via(canvas, 1, x, HEAD_VIA_LOW, a, lower: :x, upper: nil)
+  stub(canvas, "PBIAS2", x, y.(b, STUB_LOW[0]), y.(b, HEAD_STUB))
+  Route.via(canvas, 1, x, HEAD_VIA_LOW, b, lower: :x, upper: nil)
+  Route.hwire(canvas, :metal2, w[:bp4][:source][2], x + VIA_REACH, PMOS_OUTER_Y, OUTER_BAR_WIDTH, a)
+  metal3(canvas, [[x, y.(a, PMOS_OUTER_Y)], [x, y.(b, FEED_Y)]],
+         [[x, y.(a, PMOS_OUTER_Y), :y], [x, y.(b, FEED_Y), :y]])
 
-  # PBIAS2: pin on R2's high head, Metal3 up to R1's high head
-  x  = grid_pin_x(centre(d[:r2].ends[1]))
-  x1 = centre(d[:r1].ends[1])
-  stub(canvas, "PBIAS2", x, y.(a, STUB_LOW[0]), y.(a, HEAD_STUB))
-  Rows.head_via(canvas, d[:r2], 1, x, HEAD_VIA_LOW, upper: nil)
-  Rows.head_via(canvas, d[:r1], 1, x1, HEAD_VIA_LOW, upper: :y)
-  Route.vwire(canvas, :metal2, x1, *strip, METAL_WIDTH, b)
-  jog = HALF_HEIGHT
-  metal3(canvas, [[x, y.(a, FEED_Y)], [x, jog], [x1, jog], [x1, feed_b]],
-         [[x, y.(a, FEED_Y), :y], [x1, feed_b, :y]])
+  # CBIAS_N: BN4's drains to BP3's drain bar, Metal4 across to a stub over
+  # R3; Metal3, because the CBIAS_P wire holds the gap in Metal2
+  x_bn4 = d[:bn4].drains.first
+  x_bp3 = d[:bp3].drains.last
+  x_pin = grid_pin_x(centre(d[:r3].ends[0]) + 3 * PIN_PITCH)
+  row   = y.(a, PMOS_DRAIN_Y)
+  stub(canvas, "CBIAS_N", x_pin, y.(a, STUB_HIGH[0]), y.(a, STUB_HIGH[1]))
+  metal3(canvas, [[x_bp3, row], [x_bn4, row], [x_bn4, y.(a, NMOS_GATE_Y)]],
+         [[x_bp3, row, :x], [x_bn4, y.(a, NMOS_GATE_Y), :y]])
+  Route.via(canvas, 3, x_bn4, row, nil, lower: :x, upper: :x)
+  Route.hwire(canvas, :metal4, x_bn4, x_pin, row, METAL_WIDTH)
+  Route.stack(canvas, x_pin, row, :metal2, :metal4)
 
-  # CBIAS_P: BN4 source bar, Metal3 up and Metal4 across to a stub over R3
-  x_bar = Route.nearest(d[:bn4].act_right - NMOS_TAP)
+  # CBIAS_P: Metal3 up from BP4's drain bar, Metal4 across to a stub over
+  # R3; the bar ends too soon past the last drain column for a Via2 there
+  x_bar = d[:bp4].drains[-2]
   x_pin = grid_pin_x(centre(d[:r3].ends[0]) + 5 * PIN_PITCH)
   row   = y.(a, STUB_HIGH[0] + 0.25)
   stub(canvas, "CBIAS_P", x_pin, y.(a, STUB_HIGH[0]), y.(a, STUB_HIGH[1]))
-  # endcaps along x keep the Metal3 pad 0.105 inside the cell edge
-  metal3(canvas, [[x_bar, y.(a, NMOS_OUTER_Y)], [x_bar, row]], [[x_bar, y.(a, NMOS_OUTER_Y), :x]])
+  metal3(canvas, [[x_bar, y.(a, PMOS_GATE_Y)], [x_bar, row]], [[x_bar, y.(a, PMOS_GATE_Y), :y]])
   Route.via(canvas, 3, x_bar, row, nil, lower: :y, upper: :x)
-  Route.hwire(canvas, :metal4, x_bar, x_pin, row, METAL_WIDTH)
-  Route.stack(canvas, x_pin, row, :metal2, :metal4)
-
-  # CBIAS_N: BP4 source bar, Metal4 across to a stub over R3
-  x_bar = Route.nearest(d[:bp4].act_right - PMOS_TAP)
-  x_pin = grid_pin_x(centre(d[:r3].ends[0]) + 3 * PIN_PITCH)
-  row   = y.(a, PMOS_OUTER_Y)
-  stub(canvas, "CBIAS_N", x_pin, y.(a, STUB_HIGH[0]), y.(a, STUB_HIGH[1]))
-  Route.stack(canvas, x_bar, row, :metal2, :metal4)
   Route.hwire(canvas, :metal4, x_bar, x_pin, row, METAL_WIDTH)
   Route.stack(canvas, x_pin, row, :metal2, :metal4)
 end

@@ -10,7 +10,7 @@ MACRO oms_bias
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   FOREIGN oms_bias 0.000 0.000 ;
-  SIZE 282.720 BY 7.560 ;
+  SIZE 295.680 BY 7.560 ;
   SYMMETRY X ;
   SITE oms_hv_site ;
   PIN BIAS_EN_N
@@ -26,7 +26,7 @@ MACRO oms_bias
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 53.900 0.250 54.100 1.550 ;
+        RECT 42.860 0.250 43.060 1.550 ;
     END
   END NBIAS1
   PIN NBIAS2
@@ -34,7 +34,33 @@ MACRO oms_bias
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 259.820 0.250 260.020 1.350 ;
+        RECT 236.295 0.110 284.300 0.310 ;
+        RECT 284.300 0.110 284.500 1.350 ;
+        RECT 236.295 0.310 236.495 0.830 ;
+        RECT 238.255 0.310 238.455 0.830 ;
+        RECT 240.215 0.310 240.415 0.830 ;
+        RECT 242.175 0.310 242.375 0.830 ;
+        RECT 244.135 0.310 244.335 0.830 ;
+        RECT 246.095 0.310 246.295 0.830 ;
+        RECT 248.055 0.310 248.255 0.830 ;
+        RECT 250.015 0.310 250.215 0.830 ;
+        RECT 251.975 0.310 252.175 0.830 ;
+        RECT 253.935 0.310 254.135 0.830 ;
+        RECT 255.895 0.310 256.095 0.830 ;
+        RECT 257.855 0.310 258.055 0.830 ;
+        RECT 259.815 0.310 260.015 0.830 ;
+        RECT 261.775 0.310 261.975 0.830 ;
+        RECT 263.735 0.310 263.935 0.830 ;
+        RECT 265.695 0.310 265.895 0.830 ;
+        RECT 267.655 0.310 267.855 0.830 ;
+        RECT 269.615 0.310 269.815 0.830 ;
+        RECT 271.575 0.310 271.775 0.830 ;
+        RECT 273.535 0.310 273.735 0.830 ;
+        RECT 275.495 0.310 275.695 0.830 ;
+        RECT 277.455 0.310 277.655 0.830 ;
+        RECT 279.415 0.310 279.615 0.830 ;
+        RECT 281.375 0.310 281.575 0.830 ;
+        RECT 283.335 0.310 283.535 0.830 ;
     END
   END NBIAS2
   PIN PBIAS1
@@ -42,7 +68,7 @@ MACRO oms_bias
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 52.940 0.250 53.140 1.550 ;
+        RECT 41.900 0.250 42.100 1.550 ;
     END
   END PBIAS1
   PIN PBIAS2
@@ -50,7 +76,7 @@ MACRO oms_bias
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 281.900 0.250 282.100 1.350 ;
+        RECT 283.340 6.210 283.540 7.310 ;
     END
   END PBIAS2
   PIN CNTR
@@ -58,7 +84,7 @@ MACRO oms_bias
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 270.380 0.250 270.580 1.350 ;
+        RECT 294.860 0.250 295.060 1.350 ;
     END
   END CNTR
   PIN CBIAS_N
@@ -66,9 +92,9 @@ MACRO oms_bias
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 261.260 2.350 261.460 3.390 ;
-        RECT 261.215 3.390 261.505 3.590 ;
-        RECT 261.260 3.590 261.460 3.650 ;
+        RECT 285.740 2.350 285.940 2.950 ;
+        RECT 285.695 2.950 285.985 3.150 ;
+        RECT 285.740 3.150 285.940 3.650 ;
     END
   END CBIAS_N
   PIN CBIAS_P
@@ -76,9 +102,9 @@ MACRO oms_bias
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 262.220 2.350 262.420 2.500 ;
-        RECT 262.175 2.500 262.465 2.700 ;
-        RECT 262.220 2.700 262.420 3.650 ;
+        RECT 286.700 2.350 286.900 2.500 ;
+        RECT 286.655 2.500 286.945 2.700 ;
+        RECT 286.700 2.700 286.900 3.650 ;
     END
   END CBIAS_P
   PIN VDD
@@ -141,7 +167,7 @@ MACRO oms_bias
         RECT 224.045 2.220 224.205 3.560 ;
         RECT 228.805 2.220 228.965 3.560 ;
         RECT 233.565 2.220 233.725 3.560 ;
-        RECT 0.000 3.560 282.720 4.000 ;
+        RECT 0.000 3.560 295.680 4.000 ;
         RECT 7.955 4.000 8.115 5.340 ;
         RECT 12.715 4.000 12.875 5.340 ;
         RECT 17.475 4.000 17.635 5.340 ;
@@ -201,51 +227,51 @@ MACRO oms_bias
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 282.720 0.220 ;
-        RECT 55.235 0.220 55.395 0.980 ;
-        RECT 59.995 0.220 60.155 0.980 ;
-        RECT 64.755 0.220 64.915 0.980 ;
-        RECT 69.515 0.220 69.675 0.980 ;
-        RECT 74.275 0.220 74.435 0.980 ;
-        RECT 79.035 0.220 79.195 0.980 ;
-        RECT 83.795 0.220 83.955 0.980 ;
-        RECT 88.555 0.220 88.715 0.980 ;
-        RECT 93.315 0.220 93.475 0.980 ;
-        RECT 98.075 0.220 98.235 0.980 ;
-        RECT 102.835 0.220 102.995 0.980 ;
-        RECT 103.345 0.220 103.505 0.980 ;
-        RECT 108.105 0.220 108.265 0.980 ;
-        RECT 112.865 0.220 113.025 0.980 ;
-        RECT 117.625 0.220 117.785 0.980 ;
-        RECT 122.385 0.220 122.545 0.980 ;
-        RECT 127.145 0.220 127.305 0.980 ;
-        RECT 131.905 0.220 132.065 0.980 ;
-        RECT 136.665 0.220 136.825 0.980 ;
-        RECT 141.425 0.220 141.585 0.980 ;
-        RECT 146.185 0.220 146.345 0.980 ;
-        RECT 150.945 0.220 151.105 0.980 ;
-        RECT 151.455 0.220 151.615 0.980 ;
-        RECT 156.215 0.220 156.375 0.980 ;
-        RECT 160.975 0.220 161.135 0.980 ;
-        RECT 165.735 0.220 165.895 0.980 ;
-        RECT 170.495 0.220 170.655 0.980 ;
-        RECT 175.255 0.220 175.415 0.980 ;
-        RECT 180.015 0.220 180.175 0.980 ;
-        RECT 184.775 0.220 184.935 0.980 ;
-        RECT 189.535 0.220 189.695 0.980 ;
-        RECT 194.295 0.220 194.455 0.980 ;
-        RECT 199.055 0.220 199.215 0.980 ;
-        RECT 199.565 0.220 199.725 0.980 ;
-        RECT 204.325 0.220 204.485 0.980 ;
-        RECT 209.085 0.220 209.245 0.980 ;
-        RECT 213.845 0.220 214.005 0.980 ;
-        RECT 218.605 0.220 218.765 0.980 ;
-        RECT 223.365 0.220 223.525 0.980 ;
-        RECT 228.125 0.220 228.285 0.980 ;
-        RECT 232.885 0.220 233.045 0.980 ;
-        RECT 237.645 0.220 237.805 0.980 ;
-        RECT 242.405 0.220 242.565 0.980 ;
-        RECT 247.165 0.220 247.325 0.980 ;
+        RECT 0.000 -0.220 295.680 0.220 ;
+        RECT 43.875 0.220 44.035 0.980 ;
+        RECT 48.635 0.220 48.795 0.980 ;
+        RECT 53.395 0.220 53.555 0.980 ;
+        RECT 58.155 0.220 58.315 0.980 ;
+        RECT 62.915 0.220 63.075 0.980 ;
+        RECT 67.675 0.220 67.835 0.980 ;
+        RECT 72.435 0.220 72.595 0.980 ;
+        RECT 77.195 0.220 77.355 0.980 ;
+        RECT 81.955 0.220 82.115 0.980 ;
+        RECT 86.715 0.220 86.875 0.980 ;
+        RECT 91.475 0.220 91.635 0.980 ;
+        RECT 91.985 0.220 92.145 0.980 ;
+        RECT 96.745 0.220 96.905 0.980 ;
+        RECT 101.505 0.220 101.665 0.980 ;
+        RECT 106.265 0.220 106.425 0.980 ;
+        RECT 111.025 0.220 111.185 0.980 ;
+        RECT 115.785 0.220 115.945 0.980 ;
+        RECT 120.545 0.220 120.705 0.980 ;
+        RECT 125.305 0.220 125.465 0.980 ;
+        RECT 130.065 0.220 130.225 0.980 ;
+        RECT 134.825 0.220 134.985 0.980 ;
+        RECT 139.585 0.220 139.745 0.980 ;
+        RECT 140.095 0.220 140.255 0.980 ;
+        RECT 144.855 0.220 145.015 0.980 ;
+        RECT 149.615 0.220 149.775 0.980 ;
+        RECT 154.375 0.220 154.535 0.980 ;
+        RECT 159.135 0.220 159.295 0.980 ;
+        RECT 163.895 0.220 164.055 0.980 ;
+        RECT 168.655 0.220 168.815 0.980 ;
+        RECT 173.415 0.220 173.575 0.980 ;
+        RECT 178.175 0.220 178.335 0.980 ;
+        RECT 182.935 0.220 183.095 0.980 ;
+        RECT 187.695 0.220 187.855 0.980 ;
+        RECT 188.205 0.220 188.365 0.980 ;
+        RECT 192.965 0.220 193.125 0.980 ;
+        RECT 197.725 0.220 197.885 0.980 ;
+        RECT 202.485 0.220 202.645 0.980 ;
+        RECT 207.245 0.220 207.405 0.980 ;
+        RECT 212.005 0.220 212.165 0.980 ;
+        RECT 216.765 0.220 216.925 0.980 ;
+        RECT 221.525 0.220 221.685 0.980 ;
+        RECT 226.285 0.220 226.445 0.980 ;
+        RECT 231.045 0.220 231.205 0.980 ;
+        RECT 235.805 0.220 235.965 0.980 ;
         RECT 0.175 6.580 0.335 7.340 ;
         RECT 2.135 6.580 2.295 7.340 ;
         RECT 2.645 6.580 2.805 7.340 ;
@@ -272,85 +298,122 @@ MACRO oms_bias
         RECT 91.305 6.580 91.465 7.340 ;
         RECT 96.065 6.580 96.225 7.340 ;
         RECT 100.825 6.580 100.985 7.340 ;
-        RECT 0.000 7.340 282.720 7.780 ;
+        RECT 0.000 7.340 295.680 7.780 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 57.550 0.580 57.840 0.980 ;
-      RECT 62.310 0.580 62.600 0.980 ;
-      RECT 67.070 0.580 67.360 0.980 ;
-      RECT 71.830 0.580 72.120 0.980 ;
-      RECT 76.590 0.580 76.880 0.980 ;
-      RECT 81.350 0.580 81.640 0.980 ;
-      RECT 86.110 0.580 86.400 0.980 ;
-      RECT 90.870 0.580 91.160 0.980 ;
-      RECT 95.630 0.580 95.920 0.980 ;
-      RECT 100.390 0.580 100.680 0.980 ;
-      RECT 105.660 0.580 105.950 0.980 ;
-      RECT 110.420 0.580 110.710 0.980 ;
-      RECT 115.180 0.580 115.470 0.980 ;
-      RECT 119.940 0.580 120.230 0.980 ;
-      RECT 124.700 0.580 124.990 0.980 ;
-      RECT 129.460 0.580 129.750 0.980 ;
-      RECT 134.220 0.580 134.510 0.980 ;
-      RECT 138.980 0.580 139.270 0.980 ;
-      RECT 143.740 0.580 144.030 0.980 ;
-      RECT 148.500 0.580 148.790 0.980 ;
-      RECT 153.770 0.580 154.060 0.980 ;
-      RECT 158.530 0.580 158.820 0.980 ;
-      RECT 163.290 0.580 163.580 0.980 ;
-      RECT 168.050 0.580 168.340 0.980 ;
-      RECT 172.810 0.580 173.100 0.980 ;
-      RECT 177.570 0.580 177.860 0.980 ;
-      RECT 182.330 0.580 182.620 0.980 ;
-      RECT 187.090 0.580 187.380 0.980 ;
-      RECT 191.850 0.580 192.140 0.980 ;
-      RECT 196.610 0.580 196.900 0.980 ;
-      RECT 201.880 0.580 202.170 0.980 ;
-      RECT 206.640 0.580 206.930 0.980 ;
-      RECT 211.400 0.580 211.690 0.980 ;
-      RECT 216.160 0.580 216.450 0.980 ;
-      RECT 220.920 0.580 221.210 0.980 ;
-      RECT 225.680 0.580 225.970 0.980 ;
-      RECT 230.440 0.580 230.730 0.980 ;
-      RECT 235.200 0.580 235.490 0.980 ;
-      RECT 239.960 0.580 240.250 0.980 ;
-      RECT 244.720 0.580 245.010 0.980 ;
-      RECT 247.610 0.580 247.900 0.980 ;
+      RECT 46.190 0.580 46.480 0.980 ;
+      RECT 50.950 0.580 51.240 0.980 ;
+      RECT 55.710 0.580 56.000 0.980 ;
+      RECT 60.470 0.580 60.760 0.980 ;
+      RECT 65.230 0.580 65.520 0.980 ;
+      RECT 69.990 0.580 70.280 0.980 ;
+      RECT 74.750 0.580 75.040 0.980 ;
+      RECT 79.510 0.580 79.800 0.980 ;
+      RECT 84.270 0.580 84.560 0.980 ;
+      RECT 89.030 0.580 89.320 0.980 ;
+      RECT 94.300 0.580 94.590 0.980 ;
+      RECT 99.060 0.580 99.350 0.980 ;
+      RECT 103.820 0.580 104.110 0.980 ;
+      RECT 108.580 0.580 108.870 0.980 ;
+      RECT 113.340 0.580 113.630 0.980 ;
+      RECT 118.100 0.580 118.390 0.980 ;
+      RECT 122.860 0.580 123.150 0.980 ;
+      RECT 127.620 0.580 127.910 0.980 ;
+      RECT 132.380 0.580 132.670 0.980 ;
+      RECT 137.140 0.580 137.430 0.980 ;
+      RECT 142.410 0.580 142.700 0.980 ;
+      RECT 147.170 0.580 147.460 0.980 ;
+      RECT 151.930 0.580 152.220 0.980 ;
+      RECT 156.690 0.580 156.980 0.980 ;
+      RECT 161.450 0.580 161.740 0.980 ;
+      RECT 166.210 0.580 166.500 0.980 ;
+      RECT 170.970 0.580 171.260 0.980 ;
+      RECT 175.730 0.580 176.020 0.980 ;
+      RECT 180.490 0.580 180.780 0.980 ;
+      RECT 185.250 0.580 185.540 0.980 ;
+      RECT 190.520 0.580 190.810 0.980 ;
+      RECT 195.280 0.580 195.570 0.980 ;
+      RECT 200.040 0.580 200.330 0.980 ;
+      RECT 204.800 0.580 205.090 0.980 ;
+      RECT 209.560 0.580 209.850 0.980 ;
+      RECT 214.320 0.580 214.610 0.980 ;
+      RECT 219.080 0.580 219.370 0.980 ;
+      RECT 223.840 0.580 224.130 0.980 ;
+      RECT 228.600 0.580 228.890 0.980 ;
+      RECT 233.360 0.580 233.650 0.980 ;
+      RECT 236.250 0.580 236.540 0.980 ;
+      RECT 237.230 0.580 237.520 0.980 ;
+      RECT 238.210 0.580 238.500 0.980 ;
+      RECT 239.190 0.580 239.480 0.980 ;
+      RECT 240.170 0.580 240.460 0.980 ;
+      RECT 241.150 0.580 241.440 0.980 ;
+      RECT 242.130 0.580 242.420 0.980 ;
+      RECT 243.110 0.580 243.400 0.980 ;
+      RECT 244.090 0.580 244.380 0.980 ;
+      RECT 245.070 0.580 245.360 0.980 ;
+      RECT 246.050 0.580 246.340 0.980 ;
+      RECT 247.030 0.580 247.320 0.980 ;
+      RECT 248.010 0.580 248.300 0.980 ;
       RECT 248.990 0.580 249.280 0.980 ;
-      RECT 250.370 0.580 250.660 0.980 ;
-      RECT 251.750 0.580 252.040 0.980 ;
-      RECT 253.130 0.580 253.420 0.980 ;
-      RECT 254.510 0.580 254.800 0.980 ;
-      RECT 255.890 0.580 256.180 0.980 ;
-      RECT 257.270 0.580 257.560 0.980 ;
-      RECT 258.650 0.580 258.940 0.980 ;
-      RECT 259.615 0.710 259.915 1.670 ;
-      RECT 270.175 0.710 271.555 1.670 ;
-      RECT 281.815 0.710 282.115 1.670 ;
-      RECT 259.915 0.795 260.065 1.005 ;
-      RECT 282.115 0.795 282.145 1.005 ;
-      RECT 56.360 1.135 56.650 1.160 ;
-      RECT 104.470 1.135 104.760 1.160 ;
-      RECT 152.580 1.135 152.870 1.345 ;
-      RECT 248.300 1.135 248.590 1.345 ;
-      RECT 56.360 1.160 152.580 1.320 ;
-      RECT 152.870 1.160 246.185 1.320 ;
-      RECT 248.590 1.160 258.235 1.320 ;
-      RECT 56.360 1.320 56.650 1.345 ;
-      RECT 104.470 1.320 104.760 1.345 ;
+      RECT 249.970 0.580 250.260 0.980 ;
+      RECT 250.950 0.580 251.240 0.980 ;
+      RECT 251.930 0.580 252.220 0.980 ;
+      RECT 252.910 0.580 253.200 0.980 ;
+      RECT 253.890 0.580 254.180 0.980 ;
+      RECT 254.870 0.580 255.160 0.980 ;
+      RECT 255.850 0.580 256.140 0.980 ;
+      RECT 256.830 0.580 257.120 0.980 ;
+      RECT 257.810 0.580 258.100 0.980 ;
+      RECT 258.790 0.580 259.080 0.980 ;
+      RECT 259.770 0.580 260.060 0.980 ;
+      RECT 260.750 0.580 261.040 0.980 ;
+      RECT 261.730 0.580 262.020 0.980 ;
+      RECT 262.710 0.580 263.000 0.980 ;
+      RECT 263.690 0.580 263.980 0.980 ;
+      RECT 264.670 0.580 264.960 0.980 ;
+      RECT 265.650 0.580 265.940 0.980 ;
+      RECT 266.630 0.580 266.920 0.980 ;
+      RECT 267.610 0.580 267.900 0.980 ;
+      RECT 268.590 0.580 268.880 0.980 ;
+      RECT 269.570 0.580 269.860 0.980 ;
+      RECT 270.550 0.580 270.840 0.980 ;
+      RECT 271.530 0.580 271.820 0.980 ;
+      RECT 272.510 0.580 272.800 0.980 ;
+      RECT 273.490 0.580 273.780 0.980 ;
+      RECT 274.470 0.580 274.760 0.980 ;
+      RECT 275.450 0.580 275.740 0.980 ;
+      RECT 276.430 0.580 276.720 0.980 ;
+      RECT 277.410 0.580 277.700 0.980 ;
+      RECT 278.390 0.580 278.680 0.980 ;
+      RECT 279.370 0.580 279.660 0.980 ;
+      RECT 280.350 0.580 280.640 0.980 ;
+      RECT 281.330 0.580 281.620 0.980 ;
+      RECT 282.310 0.580 282.600 0.980 ;
+      RECT 283.290 0.580 283.580 0.980 ;
+      RECT 284.255 0.710 284.555 1.670 ;
+      RECT 294.815 0.710 295.115 1.670 ;
+      RECT 45.000 1.135 45.290 1.160 ;
+      RECT 93.110 1.135 93.400 1.160 ;
+      RECT 141.220 1.135 141.510 1.345 ;
+      RECT 236.740 1.135 237.030 1.345 ;
+      RECT 45.000 1.160 141.220 1.320 ;
+      RECT 141.510 1.160 234.825 1.320 ;
+      RECT 237.030 1.160 283.075 1.320 ;
+      RECT 45.000 1.320 45.290 1.345 ;
+      RECT 93.110 1.320 93.400 1.345 ;
       RECT 0.780 1.855 1.070 2.065 ;
       RECT 3.050 1.855 3.340 2.065 ;
       RECT 5.190 1.855 5.480 1.880 ;
-      RECT 55.170 1.855 55.460 2.065 ;
+      RECT 40.890 1.855 41.180 2.065 ;
       RECT 234.450 1.855 234.740 2.065 ;
       RECT 1.070 1.880 1.935 2.040 ;
       RECT 2.910 1.880 3.050 2.040 ;
       RECT 3.340 1.880 3.480 2.040 ;
-      RECT 5.190 1.880 55.170 2.040 ;
-      RECT 55.460 1.880 232.585 2.040 ;
-      RECT 234.740 1.880 258.485 2.040 ;
+      RECT 5.190 1.880 40.890 2.040 ;
+      RECT 41.180 1.880 232.585 2.040 ;
+      RECT 234.740 1.880 283.125 2.040 ;
       RECT 5.190 2.040 5.480 2.065 ;
       RECT 1.220 2.220 1.510 3.200 ;
       RECT 3.490 2.220 3.780 3.200 ;
@@ -431,6 +494,34 @@ MACRO oms_bias
       RECT 256.890 2.220 257.180 3.200 ;
       RECT 257.770 2.220 258.060 3.200 ;
       RECT 258.650 2.220 258.940 3.200 ;
+      RECT 259.530 2.220 259.820 3.200 ;
+      RECT 260.410 2.220 260.700 3.200 ;
+      RECT 261.290 2.220 261.580 3.200 ;
+      RECT 262.170 2.220 262.460 3.200 ;
+      RECT 263.050 2.220 263.340 3.200 ;
+      RECT 263.930 2.220 264.220 3.200 ;
+      RECT 264.810 2.220 265.100 3.200 ;
+      RECT 265.690 2.220 265.980 3.200 ;
+      RECT 266.570 2.220 266.860 3.200 ;
+      RECT 267.450 2.220 267.740 3.200 ;
+      RECT 268.330 2.220 268.620 3.200 ;
+      RECT 269.210 2.220 269.500 3.200 ;
+      RECT 270.090 2.220 270.380 3.200 ;
+      RECT 270.970 2.220 271.260 3.200 ;
+      RECT 271.850 2.220 272.140 3.200 ;
+      RECT 272.730 2.220 273.020 3.200 ;
+      RECT 273.610 2.220 273.900 3.200 ;
+      RECT 274.490 2.220 274.780 3.200 ;
+      RECT 275.370 2.220 275.660 3.200 ;
+      RECT 276.250 2.220 276.540 3.200 ;
+      RECT 277.130 2.220 277.420 3.200 ;
+      RECT 278.010 2.220 278.300 3.200 ;
+      RECT 278.890 2.220 279.180 3.200 ;
+      RECT 279.770 2.220 280.060 3.200 ;
+      RECT 280.650 2.220 280.940 3.200 ;
+      RECT 281.530 2.220 281.820 3.200 ;
+      RECT 282.410 2.220 282.700 3.200 ;
+      RECT 283.290 2.220 283.580 3.200 ;
       RECT 0.340 4.360 0.630 5.340 ;
       RECT 1.220 4.360 1.510 5.340 ;
       RECT 2.100 4.360 2.390 5.340 ;
@@ -490,30 +581,30 @@ MACRO oms_bias
       RECT 235.010 4.360 235.300 5.340 ;
       RECT 0.780 5.495 1.070 5.705 ;
       RECT 9.080 5.495 9.370 5.520 ;
-      RECT 51.920 5.495 52.210 5.520 ;
+      RECT 42.400 5.495 42.690 5.520 ;
       RECT 236.200 5.495 236.490 5.705 ;
       RECT 1.070 5.520 7.215 5.680 ;
       RECT 9.080 5.520 236.200 5.680 ;
       RECT 9.080 5.680 9.370 5.705 ;
-      RECT 51.920 5.680 52.210 5.705 ;
-      RECT 239.055 5.890 239.355 6.850 ;
-      RECT 259.615 5.890 259.915 6.850 ;
-      RECT 260.695 5.890 260.995 6.850 ;
-      RECT 281.255 5.890 281.555 6.850 ;
+      RECT 42.400 5.680 42.690 5.705 ;
+      RECT 240.975 5.890 241.275 6.850 ;
+      RECT 261.535 5.890 261.835 6.850 ;
+      RECT 262.615 5.890 262.915 6.850 ;
+      RECT 283.175 5.890 284.555 6.850 ;
+      RECT 294.815 5.890 295.115 6.850 ;
       RECT 0.600 6.215 0.890 6.425 ;
       RECT 3.070 6.215 3.360 6.425 ;
       RECT 6.240 6.215 6.530 6.240 ;
-      RECT 54.350 6.215 54.640 6.240 ;
-      RECT 56.730 6.215 57.020 6.425 ;
+      RECT 44.320 6.215 44.610 6.240 ;
+      RECT 54.350 6.215 54.640 6.425 ;
       RECT 101.760 6.215 102.050 6.425 ;
       RECT 0.890 6.240 1.855 6.400 ;
       RECT 3.360 6.240 4.325 6.400 ;
-      RECT 6.240 6.240 56.730 6.400 ;
-      RECT 57.020 6.240 99.845 6.400 ;
+      RECT 6.240 6.240 54.350 6.400 ;
+      RECT 54.640 6.240 99.845 6.400 ;
       RECT 102.050 6.240 120.655 6.400 ;
       RECT 6.240 6.400 6.530 6.425 ;
-      RECT 54.350 6.400 54.640 6.425 ;
-      RECT 259.915 6.555 260.065 6.765 ;
+      RECT 44.320 6.400 44.610 6.425 ;
       RECT 1.090 6.580 1.380 6.980 ;
       RECT 3.560 6.580 3.850 6.980 ;
       RECT 7.430 6.580 7.720 6.980 ;
@@ -558,35 +649,49 @@ MACRO oms_bias
       RECT 119.890 6.580 120.180 6.980 ;
       RECT 120.870 6.580 121.160 6.980 ;
     LAYER Metal2 ;
-      RECT 244.765 0.110 258.695 0.310 ;
-      RECT 258.695 0.110 258.895 0.830 ;
-      RECT 244.765 0.310 244.965 0.600 ;
-      RECT 247.655 0.310 247.855 0.830 ;
-      RECT 250.415 0.310 250.615 0.830 ;
-      RECT 253.175 0.310 253.375 0.830 ;
-      RECT 255.935 0.310 256.135 0.830 ;
-      RECT 57.550 0.600 196.900 0.860 ;
-      RECT 201.880 0.600 245.010 0.860 ;
-      RECT 248.345 0.665 248.545 1.140 ;
+      RECT 46.190 0.600 185.540 0.860 ;
+      RECT 190.520 0.600 233.650 0.860 ;
+      RECT 236.785 0.665 236.985 1.140 ;
+      RECT 237.275 0.730 237.475 1.140 ;
+      RECT 239.235 0.730 239.435 1.140 ;
+      RECT 241.195 0.730 241.395 1.140 ;
+      RECT 243.155 0.730 243.355 1.140 ;
+      RECT 245.115 0.730 245.315 1.140 ;
+      RECT 247.075 0.730 247.275 1.140 ;
       RECT 249.035 0.730 249.235 1.140 ;
-      RECT 251.795 0.730 251.995 1.140 ;
-      RECT 254.555 0.730 254.755 1.140 ;
-      RECT 257.315 0.730 257.515 1.860 ;
-      RECT 57.595 0.860 57.795 1.340 ;
-      RECT 105.705 0.860 105.905 1.340 ;
-      RECT 153.815 0.860 154.015 1.340 ;
-      RECT 56.360 1.140 57.595 1.340 ;
-      RECT 104.470 1.140 105.705 1.340 ;
-      RECT 152.580 1.140 153.815 1.340 ;
-      RECT 248.345 1.140 257.315 1.340 ;
-      RECT 248.345 1.340 248.545 1.385 ;
-      RECT 271.310 1.355 271.510 2.060 ;
+      RECT 250.995 0.730 251.195 1.140 ;
+      RECT 252.955 0.730 253.155 1.140 ;
+      RECT 254.915 0.730 255.115 1.140 ;
+      RECT 256.875 0.730 257.075 1.140 ;
+      RECT 258.835 0.730 259.035 1.140 ;
+      RECT 260.795 0.730 260.995 1.140 ;
+      RECT 262.755 0.730 262.955 1.140 ;
+      RECT 264.715 0.730 264.915 1.140 ;
+      RECT 266.675 0.730 266.875 1.140 ;
+      RECT 268.635 0.730 268.835 1.140 ;
+      RECT 270.595 0.730 270.795 1.140 ;
+      RECT 272.555 0.730 272.755 1.140 ;
+      RECT 274.515 0.730 274.715 1.140 ;
+      RECT 276.475 0.730 276.675 1.140 ;
+      RECT 278.435 0.730 278.635 1.140 ;
+      RECT 280.395 0.730 280.595 1.140 ;
+      RECT 282.355 0.730 282.555 1.340 ;
+      RECT 46.235 0.860 46.435 1.340 ;
+      RECT 94.345 0.860 94.545 1.340 ;
+      RECT 142.455 0.860 142.655 1.340 ;
+      RECT 233.405 0.860 233.605 1.860 ;
+      RECT 45.000 1.140 46.235 1.340 ;
+      RECT 93.110 1.140 94.345 1.340 ;
+      RECT 141.220 1.140 142.455 1.340 ;
+      RECT 236.785 1.140 236.985 1.385 ;
+      RECT 236.985 1.140 282.355 1.340 ;
       RECT 234.495 1.815 234.695 1.860 ;
       RECT 0.335 1.860 2.395 2.060 ;
       RECT 2.605 1.860 3.785 2.060 ;
       RECT 4.975 1.860 5.695 2.060 ;
-      RECT 52.895 1.860 55.460 2.060 ;
-      RECT 234.495 1.860 271.310 2.060 ;
+      RECT 40.890 1.860 42.145 2.060 ;
+      RECT 233.405 1.860 282.455 2.060 ;
+      RECT 282.455 1.860 282.655 2.470 ;
       RECT 2.705 2.060 2.905 3.180 ;
       RECT 5.235 2.060 5.435 3.180 ;
       RECT 234.495 2.060 234.695 2.535 ;
@@ -604,6 +709,19 @@ MACRO oms_bias
       RECT 254.295 2.060 254.495 2.470 ;
       RECT 256.055 2.060 256.255 2.470 ;
       RECT 257.815 2.060 258.015 2.470 ;
+      RECT 259.575 2.060 259.775 2.470 ;
+      RECT 261.335 2.060 261.535 2.470 ;
+      RECT 263.095 2.060 263.295 2.470 ;
+      RECT 264.855 2.060 265.055 2.470 ;
+      RECT 266.615 2.060 266.815 2.470 ;
+      RECT 268.375 2.060 268.575 2.470 ;
+      RECT 270.135 2.060 270.335 2.470 ;
+      RECT 271.895 2.060 272.095 2.470 ;
+      RECT 273.655 2.060 273.855 2.470 ;
+      RECT 275.415 2.060 275.615 2.470 ;
+      RECT 277.175 2.060 277.375 2.470 ;
+      RECT 278.935 2.060 279.135 2.470 ;
+      RECT 280.695 2.060 280.895 2.470 ;
       RECT 1.085 2.920 2.705 3.180 ;
       RECT 3.225 2.920 5.235 3.180 ;
       RECT 6.380 2.920 154.740 3.180 ;
@@ -622,9 +740,22 @@ MACRO oms_bias
       RECT 253.415 2.950 253.615 3.390 ;
       RECT 255.175 2.950 255.375 3.390 ;
       RECT 256.935 2.950 257.135 3.390 ;
-      RECT 258.695 2.950 258.895 3.590 ;
-      RECT 231.165 3.180 231.365 3.390 ;
-      RECT 231.165 3.390 258.695 3.590 ;
+      RECT 258.695 2.950 258.895 3.390 ;
+      RECT 260.455 2.950 260.655 3.390 ;
+      RECT 262.215 2.950 262.415 3.390 ;
+      RECT 263.975 2.950 264.175 3.390 ;
+      RECT 265.735 2.950 265.935 3.390 ;
+      RECT 267.495 2.950 267.695 3.390 ;
+      RECT 269.255 2.950 269.455 3.390 ;
+      RECT 271.015 2.950 271.215 3.390 ;
+      RECT 272.775 2.950 272.975 3.390 ;
+      RECT 274.535 2.950 274.735 3.390 ;
+      RECT 276.295 2.950 276.495 3.390 ;
+      RECT 278.055 2.950 278.255 3.390 ;
+      RECT 279.815 2.950 280.015 3.390 ;
+      RECT 281.575 2.950 281.775 3.390 ;
+      RECT 283.335 2.950 283.535 3.390 ;
+      RECT 234.055 3.390 283.585 3.590 ;
       RECT 0.385 3.970 10.315 4.170 ;
       RECT 10.315 3.970 10.515 4.380 ;
       RECT 0.385 4.170 0.585 4.610 ;
@@ -639,19 +770,19 @@ MACRO oms_bias
       RECT 4.785 5.090 4.985 5.500 ;
       RECT 6.545 5.090 6.745 5.500 ;
       RECT 1.265 5.500 9.370 5.700 ;
-      RECT 51.920 5.500 53.185 5.700 ;
-      RECT 236.200 5.500 260.745 5.700 ;
-      RECT 260.745 5.500 260.945 6.205 ;
-      RECT 259.820 6.085 260.020 6.805 ;
-      RECT 281.305 6.085 281.505 6.805 ;
+      RECT 41.855 5.500 42.690 5.700 ;
+      RECT 236.200 5.500 262.665 5.700 ;
+      RECT 262.665 5.500 262.865 6.205 ;
+      RECT 261.585 6.085 261.785 6.805 ;
+      RECT 294.860 6.085 295.060 6.805 ;
       RECT 101.805 6.175 102.005 6.435 ;
       RECT 0.105 6.220 4.835 6.420 ;
       RECT 6.240 6.220 7.475 6.420 ;
       RECT 7.475 6.220 7.675 6.700 ;
+      RECT 44.320 6.220 45.290 6.420 ;
       RECT 54.350 6.220 55.585 6.420 ;
       RECT 55.585 6.220 55.785 6.700 ;
-      RECT 56.330 6.220 57.050 6.420 ;
-      RECT 102.295 6.220 239.350 6.420 ;
+      RECT 102.295 6.220 241.270 6.420 ;
       RECT 102.295 6.420 102.495 6.830 ;
       RECT 104.255 6.420 104.455 6.830 ;
       RECT 106.215 6.420 106.415 6.830 ;
@@ -679,25 +810,25 @@ MACRO oms_bias
       RECT 120.915 6.730 121.115 7.450 ;
       RECT 101.315 7.250 120.915 7.450 ;
     LAYER Metal3 ;
-      RECT 258.150 0.110 258.440 0.310 ;
-      RECT 258.195 0.310 258.395 2.745 ;
-      RECT 259.820 1.055 260.020 6.375 ;
-      RECT 281.900 1.055 282.100 3.880 ;
-      RECT 53.855 1.140 56.650 1.340 ;
+      RECT 294.860 1.055 295.060 6.375 ;
+      RECT 237.275 1.095 237.475 2.950 ;
+      RECT 261.585 1.100 261.785 6.375 ;
+      RECT 261.785 1.100 284.545 1.300 ;
+      RECT 42.815 1.140 45.290 1.340 ;
       RECT 2.060 1.260 2.260 6.465 ;
-      RECT 52.940 1.260 53.140 5.745 ;
-      RECT 56.405 1.340 56.605 6.465 ;
-      RECT 262.130 2.410 262.510 2.790 ;
+      RECT 41.900 1.260 42.100 5.745 ;
+      RECT 45.045 1.340 45.245 6.465 ;
+      RECT 280.695 1.815 280.895 2.745 ;
+      RECT 286.610 2.410 286.990 2.790 ;
+      RECT 285.650 2.860 286.030 3.240 ;
       RECT 1.200 2.905 1.400 6.975 ;
       RECT 59.105 2.905 59.305 4.655 ;
-      RECT 258.505 3.300 258.885 3.680 ;
-      RECT 261.170 3.300 261.550 3.680 ;
-      RECT 281.305 3.680 281.900 3.880 ;
-      RECT 281.305 3.880 281.505 6.375 ;
+      RECT 231.120 2.950 237.520 3.150 ;
+      RECT 283.340 3.345 283.540 6.505 ;
       RECT 101.715 6.345 102.095 6.725 ;
     LAYER Metal4 ;
-      RECT 258.150 2.500 262.465 2.700 ;
-      RECT 258.550 3.390 261.505 3.590 ;
+      RECT 280.650 2.500 286.945 2.700 ;
+      RECT 237.230 2.950 285.985 3.150 ;
       RECT 1.155 6.435 102.050 6.635 ;
   END
 END oms_bias
