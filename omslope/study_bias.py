@@ -414,12 +414,13 @@ def render(cell_text, rows, strings, verdicts, chosen, committed):
     out.append("")
     out.append(
         "BIAS sets the unit current with N = 5 reference devices in each of BN1 and BP1 "
-        "and the resistor string R1 to R4. C1 is a 1.0 pF `cap_cmim`. A 150 ns edge "
+        f"and the resistor string R1 to R4. C1 is a {C1_PF:g} pF `cap_cmim`. A 150 ns edge "
         f"over the 2.64 V 10-90% swing at 3.3 V needs iCAP = {icap:.1f} uA, and the "
         f"guide's 10% allowance for predriver losses gives iUNIT = {icap * ALLOWANCE:.1f} uA "
         "at tt. BN5 opens the string and BP5 holds PBIAS1 at VDD while BIAS_EN_N is high, "
-        "so that BN1, BP1, BN3, BP3 and every LSBUF mirror are off. The clamp devices "
-        "CN1 and CP1 of the LSBUF take the sizes of BN4 and BP4.")
+        "so that BN1, BP1, BN3, BP3 and every LSBUF mirror are off. BN4 and BP4 are "
+        "replica references of the LSBUF clamps CN1 and CP1, fed by one unit each from "
+        "BP3 and BN3 and returning it to the string at NBIAS2 and PBIAS2.")
     out.append("")
     out.append("The following table lists the transistors of `cells/oms_bias.spice`.")
     out.append("")

@@ -33,7 +33,7 @@ BENCH_FIGURES = study.FIGURES + (
     "t_settled_n_s", "t_settled_p_s",
 )
 PROBE_FIGURES = (
-    "ibn4_ua", "ibp4_ua", "icntr_probe_ua", "pbias1_probe_v", "nstr_probe_v",
+    "ibn4_ua", "ibp4_ua", "pbias1_probe_v", "nstr_probe_v",
     "unit_n_ua", "unit_p_ua",
 )
 WAVE_COLUMNS  = ("time", "v(bias_en_n)", "i(vtn)", "i(vtp)")
@@ -65,13 +65,14 @@ def swapped():
 
 
 def probed_cell(cell_text):
-    """The cell with a zero-volt ammeter in the drain of BN4 and of BP4."""
+    """The cell with a zero-volt ammeter in the source of BN4 and of BP4."""
     text = cell_text
-    for device, drain in (("XBN4", "N4_DRAIN"), ("XBP4", "P4_DRAIN")):
-        text, count = re.subn(rf"^({device}\s+)CNTR\b", rf"\g<1>{drain}", text,
-                              flags=re.MULTILINE)
+    for device, node, source in (("XBN4", "NBIAS2", "N4_SOURCE"),
+                                 ("XBP4", "PBIAS2", "P4_SOURCE")):
+        text, count = re.subn(rf"^({device}\s+\S+\s+\S+\s+){node}\b", rf"\g<1>{source}",
+                              text, flags=re.MULTILINE)
         assert count == 1
-    ammeters = "VBN4  CNTR  N4_DRAIN  0\nVBP4  P4_DRAIN  CNTR  0\n.ends oms_bias"
+    ammeters = "VBN4  N4_SOURCE  NBIAS2  0\nVBP4  PBIAS2  P4_SOURCE  0\n.ends oms_bias"
     text, count = re.subn(r"^\.ends oms_bias\b", ammeters, text, flags=re.MULTILINE)
     assert count == 1
     return text
@@ -101,14 +102,20 @@ def probe():
 # Unit current against the hand calculation
 #------------------------------------------------------------------------------
 
+def string_ohms(cell_text):
+    ohms = {}
+    for name, resistor in study.read_string(cell_text).items():
+        sheet      = study.sheet_resistance(resistor.material, "res_typ")
+        ohms[name] = sheet * resistor.length / resistor.width
+    return ohms
+
+
+# BP4 takes one unit out of the string at PBIAS2 and BN4 returns one at
+# NBIAS2, so R2 and R3 carry one unit less than R1 and R4.
 def hand_unit_current(figures, cell_text):
-    string = study.read_string(cell_text)
-    total  = 0.0
-    for resistor in string.values():
-        sheet  = study.sheet_resistance(resistor.material, "res_typ")
-        total += sheet * resistor.length / resistor.width
+    ohms     = string_ohms(cell_text)
     headroom = figures["pbias1_v"] - figures["nbias1_v"]
-    return headroom / (study.UNITS * total) * 1e6
+    return headroom / (study.UNITS * sum(ohms.values()) - ohms["XR2"] - ohms["XR3"]) * 1e6
 
 
 @pytest.mark.parametrize("figure", ["iunit_n_ua", "iunit_p_ua"])
@@ -164,24 +171,36 @@ def test_probe_ammeters_read_one_unit(typical, probe):
     assert figures["ibp4_ua"] == pytest.approx(typical["iunit_p_ua"], rel=TOLERANCE)
 
 
-# 0.05 uA against 0.44 uA at tt, so that a factor of 2 or a sign fails
-def test_cntr_current_matches_ammeters(typical, probe):
-    figures, wave = probe
-    assert typical["icntr_ua"] == pytest.approx(figures["icntr_probe_ua"], abs=0.05)
+# Nothing but R2 and R3 meets CNTR in the cell, so the bench must read the
+# current of a source that the test adds there: 1 uA in, with a band of
+# 0.05 uA, so that a factor of 2 or a sign fails.
+INJECTED_UA = 1.0
+
+
+@pytest.fixture(scope="module")
+def injected():
+    bench, count = re.subn(r"^\.control$", f"iinject  0  cntr  {INJECTED_UA}u\n.control",
+                           BENCH_TEXT, flags=re.MULTILINE)
+    assert count == 1
+    return spice.run(study.deck(CELL_TEXT, bench, "tt", 25), RUNS / "injected", BENCH_FIGURES)
+
+
+def test_cntr_current_reads_an_injected_current(typical, injected):
+    assert abs(typical["icntr_ua"]) < 0.05
+    assert injected["icntr_ua"] - typical["icntr_ua"] == pytest.approx(INJECTED_UA, abs=0.05)
 
 
 def hand_cntr_v(figures, cell_text):
-    """CNTR as the string tap between PBIAS1 and NSTR, with the BN4 and BP4 current."""
-    string = study.read_string(cell_text)
-    ohms   = {}
-    for name, resistor in string.items():
-        sheet      = study.sheet_resistance(resistor.material, "res_typ")
-        ohms[name] = sheet * resistor.length / resistor.width
-    upper = ohms["XR1"] + ohms["XR2"]
-    lower = ohms["XR3"] + ohms["XR4"]
-    top, bottom = figures["pbias1_probe_v"], figures["nstr_probe_v"]
-    tap = bottom + (top - bottom) * lower / (upper + lower)
-    return tap + figures["icntr_probe_ua"] * 1e-6 * upper * lower / (upper + lower)
+    """CNTR on the string from NSTR, with BP4's current out at PBIAS2 and BN4's in at NBIAS2."""
+    ohms   = string_ohms(cell_text)
+    top    = figures["pbias1_probe_v"] - figures["nstr_probe_v"]
+    out_p  = figures["ibp4_ua"] * 1e-6
+    in_n   = figures["ibn4_ua"] * 1e-6
+    middle = ohms["XR2"] + ohms["XR3"]
+    total  = sum(ohms.values())
+    string = (top + out_p * middle + (out_p - in_n) * ohms["XR4"]) / total
+    below  = (string - out_p + in_n) * ohms["XR4"] + (string - out_p) * ohms["XR3"]
+    return figures["nstr_probe_v"] + below
 
 
 # 1 mV against -9 mV at tt, so that a factor of 2 or a sign fails

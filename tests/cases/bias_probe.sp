@@ -5,20 +5,19 @@
 * Measurements
 *------------------------------------------------------------------------------
 * tests/test_bias_bench.py joins this block to the circuit of bench/bias.sp
-* and to a copy of the cell with a zero-volt ammeter from CNTR into the drain
-* of BN4 (VBN4) and from the drain of BP4 into CNTR (VBP4).
+* and to a copy of the cell with a zero-volt ammeter from the source of BN4
+* into NBIAS2 (VBN4) and from PBIAS2 into the source of BP4 (VBP4).
 .control
 
 * enabled operating point
 op
 let ibn4_ua        = i(v.xdut.vbn4)*1e6
 let ibp4_ua        = i(v.xdut.vbp4)*1e6
-let icntr_probe_ua = ibp4_ua - ibn4_ua
 let pbias1_probe_v = v(pbias1)
 let nstr_probe_v   = v(xdut.nstr)
 let unit_n_ua      = -i(vtn)*1e6
 let unit_p_ua      = i(vtp)*1e6
-print ibn4_ua ibp4_ua icntr_probe_ua pbias1_probe_v nstr_probe_v
+print ibn4_ua ibp4_ua pbias1_probe_v nstr_probe_v
 print unit_n_ua unit_p_ua
 
 * recovery after enable
