@@ -6,8 +6,10 @@
 *------------------------------------------------------------------------------
 * SUM clamp
 *------------------------------------------------------------------------------
-XCN1  VDD   CBIAS_N  SUM   VSS  sg13_hv_nmos  w=3.2u    l=1u    ng=8    m=1
-XCP1  VSS   CBIAS_P  SUM   VDD  sg13_hv_pmos  w=27.44u  l=0.5u  ng=28   m=1
+XCN1  VDD   CBIAS_N  SUM   VSS  sg13_hv_nmos  w=6.4u    l=0.6u  ng=16   m=1
+XCP1  VSS   CBIAS_P  SUM   VDD  sg13_hv_pmos  w=19.6u   l=0.5u  ng=20   m=1
+* Damping resistor, SUM to CNTR
+XRD   SUM   CNTR     VSS   rppd      w=1u    l=34.76u  b=0
 
 *------------------------------------------------------------------------------
 * Unit sources into SUM
@@ -51,6 +53,6 @@ XP4   PAD   PDRV     VDD   VDD  sg13_hv_pmos  w=401.8u  l=0.5u  ng=410  m=1
 *------------------------------------------------------------------------------
 * Feedback capacitor
 *------------------------------------------------------------------------------
-XC1   SUM   PAD      cap_cmim  w=6u    l=110.05u
+XC1   SUM   PAD      cap_cmim  w=6u    l=115.55u
 
 .ends oms_lsbuf_integrator

@@ -38,7 +38,6 @@ R4_LENGTH   = 20.0    # um
 # um; an HV PCell's Activ is ng finger pitches of L + 0.38 plus 0.30
 FINGER_SPACE  = 0.38
 ACTIV_EXTRA   = 0.30
-RESISTOR_END  = 0.61            # rppd outline past each end of the drawn length
 RESISTOR_HEAD = 0.33            # centre of an rppd head from its end of the outline
 
 # um, local y in a half unless noted

@@ -13,8 +13,8 @@ require_relative "lib/trunks"
 # um, as in cells/oms_lsbuf_integrator.spice; P5 and N5 are one unit of two.
 # C1 is drawn 6 um wide at the schematic's area: at 6.2 um its Metal5 and
 # TopMetal1 come closer than M5.b and TM1.b to those of the row above.
-CN1   = { w: 3.2,   l: 1.0, ng: 8   }
-CP1   = { w: 27.44, l: 0.5, ng: 28  }
+CN1   = { w: 6.4,   l: 0.6, ng: 16  }
+CP1   = { w: 19.6,  l: 0.5, ng: 20  }
 P1    = { w: 31.36, l: 2.0, ng: 32  }
 P2    = { w: 15.68, l: 0.5, ng: 16  }
 N1    = { w: 8.0,   l: 2.0, ng: 20  }
@@ -38,7 +38,8 @@ P3    = { w: 7.84,  l: 0.5, ng: 8   }
 N4    = { w: 160.0, l: 0.6, ng: 400 }
 N4A   = { w: 176.0, l: 0.6, ng: 440 }
 P4    = { w: 401.8, l: 0.5, ng: 410 }
-C1    = { w: 6.0,   l: 110.05 }
+C1    = { w: 6.0,   l: 115.55 }
+RD    = { w: 1.0,   l: 34.76 }
 
 # lanes from the left; N4A and N4 follow the NMOS lanes, P4 ends the PMOS lanes
 LOWER_NMOS = { n2: N2, n1: N1, cn1: CN1, n11: N11, n10: N10, n3: N3 }
@@ -108,6 +109,11 @@ def centre(box)
   Route.nearest((box[0] + box[2]) / 2)
 end
 
+# pin stubs after the lower PMOS lane, with one free slot after the last
+def pin_span
+  PIN_CLEAR + PIN_PITCH * (PIN_NETS.size + 1)
+end
+
 #------------------------------------------------------------------------------
 # Floorplan
 #------------------------------------------------------------------------------
@@ -130,10 +136,9 @@ def floorplan
            upper_n + activ_width(n4a[1]) + activ_width(n4[1])].max + 2 * DEVICE_SPACE + DEVICE_MARGIN
 
   # PAD lies at the left end of N4 or P4, whichever is longer, with the
-  # PDRV tap, the pin stubs and the PMOS devices to its left, and C1 and
-  # its island over them
-  pins    = PIN_CLEAR + PIN_PITCH * (PIN_NETS.size + 1)
-  p_small = [PMOS_MARGIN + lane_length(LOWER_PMOS.values) + pins,
+  # PDRV tap, RD, the pin stubs and the PMOS devices to its left, and C1
+  # and its island over them
+  p_small = [PMOS_MARGIN + lane_length(LOWER_PMOS.values) + pin_span + RD[:l] + 2 * RESISTOR_END,
              PMOS_MARGIN + lane_length(UPPER_PMOS.values)].max
   output  = [n4.map { |s| activ_width(s) }.max + DEVICE_MARGIN, p4.map { |s| activ_width(s) }.max + PMOS_MARGIN].max
   c1      = C1[:l] + 2 * MIM_PLATE + ISLAND_GAP + ISLAND[0] + EDGE_WIDE - PAD_WIDTH
@@ -177,6 +182,26 @@ def place(canvas, plan)
     d[[:p4, half]]  = Rows.pmos(canvas, x: Route.nearest(w - PMOS_MARGIN - activ_width(p4)), half: half, **p4)
   end
   d
+end
+
+#------------------------------------------------------------------------------
+# Damping resistor
+#------------------------------------------------------------------------------
+
+# RD runs along x after the pin stubs, raised over N4A in the lower half
+# and midway between its gate heads and the NWell notch; SUM takes the
+# head nearer C1's island, and each head gets a Metal2 post for the router
+def damping(canvas, d)
+  x   = Route.up(d[:p9].act_right + pin_span)
+  y   = Route.nearest((RESISTOR_RAISED + RESISTOR_NOTCHED - RD[:w]) / 2)
+  res = Rows.resistor(canvas, "rppd", x: x, y: y, half: :bottom, w: RD[:w], l: RD[:l], along: :x, raised: true)
+  posts = res.ends.each_with_index.map do |(x1, y1, x2, y2), k|
+    xc = Route.nearest((x1 + x2) / 2)
+    Rows.head_via(canvas, res, k, xc, Route.nearest((y1 + y2) / 2), upper: nil)
+    Route.vwire(canvas, :metal2, xc, y1, y2, METAL_WIDTH, res.half)
+    Landings.post(canvas, res.half, [xc - METAL_WIDTH / 2, y1, xc + METAL_WIDTH / 2, y2])
+  end
+  { res: res, sum: posts[0], cntr: posts[1] }
 end
 
 #------------------------------------------------------------------------------
@@ -433,7 +458,7 @@ def dummy_taps(canvas, dev)
   end
 end
 
-def cross(canvas, d, w, gate_taps, sum, island, router)
+def cross(canvas, d, w, gate_taps, sum, island, rd, router)
   a, b = :bottom, :top
   bar  = ->(key, part) { Landings.bar(canvas, d[key].half, w[key][part]) }
   post = ->(key, part) { Landings.post(canvas, d[key].half, w[key][part]) }
@@ -453,20 +478,23 @@ def cross(canvas, d, w, gate_taps, sum, island, router)
   if pins.values.map(&:x2).max > island[0] - PIN_CLEAR && pins.values.map(&:x1).min < island[1] + PIN_CLEAR
     raise "#{canvas.name}: the pin stubs run into the SUM island at x #{island[0]}"
   end
+  if pins.values.map(&:x2).max + PIN_PITCH > rd[:res].outline[0]
+    raise "#{canvas.name}: the pin stubs run into RD at x #{rd[:res].outline[0]}"
+  end
 
   n4a = ->(half) { Landings.bar(canvas, half, gate_taps[[:ndrv, half]]) }
   p4  = ->(half) { Landings.bar(canvas, half, gate_taps[[:pdrv, half]]) }
 
   # long nets first
-  router.net("SUM",     [bar.(:n1, :drain), post.(:p7, :gate), post.(:n7, :gate), bar.(:p1, :drain), sum],
-             guard: true)
+  router.net("SUM",     [bar.(:n1, :drain), post.(:p7, :gate), post.(:n7, :gate), bar.(:p1, :drain), sum,
+                         rd[:sum]], guard: true)
   router.net("NDRV",    [bar.(:p9, :drain), bar.(:n10, :drain), bar.(:n3, :drain), n4a.(a), n4a.(b)])
   router.net("PDRV",    [bar.(:n9, :drain), bar.(:p10, :drain), bar.(:p3, :drain), p4.(a), p4.(b)])
   router.net("NBIAS1",  [pins["NBIAS1"], post.(:n1, :gate), bar.(:n11, :gate), bar.(:n5a, :gate)])
   router.net("PBIAS1",  [pins["PBIAS1"], bar.(:p5a, :gate), bar.(:p11, :gate), post.(:p1, :gate)])
   router.net("P_EN",    [pins["P_EN"], bar.(:n2, :gate), [post.(:n8, :gate), post.(:n9, :gate)], bar.(:p3, :gate)])
   router.net("N_EN_N",  [pins["N_EN_N"], bar.(:p2, :gate), [post.(:p8, :gate), post.(:p9, :gate)], bar.(:n3, :gate)])
-  router.net("CNTR",    [pins["CNTR"], post.(:p6, :gate), post.(:n6, :gate)])
+  router.net("CNTR",    [pins["CNTR"], post.(:p6, :gate), post.(:n6, :gate), rd[:cntr]])
   router.net("CBIAS_N", [pins["CBIAS_N"], post.(:cn1, :gate)])
   router.net("CBIAS_P", [pins["CBIAS_P"], post.(:cp1, :gate)])
   router.net("NBIAS2",  [pins["NBIAS2"], post.(:n10, :gate)])
@@ -490,13 +518,14 @@ plan   = floorplan
 canvas = Canvas.new("oms_lsbuf_integrator", plan[:width])
 Template.draw(canvas)
 d = place(canvas, plan)
+rd = damping(canvas, d)
 w = wire_lanes(canvas, d)
 gate_taps, x_pin = wire_output(canvas, d)
 router = Trunks.new(canvas, TRACKS, EDGE_METAL + PAD_REACH, x_pin - WIDE_GAP,
                     EDGE_METAL, CELL_HEIGHT - EDGE_METAL)
 counts = output_buses(canvas, d, x_pin, router)
 c1 = capacitor(canvas, x_pin, router)
-cross(canvas, d, w, gate_taps, c1[:landing], c1[:island], router)
+cross(canvas, d, w, gate_taps, c1[:landing], c1[:island], rd, router)
 canvas.write
 
 fingers = d.group_by { |key, _| key.is_a?(Array) ? key[0] : key }
@@ -505,5 +534,7 @@ puts format("oms_lsbuf_integrator: %.2f um wide, %.1f um2", plan[:width], plan[:
 puts "oms_lsbuf_integrator: fingers #{%i[n4 n4a p4].map { |k| "#{k.upcase}=#{fingers[k]}" }.join(' ')}, " \
      "halves N4 #{plan[:n4].map { |s| s[:ng] }} N4A #{plan[:n4a].map { |s| s[:ng] }} P4 #{plan[:p4].map { |s| s[:ng] }}"
 puts "oms_lsbuf_integrator: PAD pin x #{x_pin.round(3)}..#{(x_pin + PAD_WIDTH).round(3)}, C1 plate #{c1[:plate]}"
+puts "oms_lsbuf_integrator: RD outline x #{rd[:res].outline[0].round(3)}..#{rd[:res].outline[2].round(3)}, " \
+     "heads at x #{rd[:res].ends.map { |e| centre(e).round(3) }.join(' and ')}"
 puts "oms_lsbuf_integrator: cuts #{counts.map { |k, v| "#{Array(k).join('_')}=#{v}" }.join(' ')}"
 puts "oms_lsbuf_integrator: tracks used #{router.routes.map { |r| "#{r[:net]}@#{r[:track] || 'direct'}" }.join(' ')}"

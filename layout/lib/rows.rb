@@ -45,6 +45,14 @@ BLOCK_SPACE       = 0.42     # Sal.b between resistor outlines
 RESISTOR_MARGIN   = 0.21     # outline to the cell edge, half of Sal.b
 RESISTOR_SPACE    = 0.42     # outline to NMOS Activ
 RESISTOR_PMOS     = 0.49     # outline to PMOS Activ, EXTB.c past its pSD
+RESISTOR_RIM      = 0.20     # rppd outline past the sides of the body
+RESISTOR_END      = 0.61     # rppd outline past each end of the drawn length
+
+# a resistor over an NMOS lane, along x, under a notch in the NWell band
+RESISTOR_RAISED   = 1.79     # body bottom, Sal.d to the NMOS gate heads
+RESISTOR_NOTCHED  = 2.81     # body top, its outline under the notch
+NWELL_NOTCH_TOP   = 3.01     # NW.e1 to the ntap Activ
+RESISTOR_NWELL    = 0.62     # outline to PMOS Activ, NW.c1 at the notch's side
 
 # The gate bar sits 0.18 (M1.b) beyond the lane edge, so no column may be
 # extended into the gap, and a lane holds one Metal2 bar at most. A device
@@ -76,6 +84,9 @@ PLACEMENT_SPACES = {
   [:resistor, :resistor] => BLOCK_SPACE,
   [:nmos, :resistor]     => RESISTOR_SPACE,
   [:pmos, :resistor]     => RESISTOR_PMOS,
+  [:resistor, :raised]   => BLOCK_SPACE,
+  [:raised, :raised]     => BLOCK_SPACE,
+  [:pmos, :raised]       => RESISTOR_NWELL,
 }
 
 module Rows
@@ -374,14 +385,20 @@ module Rows
   # x is the left edge of the resistor's outline (its implants and blocks)
   # and y the bottom of its body, in local coordinates; along :y runs the
   # body up the half, along :x across it; ends lists the two Metal1 heads,
-  # low end first
-  def resistor(canvas, kind, x:, y:, half:, w:, l:, along: :y)
+  # low end first. A raised resistor runs along x over an NMOS lane, whose
+  # devices it does not claim against, and cuts the NWell band back over
+  # its outline so that its body lies on the substrate.
+  def resistor(canvas, kind, x:, y:, half:, w:, l:, along: :y, raised: false)
     unless ["rppd", "rhigh"].include?(kind)
       raise ArgumentError, "#{canvas.name}: resistor kind #{kind.inspect} is not rppd or rhigh"
     end
     rotation = { y: RBA::DTrans::R0, x: RBA::DTrans::R90 }[along]
     raise ArgumentError, "resistor direction #{along.inspect} is not :x or :y" if rotation.nil?
-    low, high = along == :y ? [RESISTOR_BOTTOM, RESISTOR_TOP] : [RESISTOR_LOW, RESISTOR_HIGH]
+    raise ArgumentError, "#{canvas.name}: a raised #{kind} runs along :x" if raised && along != :x
+    low, high = if raised then [RESISTOR_RAISED, RESISTOR_NOTCHED]
+                elsif along == :y then [RESISTOR_BOTTOM, RESISTOR_TOP]
+                else [RESISTOR_LOW, RESISTOR_HIGH]
+                end
     span      = along == :y ? l : w
     if y < low - 1e-9 || y + span > high + 1e-9
       raise ArgumentError, "#{canvas.name}: #{kind} body #{y}..#{(y + span).round(3)} leaves #{low}..#{high}"
@@ -399,8 +416,9 @@ module Rows
     if outline[0] < RESISTOR_MARGIN - 1e-9 || outline[2] > canvas.width - RESISTOR_MARGIN + 1e-9
       raise ArgumentError, "#{canvas.name}: #{kind} at x #{x} is within #{RESISTOR_MARGIN} um of the cell edge"
     end
-    claim(canvas, :resistor, half, outline[0], outline[2])
+    claim(canvas, raised ? :raised : :resistor, half, outline[0], outline[2])
     canvas.instance(cell, shift.x, shift.y, half, rotation)
+    canvas.clear(:nwell, outline[0], 0, outline[2], NWELL_NOTCH_TOP, half) if raised
 
     ends = heads.map { |h| box_list(h.transformed(trans)) }.sort_by { |b| [b[0], b[1]] }
     Resistor.new(kind, half, box_list(body.transformed(trans)), outline, ends)

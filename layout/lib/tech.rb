@@ -105,6 +105,15 @@ class Canvas
     shape
   end
 
+  # every shape of a layer less a box in local coordinates of a half
+  def clear(key, x1, y1, x2, y2, half = nil)
+    shapes = @top.shapes(layer(key))
+    cut    = RBA::Region.new(dbox(half, x1, y1, x2, y2).to_itype(DBU))
+    rest   = RBA::Region.new(shapes) - cut
+    shapes.clear
+    shapes.insert(rest)
+  end
+
   def text(key, string, x, yy, half = nil)
     at = RBA::DTrans.new(Canvas.snap(x), Canvas.snap(y(half, yy)))
     @top.shapes(layer(key, TEXT_DATATYPE)).insert(RBA::DText.new(string, at))
