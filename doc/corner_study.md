@@ -33,7 +33,7 @@ The cells in `cells/` that the command read hold the repair.
 
 The charge balance at SUM gives the slope. The unit term is the unit of the enabled side less that of the other side. The clamp term is CP1 less CN1 on the rise and CN1 less CP1 on the fall. The RD term is the current that leaves SUM through RD (SUM less CNTR over RD) on the rise and the current that enters SUM through it on the fall. It is zero for a variant without RD. The SUM term is C1 times the SUM slope over the span, in the sense of the edge. The predicted slope is the sum of the four terms over C1, and the residual is the current at SUM that they leave out (for example the gates of P7 and N7 and the junctions at SUM). The ratio tr/tf then splits into a unit factor (fall unit term over rise unit term), a clamp factor (1 + clamp term / unit term of the fall, over that of the rise), an RD factor (1 + RD term / (unit term + clamp term) of the fall, over that of the rise) and a rest factor that holds the SUM term and the residual. The factor farthest from one on a log scale is named as the term that sets the ratio.
 
-The command makes 42 ngspice runs of one thread each. The 20 runs of `bench/edge_currents.sp` (2 variants, 2 loads, 5 cases) took 3.7 s to 5.9 s each, and the 22 runs of section 7 took 0.5 s to 3.0 s each, as the run ledger records.
+The command makes 35 ngspice runs of one thread each. The 20 runs of `bench/edge_currents.sp` (2 variants, 2 loads, 5 cases) took 2.8 s to 5.2 s each, and the 15 runs of section 7 took 0.4 s to 1.4 s each, as the run ledger records.
 
 ## 3. Edge times
 
@@ -184,23 +184,10 @@ The following table gives the number of warnings that the existing benches with 
 | Bench | tt 25 C | ss 125 C | ss -40 C | ff 125 C | ff -40 C |
 |---|---|---|---|---|---|
 | `bench/bias.sp` | 0 | 0 | 0 | 0 | 0 |
-| `bench/amplifier.sp` | 0 | 0 | 38 | 0 | 0 |
+| `bench/amplifier.sp` | 0 | 0 | 0 | 0 | 0 |
 | `bench/clamp.sp` | 0 | 0 | 0 | 0 | 0 |
 
-The following table gives the warnings of the runs that log them, with the kit's card, with the string bodies on VSS instead of VDD, and with a copy of the kit's `rppd` whose card sets vmax to each value, used for the string resistors and RD.
-
-| Bench | Case | Model | Body | Warnings | Analysis | Terminals (node) |
-|---|---|---|---|---|---|---|
-| `bench/amplifier.sp` | ss -40 C | kit card | VDD | 38 | 1 (dc) | XR1 i1 (PBIAS1), XR1 i2 (PBIAS2), XR2 i1 (PBIAS2), XR2 i2 (CNTR), XR3 i1 (CNTR), XR3 i2 (NBIAS2), XR4 i1 (NBIAS2), XR4 i2 (NSTR), XRD i1 (SUM), XRD i2 (CNTR) |
-| `bench/amplifier.sp` | ss -40 C | kit card | VSS | 48 | 1 (dc) | XR1 i1 (PBIAS1), XR1 i2 (PBIAS2), XR2 i1 (PBIAS2), XR2 i2 (CNTR), XR3 i1 (CNTR), XR3 i2 (NBIAS2), XR4 i1 (NBIAS2), XR4 i2 (NSTR), XRD i1 (SUM), XRD i2 (CNTR) |
-| `bench/amplifier.sp` | ss -40 C | vmax = 9.9e9 V | VDD | 38 | 1 (dc) | XR1 i1 (PBIAS1), XR1 i2 (PBIAS2), XR2 i1 (PBIAS2), XR2 i2 (CNTR), XR3 i1 (CNTR), XR3 i2 (NBIAS2), XR4 i1 (NBIAS2), XR4 i2 (NSTR), XRD i1 (SUM), XRD i2 (CNTR) |
-| `bench/amplifier.sp` | ss -40 C | vmax = 1e20 V | VDD | 0 | none | none |
-| `bench/amplifier.sp` | ss -40 C | vmax = 1e30 V | VDD | 0 | none | none |
-| `bench/amplifier.sp` | ss -40 C | vmax = 1e40 V | VDD | 0 | none | none |
-| `bench/amplifier.sp` | ss -40 C | vmax = 1e50 V | VDD | 0 | none | none |
-| `bench/amplifier.sp` | ss -40 C | vmax = 1e60 V | VDD | 0 | none | none |
-
-In `bench/amplifier.sp` at ss -40 C the kit's card logs 38 warnings, all in analysis 1 (`dc`), and the log line after them is "Note: Starting dynamic gmin stepping". With the string bodies on VSS it logs 48. The voltage that trips the warning lies between 9.9e9 V and 1e20 V. No node of the circuit comes near it, so it is a value at which ngspice evaluates the model before the solution is reached, and not a voltage of the circuit.
+No run of the scan logs the warning, so no probe runs were made.
 
 The following table gives the largest voltage of a string node against the string body (VDD) and of an RD terminal against the RD body (VSS) over the whole transient of each edge-current run at 350 pF, and the warnings that the run logged.
 
@@ -217,4 +204,4 @@ The following table gives the largest voltage of a string node against the strin
 | repair | ff 125 C | NSTR | -2.705 | SUM | +2.066 | 0 |
 | repair | ff -40 C | NSTR | -2.735 | SUM | +2.010 | 0 |
 
-At the solution the largest terminal-to-body voltage is 2.75 V, 3.6e9 times below vmax, so the model is used inside its range. The warnings come from evaluations on the way to a solution that every run reaches, and moving the string bodies to VSS does not remove them.
+At the solution the largest terminal-to-body voltage is 2.75 V, 3.6e9 times below vmax, so the model is used inside its range.
