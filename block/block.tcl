@@ -15,7 +15,7 @@ set site_w    0.48
 set row_h     7.56
 set margin_x  5.28
 set margin_y  7.56   ;# core corner snaps to a whole row
-set core_w    609.12
+set core_w    525.12
 set rows      3
 set die_w     [expr {$core_w + 2 * $margin_x}]
 set die_h     [expr {$rows * $row_h + 2 * $margin_y}]

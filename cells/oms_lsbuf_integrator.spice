@@ -47,7 +47,7 @@ XP3   PDRV  P_EN     VDD   VDD  sg13_hv_pmos  w=7.84u   l=0.5u  ng=8    m=1
 * Output pair
 *------------------------------------------------------------------------------
 XN4   PAD   NDRV     VSS   VSS  sg13_hv_nmos  w=160u    l=0.6u  ng=400  m=1
-XN4A  VSS   NDRV     VSS   VSS  sg13_hv_nmos  w=176u    l=0.6u  ng=440  m=1
+XN4A  VSS   NDRV     VSS   VSS  sg13_hv_nmos  w=88u     l=0.6u  ng=220  m=1
 XP4   PAD   PDRV     VDD   VDD  sg13_hv_pmos  w=401.8u  l=0.5u  ng=410  m=1
 
 *------------------------------------------------------------------------------
