@@ -20,16 +20,16 @@ The following table lists the cells of this release.
      - Area
    * - ``oms_bias``
      - Unit current, CNTR, NBIAS1/2, PBIAS1/2, CBIAS_N/P
-     - 282.72 um
-     - 2137.4 um2
+     - 295.68 um
+     - 2235.3 um2
    * - ``oms_predrv``
      - Enable decoder of both lines, Table 1 of the guide
      - 14.88 um
      - 112.49 um2
    * - ``oms_lsbuf_integrator``
      - Reference LSBUF, capacitor-feedback integrator driving one line
-     - 607.20 um
-     - 4590.4 um2
+     - 525.12 um
+     - 3969.9 um2
    * - ``oms_fill_1``
      - Filler, one site
      - 0.48 um
@@ -113,7 +113,7 @@ The well ties are drawn as plain Activ and contact rather than with the kit's ``
 4.1 Function
 ------------
 
-BIAS follows Figure 2-3 of the design guide. Five reference diodes in each of BN1 and BP1 carry the current of a resistor string R1 to R4 in ``rppd``, so each reference device and each mirror unit on NBIAS1 or PBIAS1 carries one unit current. R1 and R4 drop about 0.5 V and set NBIAS2 and PBIAS2 for the cascodes, and R2 and R3 centre CNTR at VDD/2. BN3 and BP3 each carry one unit through the diodes BN4 and BP4, which set CBIAS_P about one NMOS threshold under CNTR and CBIAS_N about one PMOS threshold over it, so that the LSBUF clamp devices are just below conduction when SUM equals CNTR.
+BIAS follows Figure 2-3 of the design guide. Five reference diodes in each of BN1 and BP1 carry the current of a resistor string R1 to R4 in ``rppd``, so each reference device and each mirror unit on NBIAS1 or PBIAS1 carries one unit current. R1 and R4 drop about 0.5 V and set NBIAS2 and PBIAS2 for the cascodes, and R2 and R3 centre CNTR at VDD/2. BN3 and BP3 each carry one unit through the diodes BN4 and BP4, which are replicas of the LSBUF clamps CN1 and CP1 (the same type, length and finger width, with three and 2.8 times their fingers). BN4 runs from CBIAS_N down to NBIAS2 and BP4 from PBIAS2 down to CBIAS_P, so CBIAS_N lies one NMOS gate voltage over NBIAS2 and CBIAS_P one PMOS gate voltage under PBIAS2. With SUM at CNTR each clamp then sits the R3 or R2 drop (about 0.25 V) below its replica's gate voltage at a third of its current density, and the thresholds cancel, so the clamp window stays centred on CNTR over process and temperature. The replicas take one unit out of the string at PBIAS2 and return it at NBIAS2, and nothing but R2 and R3 meets CNTR.
 
 BIAS_EN_N high turns the whole cell off. The guide's enables BN2 and BP2 alone leave PBIAS1 floating towards CNTR with BP3 and the string conducting, so the cell also pulls PBIAS1 to VDD (BP5), opens the string (BN5) and holds NBIAS1 at VSS (BN2). Every mirror in BIAS and in the LSBUF cells is then off, and the CBIAS branch carries no current. An inverter inside the cell gives the active-high enable EN.
 
@@ -159,9 +159,9 @@ The following table lists the ports of ``oms_bias``.
 4.3 Unit current
 ----------------
 
-The guide's 20 uA was derived for another process and is recomputed here. C1 of the LSBUF is a ``cap_cmim`` of 6 by 110.05 um. At 1.5 fF/um2 over 660.3 um2 and 0.04 fF/um over its 232.1 um perimeter, it gives 0.9998 pF at cap_typ (``bench/bias.sp`` measures 0.9997 pF in its replica of C1 at tt). A 150 ns edge over the 2.64 V of a 10-90% swing at 3.3 V needs a slope of 17.6 V/us, so iCAP = C1 x 17.6 V/us = 17.6 uA. With the guide's 10% allowance for predriver losses the unit current is 19.4 uA.
+The guide's 20 uA was derived for another process and is recomputed here. C1 of the LSBUF is a ``cap_cmim`` of 6 by 115.55 um. At 1.5 fF/um2 over 693.3 um2 and 0.04 fF/um over its 243.1 um perimeter, it gives 1.050 pF at cap_typ (``bench/bias.sp`` measures 1.050 pF in its replica of C1 at tt). A 150 ns edge over the 2.64 V of a 10-90% swing at 3.3 V needs a slope of 17.6 V/us, so iCAP = C1 x 17.6 V/us = 18.5 uA. With the guide's 10% allowance for predriver losses the unit current is 20.3 uA. C1 was 1.0 pF in the first release, for a unit of 19.4 uA, and grew by 5% with the corner repair (section 5.6).
 
-The string follows from iUNIT = (VDD - VGS(BN1) - VGS(BP1)) / (N R), with N = 5. The mirror units (NMOS 8/2 um in 20 fingers, PMOS 31.36/2 um in 32 fingers) have VGS of 0.871 V and 0.926 V at 19.4 uA and tt, which is about 0.32 V of overdrive. R = (3.3 - 0.871 - 0.926) V / (5 x 19.4 uA) = 15.5 kOhm. The string is built from rppd 1 um wide, with R1 = R4 = 20 um (5208 Ohm) and R2 = R3 = 10 um (2639 Ohm), 15.69 kOhm in all, so the hand calculation gives iUNIT = 1.503 V / (5 x 15.69 kOhm) = 19.2 uA. The bench measures 19.9 uA in an NMOS test unit and 18.9 uA in a PMOS test unit at tt, on the schematic (``signoff sim signoff/omslope.toml bias --schematic --corner tt``). The NMOS unit carries about 5% more than the PMOS unit because its drain sits higher above its gate. ``tests/test_bias_bench.py`` holds the bench to the hand calculation within 15%.
+The string follows from iUNIT = (VDD - VGS(BN1) - VGS(BP1)) / (N R), with N = 5, and the replica references of section 4.1 take one unit out of R2 and R3, so R2 + R3 counts once less: iUNIT = (VDD - VGS(BN1) - VGS(BP1)) / (N R - R2 - R3). The mirror units (NMOS 8/2 um in 20 fingers, PMOS 31.36/2 um in 32 fingers) have VGS of 0.875 V and 0.930 V at tt (``bench/bias.sp`` on the schematic), which is about 0.32 V of overdrive. The string is built from rppd 1 um wide, with R1 = R4 = 20 um (5208 Ohm) and R2 = R3 = 10 um (2639 Ohm), 15.69 kOhm in all, so the hand calculation gives iUNIT = 1.494 V / (5 x 15.69 kOhm - 5.28 kOhm) = 20.4 uA. The bench measures 21.0 uA in an NMOS test unit and 20.0 uA in a PMOS test unit at tt, on the schematic (``python3 -m omslope.study_bias``, ``doc/bias_study.md``). The NMOS unit carries about 5% more than the PMOS unit because its drain sits higher above its gate. ``tests/test_bias_bench.py`` holds the bench to the hand calculation within 15%.
 
 The edge that a unit current gives is t = 0.8 VDD C1 / (iUNIT / 1.1). The bench prints it for the lesser and the greater of the two test-unit currents, with C1 measured at the corner, and rows hold it to the 75 to 300 ns of USB 1.1, chapter 7.
 
@@ -178,15 +178,15 @@ The string was built in rppd and in rhigh and both were run on the schematic at 
      - Fastest edge
      - Least margin
    * - rppd
-     - 219.2 ns (ss, -40 C)
-     - 104.5 ns (ff, -40 C)
-     - 26.9%
+     - 218.5 ns (ss, -40 C)
+     - 103.7 ns (ff, -40 C)
+     - 27.2%
    * - rhigh
-     - 277.5 ns (ss, -40 C)
+     - 276.2 ns (ss, -40 C)
      - 77.8 ns (ff, 125 C)
      - 3.7%
 
-The rppd string is used, because it meets both limits with a least margin of 26.9% against 3.7% for rhigh, whose wider process spread and negative temperature coefficient bring ss cold near 300 ns and ff hot near 75 ns.
+The rppd string is used, because it meets both limits with a least margin of 27.2% against 3.7% for rhigh, whose wider process spread and negative temperature coefficient bring ss cold near 300 ns and ff hot near 75 ns.
 
 4.5 Figures
 -----------
@@ -204,91 +204,91 @@ The following table gives the bench figures of the extracted cell, from the run 
      - ff, 3.6 V, -40 C
      - Limit
    * - Unit current, NMOS / PMOS test unit
-     - 19.93 / 18.88 uA
-     - 14.88 / 14.27 uA
-     - 14.15 / 13.25 uA
-     - 26.79 / 25.66 uA
-     - 27.29 / 25.49 uA
+     - 21.03 / 19.97 uA
+     - 15.64 / 15.04 uA
+     - 14.95 / 13.96 uA
+     - 28.23 / 27.15 uA
+     - 28.88 / 27.06 uA
      - ratio 0.9 to 1.1
-   * - String current
-     - 94.0 uA
-     - 71.1 uA
-     - 66.0 uA
-     - 127.6 uA
-     - 126.9 uA
+   * - String current (R1)
+     - 99.4 uA
+     - 74.9 uA
+     - 69.6 uA
+     - 135.1 uA
+     - 134.7 uA
      -
    * - CNTR
      - 1.641 V
      - 1.518 V
-     - 1.467 V
+     - 1.468 V
      - 1.827 V
      - 1.772 V
      - VDD/2 within 100 mV
    * - NBIAS1 / NBIAS2
-     - 0.867 / 1.392 V
-     - 0.845 / 1.307 V
-     - 0.875 / 1.275 V
-     - 0.854 / 1.517 V
-     - 0.853 / 1.472 V
+     - 0.875 / 1.430 V
+     - 0.854 / 1.341 V
+     - 0.881 / 1.305 V
+     - 0.866 / 1.566 V
+     - 0.861 / 1.517 V
      -
    * - PBIAS1 / PBIAS2
-     - 2.378 / 1.889 V
-     - 2.142 / 1.727 V
-     - 2.031 / 1.657 V
-     - 2.746 / 2.136 V
-     - 2.663 / 2.072 V
+     - 2.370 / 1.852 V
+     - 2.133 / 1.696 V
+     - 2.025 / 1.630 V
+     - 2.735 / 2.089 V
+     - 2.654 / 2.027 V
      -
    * - CBIAS_N / CBIAS_P
-     - 2.636 / 0.594 V
-     - 2.433 / 0.490 V
-     - 2.496 / 0.454 V
-     - 2.758 / 0.741 V
-     - 2.804 / 0.731 V
+     - 2.404 / 0.648 V
+     - 2.298 / 0.567 V
+     - 2.328 / 0.348 V
+     - 2.473 / 1.003 V
+     - 2.471 / 0.806 V
      -
    * - Net current into CNTR
-     - 0.44 uA
-     - 0.42 uA
-     - 0.68 uA
-     - 0.21 uA
-     - 0.28 uA
+     - -0.0001 uA
+     - -0.0000 uA
+     - -0.0000 uA
+     - -0.0001 uA
+     - -0.0001 uA
      - 2 uA
    * - Edge from the lesser / greater unit current
-     - 153.8 / 145.7 ns
-     - 203.3 / 195.1 ns
-     - 218.9 / 204.9 ns
-     - 111.2 / 106.6 ns
-     - 111.9 / 104.5 ns
+     - 152.6 / 145.0 ns
+     - 202.5 / 194.8 ns
+     - 218.2 / 203.6 ns
+     - 110.4 / 106.1 ns
+     - 110.7 / 103.7 ns
      - 75 to 300 ns
    * - Supply current, enabled
-     - 112.8 uA
-     - 85.3 uA
-     - 79.2 uA
-     - 153.2 uA
-     - 152.2 uA
+     - 119.3 uA
+     - 89.9 uA
+     - 83.4 uA
+     - 162.1 uA
+     - 161.6 uA
      -
    * - Supply current, BIAS_EN_N high
-     - 6.1e-7 uA
-     - 2.8e-4 uA
-     - 1.7e-8 uA
+     - 7.1e-7 uA
+     - 2.9e-4 uA
+     - 2.3e-8 uA
      - 1.3e-3 uA
      - 1.2e-6 uA
      - 1 uA
    * - BIAS_EN_N falling to both units within 5%
-     - 12.6 ns
-     - 16.1 ns
-     - 15.3 ns
-     - 11.0 ns
-     - 9.8 ns
+     - 13.6 ns
+     - 17.5 ns
+     - 17.1 ns
+     - 11.8 ns
+     - 10.5 ns
      - 667 ns
 
-The limits of 75 to 300 ns are those of USB 1.1, chapter 7, applied to the edge that the unit current gives with C1. The others are this datasheet's: 1 uA of off current keeps a suspended device's budget, 667 ns is one bit time at 1.5 Mb/s, and the CNTR, CNTR current and unit-ratio bounds keep the rise and fall currents within 10% of each other. The extracted figures equal the schematic's within 0.01%, except the settling time, which is about 9% longer because of the gate wiring on PBIAS1 (183 fF) and NBIAS1 (117 fF). The settling time is measured with one test unit on each line, and a block with several LSBUF cells settles more slowly.
+The limits of 75 to 300 ns are those of USB 1.1, chapter 7, applied to the edge that the unit current gives with C1. The others are this datasheet's: 1 uA of off current keeps a suspended device's budget, 667 ns is one bit time at 1.5 Mb/s, and the CNTR, CNTR current and unit-ratio bounds keep the rise and fall currents within 10% of each other. The extracted figures equal the schematic's within 0.01%, except the settling time, which is 11% longer at tt (13.6 against 12.2 ns) because of the gate wiring on PBIAS1 and NBIAS1. Nothing but R2 and R3 meets CNTR, so its net current is that of R2 less that of R3, and ``tests/test_bias_bench.py`` checks that the figure reads a current of 1 uA that a test source adds at CNTR. The settling time is measured with one test unit on each line, and a block with several LSBUF cells settles more slowly.
 
-With BIAS_EN_N high, PBIAS1, PBIAS2, NBIAS2, CNTR and CBIAS_N sit at VDD and NBIAS1 at VSS, and CBIAS_P stays about one NMOS threshold under VDD through BN4. An LSBUF's CN1 is then fully on and holds SUM near VDD less a threshold until the cell is enabled again.
+With BIAS_EN_N high, PBIAS1, PBIAS2, NBIAS2, CNTR, CBIAS_N and CBIAS_P sit at VDD (within 10 mV) and NBIAS1 at VSS, on the schematic at tt. An LSBUF's RD then holds SUM at VDD with CNTR, and CN1 and CP1 are off, until the cell is enabled again.
 
 4.6 Views
 ---------
 
-The cell is 282.72 um wide (589 sites) and 2137.4 um2 in area (``signoff`` figure ``oms_bias.area_um2``). Its LEF declares SYMMETRY X. Signal pins are vertical Metal2 stubs on the 0.48 um grid, and wiring stays on Metal1 to Metal4. The following table gives the BIAS_EN_N input capacitance that ``python3 -m omslope.liberty`` writes into the Liberty files, measured as charge over swing on the extracted netlist.
+The cell is 295.68 um wide (616 sites) and 2235.3 um2 in area (``signoff`` figure ``oms_bias.area_um2``). Its LEF declares SYMMETRY X. Signal pins are vertical Metal2 stubs on the 0.48 um grid, and wiring stays on Metal1 to Metal4. The following table gives the BIAS_EN_N input capacitance that ``python3 -m omslope.liberty`` writes into the Liberty files, measured as charge over swing on the extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -310,7 +310,7 @@ Each mirror group spans both halves: BN1 and BN3 are six instances of one 8/2 um
 5.1 Function
 ------------
 
-``oms_lsbuf_integrator`` drives one line of the port. It is the capacitor-feedback integrator of the design guide (Figures 2-2, 2-5, 2-6 and 2-7) on the kit's HV devices. While a side is enabled, P1 or N1 drives one unit current into SUM, and C1 (1.0 pF of ``cap_cmim`` between SUM and PAD) returns the pad slope into SUM. The tail-up amplifier (P5 to P9, load N10 and N11) drives NDRV and the tail-down amplifier (N5 to N9, load P10 and P11) drives PDRV until the pad slope carries the unit current through C1, so the edge rate follows iUNIT / C1 and not the load. CN1 and CP1 clamp SUM around CNTR between edges. N3 and P3 hold the output gates off while their side is disabled. This release has neither the kicker nor the pull-up compensation of the guide (sections 2.4.1 and 2.4.2.2).
+``oms_lsbuf_integrator`` drives one line of the port. It is the capacitor-feedback integrator of the design guide (Figures 2-2, 2-5, 2-6 and 2-7) on the kit's HV devices. While a side is enabled, P1 or N1 drives one unit current into SUM, and C1 (1.05 pF of ``cap_cmim`` between SUM and PAD) returns the pad slope into SUM. The tail-up amplifier (P5 to P9, load N10 and N11) drives NDRV and the tail-down amplifier (N5 to N9, load P10 and P11) drives PDRV until the pad slope carries the unit current through C1, so the edge rate follows iUNIT / C1 and not the load. CN1 and CP1 clamp SUM around CNTR, and RD (9.0 kOhm of ``rppd`` from SUM to CNTR) holds SUM near CNTR between edges and damps the loop through each edge. N3 and P3 hold the output gates off while their side is disabled. This release has neither the kicker nor the pull-up compensation of the guide (sections 2.4.1 and 2.4.2.2).
 
 The following table gives the function of the enables, as Table 1 of the guide gives it for each line.
 
@@ -360,7 +360,7 @@ The following table lists the ports of ``oms_lsbuf_integrator``.
 5.3 Sizing
 ----------
 
-The sizes follow the guide's cookbook redone for SG13G2, and ``doc/lsbuf_sizing.md`` gives every device, the benches and the commands. The mirror units are those of BIAS (8/2 um NMOS, 31.36/2 um PMOS). N4 (160/0.6 um, 400 fingers) sinks 10.3 mA at 0.3 V with its gate at 2.3 V at ss and 125 C (cookbook step 3.3), and P4 (401.8/0.5 um, 410 fingers) sources 10.2 mA under the same conditions (``bench/output_sizing.sp``). The USB DC limit alone (2.4 mA at 0.3 V) would need an N4 of 37 um. N4A (176/0.6 um) adds gate capacitance on NDRV so that NDRV and PDRV carry similar loads. CN1 and CP1 take the sizes of BN4 and BP4, which give a clamp gap of 0.41 V at tt, 0.44 V at ss and 0.43 V at ss and -40 C (``bench/clamp.sp``), wider than the guide's 300 mV. The VDS margins of the tails P5 and N5 and the loads P11 and N11 over their saturation voltage stay at 186 mV or more at ss, hot and cold (``bench/headroom.sp``). These four benches read device operating points by instance name, so they run on the schematic (``tests/test_sizing.py`` holds their targets), and their extracted versions are pending.
+The sizes follow the guide's cookbook redone for SG13G2, and ``doc/lsbuf_sizing.md`` gives every device, the benches and the commands. The mirror units are those of BIAS (8/2 um NMOS, 31.36/2 um PMOS). N4 (160/0.6 um, 400 fingers) sinks 10.3 mA at 0.3 V with its gate at 2.3 V at ss and 125 C (cookbook step 3.3), and P4 (401.8/0.5 um, 410 fingers) sources 10.2 mA under the same conditions (``bench/output_sizing.sp``). The USB DC limit alone (2.4 mA at 0.3 V) would need an N4 of 37 um. N4A (88/0.6 um) adds gate capacitance on NDRV so that NDRV and PDRV carry similar loads in the extracted cell, whose wiring loads NDRV more than PDRV. CN1 (6.4/0.6 um, 16 fingers) and CP1 (19.6/0.5 um, 20 fingers) have a third and 0.36 of the fingers of their replicas BN4 and BP4 in BIAS, which gives a clamp gap of 0.53 V at tt, 0.49 V at ss and 0.41 V at ss and -40 C, centred within 10 mV of CNTR at every corner (``bench/clamp.sp``). The gap is wider than the guide's 300 mV, and RD sets where SUM rests inside it (one unit times RD, 0.18 V at tt). The VDS margins of the tails P5 and N5 and the loads P11 and N11 over their saturation voltage stay at 201 mV or more at ss, hot and cold (``bench/headroom.sp``). These four benches read device operating points by instance name, so they run on the schematic (``tests/test_sizing.py`` holds their targets), and their extracted versions are pending.
 
 5.4 Figures
 -----------
@@ -379,101 +379,101 @@ The following table gives the edges of a transmitter (BIAS, PREDRV and two refer
      - Skew
    * - tt, 25 C
      - 50 pF
-     - 145 / 130 ns
-     - 139 / 136 ns
-     - 1.12 / 1.02
-     - 1.59 / 2.15 V
-     - 36.9 ns
+     - 140 / 137 ns
+     - 149 / 158 ns
+     - 1.02 / 0.94
+     - 1.64 / 2.24 V
+     - 28.4 ns
    * - tt, 25 C
      - 100 pF
-     - 145 / 133 ns
-     - 165 / 136 ns
-     - 1.09 / 1.21
-     - 1.64 / 1.83 V
-     - 11.9 ns
+     - 140 / 144 ns
+     - 168 / 157 ns
+     - 0.97 / 1.07
+     - 1.64 / 1.80 V
+     - 9.9 ns
    * - tt, 25 C
      - 350 pF
-     - 145 / 135 ns
-     - 151 / 136 ns
-     - 1.08 / 1.11
-     - 1.62 / 1.74 V
-     - 10.1 ns
-   * - ss, 125 C
-     - 50 pF
-     - 174 / 198 ns
-     - 163 / 201 ns
-     - 0.88 / 0.81
-     - 1.77 / 2.22 V
-     - 51.2 ns
-   * - ss, 125 C
-     - 100 pF
-     - 172 / 196 ns
-     - 190 / 201 ns
-     - 0.88 / 0.95
-     - 1.78 / 1.89 V
-     - 21.2 ns
-   * - ss, 125 C
-     - 350 pF
-     - 173 / 200 ns
-     - 193 / 204 ns
-     - 0.86 / 0.95
-     - 1.77 / 1.91 V
-     - 14.6 ns
-   * - ss, -40 C
-     - 50 pF
-     - 205 / 169 ns
-     - 193 / 180 ns
-     - 1.21 / 1.07
-     - 1.27 / 2.04 V
-     - 79.1 ns
-   * - ss, -40 C
-     - 350 pF
-     - 202 / 172 ns
-     - 232 / 177 ns
-     - 1.17 / 1.31
-     - 1.29 / 1.42 V
-     - 18.9 ns
-   * - ff, 125 C
-     - 50 pF
-     - 86 / 138 ns
-     - 100 / 152 ns
-     - 0.63 / 0.66
-     - 2.53 / 2.62 V
-     - 12.2 ns
-   * - ff, 125 C
-     - 100 pF
-     - 86 / 141 ns
-     - 106 / 151 ns
-     - 0.61 / 0.70
-     - 2.60 / 2.63 V
+     - 145 / 151 ns
+     - 155 / 156 ns
+     - 0.96 / 0.99
+     - 1.61 / 1.71 V
      - 6.6 ns
+   * - ss, 125 C
+     - 50 pF
+     - 193 / 187 ns
+     - 190 / 222 ns
+     - 1.03 / 0.86
+     - 1.51 / 2.26 V
+     - 51.0 ns
+   * - ss, 125 C
+     - 100 pF
+     - 194 / 190 ns
+     - 235 / 219 ns
+     - 1.02 / 1.07
+     - 1.49 / 1.86 V
+     - 26.3 ns
+   * - ss, 125 C
+     - 350 pF
+     - 204 / 204 ns
+     - 238 / 217 ns
+     - 1.00 / 1.10
+     - 1.45 / 1.59 V
+     - 12.2 ns
+   * - ss, -40 C
+     - 50 pF
+     - 201 / 187 ns
+     - 191 / 219 ns
+     - 1.08 / 0.88
+     - 1.45 / 2.22 V
+     - 54.6 ns
+   * - ss, -40 C
+     - 350 pF
+     - 204 / 207 ns
+     - 228 / 215 ns
+     - 0.98 / 1.06
+     - 1.42 / 1.54 V
+     - 10.4 ns
+   * - ff, 125 C
+     - 50 pF
+     - 102 / 105 ns
+     - 118 / 119 ns
+     - 0.97 / 0.99
+     - 1.83 / 2.22 V
+     - 15.0 ns
+   * - ff, 125 C
+     - 100 pF
+     - 102 / 108 ns
+     - 125 / 118 ns
+     - 0.94 / 1.06
+     - 1.82 / 1.95 V
+     - 7.6 ns
    * - ff, 125 C
      - 350 pF
-     - 93 / 153 ns
-     - 98 / 160 ns
-     - 0.61 / 0.61
-     - 2.74 / 2.79 V
+     - 110 / 116 ns
+     - 117 / 120 ns
+     - 0.95 / 0.98
+     - 1.78 / 1.88 V
      - 4.7 ns
    * - ff, -40 C
      - 50 pF
-     - 116 / 88 ns
-     - 119 / 92 ns
-     - 1.31 / 1.29
-     - 1.50 / 2.10 V
-     - 20.1 ns
+     - 98 / 102 ns
+     - 110 / 113 ns
+     - 0.96 / 0.97
+     - 1.80 / 2.16 V
+     - 12.1 ns
    * - ff, -40 C
      - 350 pF
-     - 117 / 91 ns
-     - 119 / 92 ns
-     - 1.28 / 1.29
-     - 1.53 / 1.63 V
-     - 5.1 ns
+     - 101 / 109 ns
+     - 103 / 111 ns
+     - 0.93 / 0.93
+     - 1.76 / 1.86 V
+     - 4.0 ns
 
-Every 10-90% time lies within the 75 to 300 ns of USB 1.1, chapter 7, at every corner and load. The edges follow the unit current: at tt, iUNIT / C1 gives 136 ns for 2.64 V, against the 130 to 165 ns measured. The edge spread (slowest over fastest 10-90% time of one edge from 50 to 350 pF) is at most 1.04 for the edges of D+ and 1.19 for the rise of D-, which the pull-up speeds at light loads.
+Every 10-90% time lies within the 75 to 300 ns of USB 1.1, chapter 7, at every corner and load. The edges follow the unit current: at tt, 2.64 V over iUNIT / C1 (20.5 uA over 1.050 pF) gives 135 ns, against the 137 to 168 ns measured. The edge spread (slowest over fastest 10-90% time of one edge from 50 to 350 pF) is at most 1.11 for the edges of D+ and 1.25 for the rise of D- (ss, 125 C), which the pull-up speeds at light loads.
 
-The crossover, rise/fall matching and skew rows miss in the cases the design review predicts (findings 1 and 2: the D- pull-up starts the K to J edge at once, while the driven edges take 60 to 128 ns to reach their 10% point, as ``omslope.edges`` reports in its dead-time figures). At ss and -40 C, the J to K crossover (1.27 and 1.29 V) and the rise/fall ratios of D+ at 50 pF (1.21) and D- at 350 pF (1.31) also miss, and at ff the rise/fall ratios are 0.61 to 0.70 at 125 C and 1.28 to 1.31 at -40 C, with both crossings at 2.53 to 2.79 V at 125 C. No finding predicted these, and section 5.6 gives their cause. Each miss is a row of ``signoff/pending`` with its value and reason.
+The rise/fall ratios lie between 0.86 and 1.08 on both lines and the J to K crossing between 1.42 and 1.83 V at every corner, hot and cold, and every load, so the matching and J to K crossover rows pass. Section 5.6 gives the repair that brought them there. The K to J crossover (2.16 to 2.26 V at 50 pF at every corner) and the skew (up to 54.6 ns at ss, -40 C and 50 pF) miss in the cases the design review predicts (findings 1 and 2). The D- pull-up starts the K to J edge at once, while the driven edges take 34 to 110 ns to reach their 10% point, as ``omslope.edges`` reports in its dead-time figures. Each miss is a row of ``signoff/pending`` with its value and reason, to be cleared by the pull-up compensation and the kicker.
 
-The skew row holds 10 ns as this library's own limit. USB 1.1, chapter 7, limits the low-speed source's jitter to the next transition to 25 ns and its jitter for paired transitions to 10 ns. The 25 ns includes the clock's own jitter and frequency tolerance, so the driver is given 10 ns of it as skew. ``bench/jitter.sp`` drives the transmitter through the bits J K J K K J J J K after an idle J and back to J, so that runs of one, two and three bits come before transitions of both senses. ``python3 -m omslope.jitter`` takes the delay from each data transition to the crossover that it causes. The error of each bit width between consecutive crossovers is the difference of the delays at its two ends, and the error of each interval between crossovers two transitions apart (two transitions of one sense) is the difference of the delays two transitions apart. The rows ``jitter_next`` (25 ns) and ``jitter_paired`` (10 ns) hold the largest of each. The following table gives the figures on the extracted netlists, at tt and ss from ``signoff sim signoff/omslope.toml jitter`` and at ff from the run ``signoff run signoff/omslope.toml`` that added that corner.
+The skew row holds 10 ns as this library's own limit. USB 1.1, chapter 7, limits the low-speed source's jitter to the next transition to 25 ns and its jitter for paired transitions to 10 ns. The 25 ns includes the clock's own jitter and frequency tolerance, so the driver is given 10 ns of it as skew. ``bench/jitter.sp`` drives the transmitter through the bits J K J K K J J J K after an idle J and back to J, so that runs of one, two and three bits come before transitions of both senses. ``python3 -m omslope.jitter`` takes the delay from each data transition to the crossover that it causes. The error of each bit width between consecutive crossovers is the difference of the delays at its two ends, and the error of each interval between crossovers two transitions apart (two transitions of one sense) is the difference of the delays two transitions apart. The rows ``jitter_next`` (25 ns) and ``jitter_paired`` (10 ns) hold the largest of each. The following table gives the figures on the extracted netlists, from the run ``signoff run signoff/omslope.toml`` on the repaired cells.
 
 .. list-table::
    :header-rows: 1
@@ -485,38 +485,38 @@ The skew row holds 10 ns as this library's own limit. USB 1.1, chapter 7, limits
      - Delay to the crossover
    * - tt, 25 C
      - 50 / 100 / 350 pF
-     - 36.9 / 11.9 / 10.1 ns
-     - 0.011 / 0.004 / 0.002 ns
-     - 91 to 147 ns
+     - 28.4 / 9.9 / 6.6 ns
+     - 0.016 / 0.003 / 0.006 ns
+     - 98 to 143 ns
    * - ss, 125 C
      - 50 / 100 / 350 pF
-     - 51.2 / 21.3 / 14.6 ns
-     - 0.017 / 0.014 / 0.013 ns
-     - 122 to 201 ns
+     - 51.0 / 26.3 / 12.2 ns
+     - 0.008 / 0.004 / 0.003 ns
+     - 127 to 206 ns
    * - ss, -40 C
      - 50 / 350 pF
-     - 79.1 / 18.9 ns
-     - 0.016 / 0.037 ns
-     - 100 to 196 ns
+     - 54.6 / 10.4 ns
+     - 0.044 / 0.051 ns
+     - 121 to 193 ns
    * - ff, 125 C
      - 50 / 100 / 350 pF
-     - 12.2 / 6.6 / 4.7 ns
-     - 0.010 / 0.016 / 0.012 ns
-     - 91 to 130 ns
+     - 15.1 / 7.6 / 4.7 ns
+     - 0.005 / 0.011 / 0.013 ns
+     - 81 to 115 ns
    * - ff, -40 C
      - 50 / 350 pF
-     - 20.1 / 5.1 ns
-     - 0.009 / 0.007 ns
-     - 74 to 107 ns
+     - 12.1 / 4.0 ns
+     - 0.013 / 0.004 ns
+     - 77 to 101 ns
 
-The jitter to the next transition equals the skew of ``bench/edges.sp`` at every corner and load within 0.1 ns, which the two benches show independently, and it misses at 50 pF at tt and ss for the reasons of findings 1 and 2. At ff it passes at every load. The paired intervals keep their nominal length within 0.04 ns, so the run lengths before a transition leave no history in its delay, and the paired rows pass.
+The jitter to the next transition equals the skew of ``bench/edges.sp`` at every corner and load within 0.1 ns, which the two benches show independently, and it misses at 50 pF at tt and ss and at 100 pF at ss for the reasons of findings 1 and 2. At ff it passes at every load. The paired intervals keep their nominal length within 0.06 ns, so the run lengths before a transition leave no history in its delay, and the paired rows pass.
 
-Driven low against 1.5 kOhm to 3.6 V, PAD sits at 0.034 V at tt, 0.057 V at ss and 0.045 V at ff, and driven high against 15 kOhm to VSS at 3.297 V, 2.995 V and 3.596 V (``bench/levels.sp``, limits 0.3 V and 2.8 V from USB 1.1, chapter 7). With P_EN low and N_EN_N high, the pad current with PAD forced to VSS or VDD is below 10 nA at tt and ss and below 50 nA at ff (``bench/hiz.sp``, limit 10 uA). Both benches are run by ``signoff run signoff/omslope.toml`` on one LSBUF and BIAS, and the transmitter's own rows through PREDRV wait for that cell.
+Driven low against 1.5 kOhm to 3.6 V, PAD sits at 0.034 V at tt, 0.057 V at ss and 0.043 V at ff, and driven high against 15 kOhm to VSS at 3.297 V, 2.995 V and 3.596 V (``bench/levels.sp``, limits 0.3 V and 2.8 V from USB 1.1, chapter 7). With P_EN low and N_EN_N high, the pad current with PAD forced to VSS or VDD is below 10 nA at tt and ss and below 50 nA at ff (``bench/hiz.sp``, limit 10 uA). Both benches are run by ``signoff run signoff/omslope.toml`` on one LSBUF and BIAS, and the transmitter's own rows through PREDRV wait for that cell.
 
 5.5 Views
 ---------
 
-The cell is 607.2 um wide (1265 sites) and 4590.4 um2 in area (``signoff`` figure ``oms_lsbuf_integrator.area_um2``), against the 400 to 450 um the plan expected, because N4 and N4A fill the NMOS lanes. C1 lies over the cell between Metal5 and TopMetal1 and is an obstruction in the LEF. PAD is one pin, 3.2 um wide on Metal2, Metal3 and Metal4 at the left end of the output stage, where C1's bottom plate lands, with a Metal3 PAD bus 2.8 um high over each half and a Metal3 exit bar 1 um wide and 6.36 um high across both buses at the cell's right edge, where a block takes the line out. Every drain of N4 and P4 reaches the buses through at least one contact and one via per finger. The 0.44 um Metal1 rails cannot carry the output stage's current, so the cell brings VSS and VDD up to Metal4 buses over x 414.3 to 607.1 um, which a block feeds from above (section 7.3). At 2.4 mA of DC current (D- low against the pull-up) and 6.2 mA of charging current, a contact carries at most 12 uA and 31 uA and a via 12 uA and 32 uA, against ratings of 0.3 mA and 0.4 mA (figures from the layout macro's wiring, not from a run). The charging current peaks higher than the mean slope gives, at 9.35 mA at tt (section 7.4), which scales those figures to 47 uA a contact and 48 uA a via. Liberty of this cell comes with the characterisation issue.
+The cell is 525.12 um wide (1094 sites) and 3969.9 um2 in area (``signoff`` figure ``oms_lsbuf_integrator.area_um2``), against the 400 to 450 um the plan expected. C1 (116.75 um of plate along x) ends at the PAD pin, and the output stage of 205 P4 fingers a half follows it, so the width is the length of C1 and its island plus the output stage. C1 lies over the cell between Metal5 and TopMetal1 and is an obstruction in the LEF. PAD is one pin, 3.2 um wide on Metal2, Metal3 and Metal4 at the left end of the output stage, where C1's bottom plate lands, with a Metal3 PAD bus 2.8 um high over each half and a Metal3 exit bar 1 um wide and 6.36 um high across both buses at the cell's right edge, where a block takes the line out. Every drain of N4 and P4 reaches the buses through at least one contact and one via per finger. The 0.44 um Metal1 rails cannot carry the output stage's current, so the cell brings VSS and VDD up to Metal4 buses over x 332.2 to 525.0 um, which a block feeds from above (section 7.3). At 2.4 mA of DC current (D- low against the pull-up) and 6.2 mA of charging current, a contact carries at most 12 uA and 31 uA and a via 12 uA and 32 uA, against ratings of 0.3 mA and 0.4 mA (figures from the layout macro's wiring, not from a run). The charging current peaks higher than the mean slope gives, at 9.98 mA at ff (section 7.4), which scales those figures to 50 uA a contact and 52 uA a via. Liberty of this cell comes with the characterisation issue.
 
 5.6 Corners and the SUM clamp
 -----------------------------
@@ -598,9 +598,9 @@ With BIAS_EN_N and OE_N high, the transmitter draws 0.00006 uA at tt, 0.012 uA a
 7.3 Routed block
 ----------------
 
-``omslope_block`` shows that the cells abut and route on their own site. Its netlist ``block/omslope_block.v`` holds one transmitter: BIAS, PREDRV and the reference LSBUF for D+ and for D-. ``openroad -exit block/block.tcl`` makes a floorplan of three rows of ``oms_hv_site`` (617.76 by 37.80 um of die), places the D+ LSBUF in the first row, BIAS and PREDRV in the second and the D- LSBUF in the third, all fixed and only in the orientations R0 and MX, so no cell is mirrored left to right, and fills the gaps with ``oms_fill_4`` and ``oms_fill_1``. The signals are routed on Metal2 to Metal4. ``python3 block/block_gds.py`` writes the block's GDS from the routed DEF with the cells' own GDS. ``signoff``'s routed check passes its DRC and LVS in the run ``signoff run signoff/omslope.toml``.
+``omslope_block`` shows that the cells abut and route on their own site. Its netlist ``block/omslope_block.v`` holds one transmitter: BIAS, PREDRV and the reference LSBUF for D+ and for D-. ``openroad -exit block/block.tcl`` makes a floorplan of three rows of ``oms_hv_site`` (535.68 by 37.80 um of die), places the D+ LSBUF in the first row, BIAS and PREDRV in the second and the D- LSBUF in the third, all fixed and only in the orientations R0 and MX, so no cell is mirrored left to right, and fills the gaps with ``oms_fill_4`` and ``oms_fill_1``. The signals are routed on Metal2 to Metal4. ``python3 block/block_gds.py`` writes the block's GDS from the routed DEF with the cells' own GDS. ``signoff``'s routed check passes its DRC and LVS in the run ``signoff run signoff/omslope.toml``.
 
-The power grid has two parts. Metal1 stripes on the 7.56 um row pitch (VSS on the outer rails, VDD on the middle one) run out to a ring of Metal1 and Metal2, which joins the rails of every row. The LSBUF's output stage draws its current from the cell's Metal4 buses (section 5.5), so the block feeds those buses from above. A Metal5 strap lies on every bus with a Via4 array along its whole length (401 columns of 3 or 7 cuts). Eight TopMetal1 straps, 5 um wide, four of VSS and four of VDD interleaved, cross all three rows over x 419.6 to 612.3 um. Each lands on every Metal5 strap of its own net through a TopVia1 array (10 cuts on a VSS bus, 20 on the VDD bus) and on the ring's Metal1 segment of its net through a stack of Via1 to TopVia1 in the margin. The TopMetal1 straps are the block's VDD and VSS pins, and they stay more than 9 um clear of C1, which occupies Metal5 and TopMetal1 to the left of the buses. ``block/block.tcl`` draws this part through OpenROAD's database after ``pdngen`` and before routing, with the bus positions read from the LSBUF LEF.
+The power grid has two parts. Metal1 stripes on the 7.56 um row pitch (VSS on the outer rails, VDD on the middle one) run out to a ring of Metal1 and Metal2, which joins the rails of every row. The LSBUF's output stage draws its current from the cell's Metal4 buses (section 5.5), so the block feeds those buses from above. A Metal5 strap lies on every bus with a Via4 array along its whole length (401 columns of 3 or 7 cuts). Eight TopMetal1 straps, 5 um wide, four of VSS and four of VDD interleaved, cross all three rows over x 347.0 to 520.7 um. Each lands on every Metal5 strap of its own net through a TopVia1 array (10 cuts on a VSS bus, 20 on the VDD bus) and on the ring's Metal1 segment of its net through a stack of Via1 to TopVia1 in the margin. The TopMetal1 straps are the block's VDD and VSS pins, and they stay more than 9 um clear of C1, which occupies Metal5 and TopMetal1 to the left of the buses. ``block/block.tcl`` draws this part through OpenROAD's database after ``pdngen`` and before routing, with the bus positions read from the LSBUF LEF.
 
 DP and DM leave the block on Metal3 6.36 um wide. The LSBUF's two Metal3 PAD buses end in a Metal3 exit bar across both halves at the cell's right edge, and each block pin is a Metal3 box of 6.42 by 6.36 um from the die edge over that bar, so no routed wire lies on the PAD path.
 
@@ -617,7 +617,7 @@ The currents are divided by the following rules, which the report states and whi
 - A TopMetal1 strap carries the sum of its landings on both LSBUF cells, all of it from one end. In the charging state this sums the peaks of both cells, which do not coincide.
 - The two Metal3 PAD buses carry half of the PAD current each, because N4 and P4 are split evenly between the halves, and the exit bar and the block pin carry all of it. The PAD path from the buses to the block pin is Metal3 alone, with no via.
 
-The following table gives the figures of ``bench/current.sp`` and the report from ``signoff run signoff/omslope.toml`` on the commit that added them. Each current is the larger of the two LSBUF cells.
+The following table gives the figures of ``bench/current.sp`` and the report from ``signoff run signoff/omslope.toml`` on the repaired cells. Each current is the larger of the two LSBUF cells.
 
 .. list-table::
    :header-rows: 1
@@ -625,32 +625,41 @@ The following table gives the figures of ``bench/current.sp`` and the report fro
    * - Figure
      - tt
      - ss
+     - ff
    * - DC current of VSS (D- low against the pull-up)
-     - 2.23 mA
-     - 2.01 mA
+     - 2.22 mA
+     - 2.00 mA
+     - 2.43 mA
    * - DC current of VDD
-     - 0.28 mA
-     - 0.24 mA
+     - 0.26 mA
+     - 0.23 mA
+     - 0.30 mA
    * - Peak PAD current while charging 350 pF
-     - 9.35 mA
-     - 7.46 mA
+     - 7.78 mA
+     - 5.12 mA
+     - 9.98 mA
    * - Peak VDD and VSS current
-     - 9.20 and 9.42 mA
-     - 7.49 and 5.53 mA
+     - 7.21 and 7.73 mA
+     - 4.38 and 5.15 mA
+     - 10.08 and 10.06 mA
    * - Worst element: one LSBUF Metal3 PAD bus (2.8 um), half the PAD current
-     - 4.68 mA of 5.6 mA (0.835)
-     - 3.73 mA of 5.6 mA (0.666)
+     - 3.89 mA of 5.6 mA (0.695)
+     - 2.56 mA of 5.6 mA (0.457)
+     - 4.99 mA of 5.6 mA (0.891)
    * - Block pin (6.36 um of Metal3)
-     - 9.35 mA of 12.72 mA (0.735)
-     - 7.46 mA of 12.72 mA (0.586)
+     - 7.78 mA of 12.72 mA (0.612)
+     - 5.12 mA of 12.72 mA (0.403)
+     - 9.98 mA of 12.72 mA (0.785)
    * - Worst Metal5 strap (1.61 um, VSS)
-     - 0.88 mA of 3.22 mA (0.274)
-     - 0.52 mA of 3.22 mA (0.161)
+     - 0.72 mA of 3.22 mA (0.225)
+     - 0.48 mA of 3.22 mA (0.150)
+     - 0.94 mA of 3.22 mA (0.293)
    * - Worst TopMetal1 strap (5 um)
-     - 5.80 mA of 75 mA
-     - 4.02 mA of 75 mA
+     - 4.75 mA of 75 mA
+     - 2.99 mA of 75 mA
+     - 6.18 mA of 75 mA
 
-The DC current of VSS is that of the pull-up, 3.3 V over 1.5 kOhm (2.2 mA) at tt and 3.0 V over 1.5 kOhm (2.0 mA) at ss, with the LSBUF's own bias current on top. The mean charging current that the edges give at tt is 0.8 of 3.3 V into 350 pF over their 10-90% times of 135 to 151 ns (``bench/edges.sp`` in the same run), 6.1 to 6.8 mA. The output current rings during the edge, between about 5 and 9.4 mA in the tt run's ``current.dat``, so the peak is about 1.4 to 1.5 times the mean. The report holds the peak to the ratings, which are given for DC. At ff the peak PAD current is 13.26 mA (the run that added ff to sign-off), close to the 14 mA that scaling the tt peak by the ff slope predicted, and each PAD bus of the LSBUF then carries 6.63 mA against its 5.6 mA, 1.18 times the rating. The row is pending at ff until the kicker removes the overshoot or the PAD buses get more metal.
+The DC current of VSS is that of the pull-up, 3.3 V over 1.5 kOhm (2.2 mA) at tt, 3.0 V over 1.5 kOhm (2.0 mA) at ss and 3.6 V over 1.5 kOhm (2.4 mA) at ff, with the LSBUF's own bias current on top. The mean charging current that the edges give at tt is 0.8 of 3.3 V into 350 pF over their 10-90% times of 145 to 156 ns (``bench/edges.sp`` in the same run), 5.9 to 6.4 mA, so the peak is about 1.2 to 1.3 times the mean. The report holds the peak to the ratings, which are given for DC. In the first release the output current rang higher after each dead time, and the peak into 350 pF was 9.35 mA at tt and 13.26 mA at ff, which put the PAD buses 1.18 times over their rating at ff. The damping resistor RD of the repair (section 5.6) lowered it to the figures above, and the row passes at every corner.
 
 The report does not model the Metal1 rails and the ring, which lie in parallel with the Metal4 buses through the LSBUF's own feed columns and through the ring stacks. Their share of an LSBUF's current is taken as none.
 

@@ -65,6 +65,7 @@ VARIANT_LINES = {
             "XCN1": "XCN1  VDD   CBIAS_N  SUM   VSS  sg13_hv_nmos  w=3.2u    l=1u    ng=8    m=1",
             "XCP1": "XCP1  VSS   CBIAS_P  SUM   VDD  sg13_hv_pmos  w=27.44u  l=0.5u  ng=28   m=1",
             "XRD":  None,
+            "XN4A": "XN4A  VSS   NDRV     VSS   VSS  sg13_hv_nmos  w=176u    l=0.6u  ng=440  m=1",
             "XC1":  "XC1   SUM   PAD      cap_cmim  w=6u    l=110.05u",
         },
     },
@@ -79,6 +80,7 @@ VARIANT_LINES = {
             "XCN1": "XCN1  VDD   CBIAS_N  SUM   VSS  sg13_hv_nmos  w=6.4u    l=0.6u  ng=16   m=1",
             "XCP1": "XCP1  VSS   CBIAS_P  SUM   VDD  sg13_hv_pmos  w=19.6u   l=0.5u  ng=20   m=1",
             "XRD":  "XRD   SUM   CNTR  VSS  rppd  w=1u  l=34.76u  b=0",
+            "XN4A": "XN4A  VSS   NDRV     VSS   VSS  sg13_hv_nmos  w=88u     l=0.6u  ng=220  m=1",
             "XC1":  "XC1   SUM   PAD      cap_cmim  w=6u    l=115.55u",
         },
     },
@@ -965,7 +967,7 @@ def design_section(out, texts):
         "the gate of each clamp is set by a device of the other type. In the repair, "
         "the clamp references are replica diodes of the clamp's own type and length "
         "on the string taps one drop beyond CNTR (BN4 on NBIAS2 for CN1, BP4 on "
-        "PBIAS2 for CP1), and CN1, CP1 and C1 are resized.")
+        "PBIAS2 for CP1), and CN1, CP1, N4A and C1 are resized.")
     out.append("")
     out.append(
         "The repair also adds RD, an `rppd` from SUM to CNTR. RD carries no current "

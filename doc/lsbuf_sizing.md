@@ -31,12 +31,12 @@ The following table lists every device of `cells/oms_lsbuf_integrator.spice`. Wi
 | `XP11` | pmos | 31.36 | 2 | 32 | 1 | 32 | PDRV load |
 | `XP3` | pmos | 7.84 | 0.5 | 8 | 1 | 8 | holds PDRV high |
 | `XN4` | nmos | 160 | 0.6 | 400 | 1 | 400 | output pull-down |
-| `XN4A` | nmos | 176 | 0.6 | 440 | 1 | 440 | NDRV balance capacitance |
+| `XN4A` | nmos | 88 | 0.6 | 220 | 1 | 220 | NDRV balance capacitance |
 | `XP4` | pmos | 401.8 | 0.5 | 410 | 1 | 410 | output pull-up |
 | `XRD` | `rppd` | 1 | 34.76 | | | | damping resistor from SUM to CNTR, 9.0 kOhm at res_typ, body on VSS |
 | `XC1` | `cap_cmim` | 6 | 115.55 | | | | feedback capacitor, 1.05 pF at cap_typ, top plate on SUM |
 
-C1 is drawn 6 um wide rather than 6.2 um with 693.3 um2 of area, because a 6.2 um plate in a cell of 7.56 um comes within the Metal5 and TopMetal1 spacings (M5.b, TM1.b) of the same plate in the row above. The cell holds 1120 NMOS and 758 PMOS fingers, of which N4, N4A and P4 take 1250. Every device that can see the full supply has at least L = 0.6 um (NMOS) or 0.5 um (PMOS).
+C1 is drawn 6 um wide rather than 6.2 um with 693.3 um2 of area, because a 6.2 um plate in a cell of 7.56 um comes within the Metal5 and TopMetal1 spacings (M5.b, TM1.b) of the same plate in the row above. The cell holds 900 NMOS and 758 PMOS fingers, of which N4, N4A and P4 take 1250. Every device that can see the full supply has at least L = 0.6 um (NMOS) or 0.5 um (PMOS).
 
 ## 3. Output pair
 
@@ -50,7 +50,7 @@ N4 and P4 follow cookbook step 3.3. `bench/output_sizing.sp` forces the output g
 
 N4 meets 10 mA at ss and 125 C with 400 fingers, and P4 matches it at that corner with 410. The USB DC load alone (2.4 mA at 0.3 V) would need 37.3 um of N4, so the capacitive load sets the size. P4 is 24% weaker than N4 at ss and -40 C, which lengthens the PDRV dead time at that corner (section 7).
 
-N4A is kept at 176 um. The small-signal capacitance of NDRV and PDRV in an enabled cell, with the pad held, is equal within 4% for a gate drive up to 0.6 V, where the dead time is spent, and NDRV is 17% to 22% larger once the output device is on (0.54 against 0.56 pF at 0.3 V, 1.01 against 0.83 pF at 1.5 V, tt). A larger N4A (264 um) changed tr/tf and the crossover by less than 0.05 in the scratch edge runs, so it was not worth its width.
+N4A balances the capacitance of NDRV against that of PDRV, so that the dead times of the two output gates match. On the schematic, 176 um (440 fingers) made the small-signal capacitance of NDRV and PDRV in an enabled cell equal within 4% for a gate drive up to 0.6 V, where the dead time is spent. The extracted cell adds more wiring to NDRV than to PDRV (376 fF against 262 fF in the cell of 609.12 um), which made the N-side dead time 19 to 21 ns longer than on the schematic (tt and ff, 350 pF) and put the J to K crossing 0.14 to 0.26 V above the schematic's (2.03 V at ff, 125 C and 350 pF in that cell's sign-off run). Runs of `bench/edges.sp` on the merged extracted netlist with N4A at 440, 300, 220, 140 and 60 fingers gave a J to K crossing at ff, 125 C and 350 pF of 2.03, 1.91, 1.84, 1.77 and 1.69 V. N4A is therefore 88 um (220 fingers). The NMOS lanes then no longer set the cell width, which falls from 609.12 to 525.12 um, and the shorter NDRV wiring of the narrower cell is part of what the 220 fingers balance.
 
 ## 4. Clamp and damping resistor
 
@@ -74,7 +74,7 @@ The first release set each clamp against a reference of the other type (BN4 at C
 
 The loop of an edge holds two integrators, the output gate (charged by the amplifier's tail) and SUM (charged by the difference of the unit and the C1 current), and its damping comes from any conductance at SUM. In the first release the clamp current near CNTR gave that conductance by accident. With the replica references alone the clamps are off near CNTR, and the output current rang higher. A trial with these references and no other change (CN1 19.2/0.6 um in 48 fingers, CP1 54.88/0.5 um in 56 fingers, replicas of twice their fingers) met the matching and crossover rows on the schematic but raised the peak PAD current into 350 pF from 9.0 to 12.4 mA at tt and to 20.3 mA at ff and -40 C. A resistor of 20 or 60 kOhm in series with C1 made that worse, and tails of one unit instead of two left D- unsettled at the end of its bit.
 
-RD restores the conductance without the offset. It carries no current with SUM at CNTR, so it adds to neither edge, and between edges it holds SUM at CNTR plus or minus one unit times RD (0.18 V at tt), inside the clamp window. The following table gives the scratch runs that chose it, all with the replica references of twice the clamp fingers and the clamps of the trial above, and an ideal resistor for RD, except the last line, which holds the committed sizes. Each run is the transient of `bench/edges.sp` on the schematic with a 0 V source in each PAD, and lists the least and greatest tr/tf of both lines over 50, 100 and 350 pF at the five corners of section 7, and the peak PAD current into 350 pF.
+RD restores the conductance without the offset. It carries no current with SUM at CNTR, so it adds to neither edge, and between edges it holds SUM at CNTR plus or minus one unit times RD (0.18 V at tt), inside the clamp window. The following table gives the scratch runs that chose it, all with N4A of 176 um and with the replica references of twice the clamp fingers and the clamps of the trial above, and an ideal resistor for RD, except the last line, which holds the committed clamps, replicas, RD and C1. Each run is the transient of `bench/edges.sp` on the schematic with a 0 V source in each PAD, and lists the least and greatest tr/tf of both lines over 50, 100 and 350 pF at the five corners of section 7, and the peak PAD current into 350 pF.
 
 | RD (kOhm) | C1 (pF) | tr/tf, least | tr/tf, greatest | Peak PAD current, tt (mA) | Peak PAD current, ff 125 C (mA) |
 |---|---|---|---|---|---|
@@ -85,7 +85,7 @@ RD restores the conductance without the offset. It carries no current with SUM a
 | 5 | 1.0 | 0.874 | 1.330 | 7.53 | 9.88 |
 | 9.0 (`rppd`) | 1.05 | 0.850 | 1.103 | 7.46 | 10.23 |
 
-A smaller RD damps more, but the amplifier's input offset (-3 to -6 mV, section 5) then drives a larger share of the unit through RD in the same direction on both edges, which lengthens the D- rise at ss (tr/tf 1.33 at 5 kOhm). The block's PAD wires limit the peak current (the Metal3 PAD buses of the LSBUF carry 11.2 mA, section 7.4 of the datasheet), and the least current that an ideal edge at ff and 125 C draws into 350 pF is already about 10 mA. C1 therefore grew by 5% to 1.05 pF, which slows every edge by the same share and moves the tt edge to 140 to 165 ns, near the middle of the 75 to 300 ns range, and RD is 9.0 kOhm.
+A smaller RD damps more, but the amplifier's input offset (-3 to -6 mV, section 5) then drives a larger share of the unit through RD in the same direction on both edges, which lengthens the D- rise at ss (tr/tf 1.33 at 5 kOhm). The block's PAD wires limit the peak current (the Metal3 PAD buses of the LSBUF carry 11.2 mA, section 7.4 of the datasheet), and the least current that an ideal edge at ff and 125 C draws into 350 pF is already about 10 mA. C1 therefore grew by 5% to 1.05 pF, which slows every edge by the same share and moves the tt edge to about 140 to 167 ns, near the middle of the 75 to 300 ns range, and RD is 9.0 kOhm.
 
 The first-release clamps with the replica references (CN1 3.2/1 um and CP1 27.44/0.5 um, replicas of the same size) gave tr/tf up to 1.53 at ss and 125 C, because CN1 at L = 1 um no longer matched its replica. The committed clamps share the length and finger width of their replicas.
 
@@ -123,28 +123,28 @@ A scratch transient with the arrangement of `bench/edges.sp` (BIAS, a D+ and a D
 
 | Corner | CL (pF) | D+ tr (ns) | D+ tf (ns) | D+ tr/tf | D- tr (ns) | D- tf (ns) | D- tr/tf | Crossing J to K (V) | Crossing K to J (V) | Skew (ns) | Peak PAD current (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 50 | 140 | 135 | 1.038 | 144 | 156 | 0.923 | 1.64 | 2.22 | 28.6 | 2.73 |
-| tt | 100 | 140 | 143 | 0.978 | 165 | 155 | 1.062 | 1.63 | 1.80 | 10.8 | 3.48 |
-| tt | 350 | 144 | 153 | 0.943 | 153 | 158 | 0.969 | 1.62 | 1.72 | 6.8 | 7.46 |
-| ss 125 C | 50 | 194 | 181 | 1.074 | 185 | 215 | 0.861 | 1.49 | 2.24 | 52.4 | 2.19 |
-| ss 125 C | 100 | 195 | 186 | 1.049 | 230 | 212 | 1.083 | 1.48 | 1.84 | 26.8 | 2.66 |
-| ss 125 C | 350 | 204 | 201 | 1.014 | 233 | 213 | 1.095 | 1.46 | 1.60 | 12.3 | 5.24 |
-| ss -40 C | 50 | 202 | 183 | 1.103 | 182 | 214 | 0.850 | 1.45 | 2.20 | 55.0 | 2.29 |
-| ss -40 C | 100 | 201 | 195 | 1.032 | 225 | 214 | 1.051 | 1.45 | 1.80 | 25.6 | 2.78 |
-| ss -40 C | 350 | 204 | 205 | 0.995 | 222 | 212 | 1.045 | 1.44 | 1.57 | 10.9 | 5.37 |
-| ff 125 C | 50 | 102 | 104 | 0.973 | 116 | 119 | 0.977 | 1.80 | 2.21 | 15.7 | 3.14 |
-| ff 125 C | 100 | 102 | 111 | 0.921 | 124 | 120 | 1.035 | 1.80 | 1.94 | 7.9 | 4.23 |
-| ff 125 C | 350 | 110 | 120 | 0.917 | 117 | 123 | 0.947 | 1.77 | 1.87 | 4.8 | 10.23 |
-| ff -40 C | 50 | 97 | 104 | 0.931 | 107 | 114 | 0.936 | 1.80 | 2.14 | 12.6 | 5.91 |
-| ff -40 C | 100 | 96 | 110 | 0.874 | 113 | 116 | 0.981 | 1.79 | 1.94 | 6.4 | 7.78 |
-| ff -40 C | 350 | 100 | 114 | 0.876 | 103 | 116 | 0.885 | 1.77 | 1.87 | 4.0 | 12.65 |
+| tt | 50 | 140 | 135 | 1.030 | 143 | 152 | 0.941 | 1.56 | 2.19 | 28.9 | 2.71 |
+| tt | 100 | 139 | 142 | 0.979 | 167 | 152 | 1.096 | 1.54 | 1.72 | 10.9 | 3.48 |
+| tt | 350 | 144 | 150 | 0.959 | 155 | 154 | 1.008 | 1.48 | 1.59 | 6.6 | 8.82 |
+| ss 125 C | 50 | 194 | 176 | 1.101 | 187 | 205 | 0.909 | 1.38 | 2.19 | 53.9 | 2.20 |
+| ss 125 C | 100 | 195 | 182 | 1.072 | 233 | 203 | 1.150 | 1.36 | 1.78 | 28.6 | 2.69 |
+| ss 125 C | 350 | 205 | 193 | 1.066 | 239 | 202 | 1.188 | 1.28 | 1.43 | 12.4 | 5.32 |
+| ss -40 C | 50 | 200 | 182 | 1.101 | 181 | 210 | 0.862 | 1.39 | 2.18 | 54.6 | 2.30 |
+| ss -40 C | 100 | 199 | 195 | 1.021 | 224 | 210 | 1.069 | 1.38 | 1.76 | 27.2 | 2.80 |
+| ss -40 C | 350 | 203 | 203 | 1.001 | 225 | 207 | 1.083 | 1.33 | 1.47 | 10.6 | 5.90 |
+| ff 125 C | 50 | 102 | 104 | 0.983 | 116 | 115 | 1.014 | 1.70 | 2.16 | 16.3 | 3.15 |
+| ff 125 C | 100 | 102 | 108 | 0.945 | 126 | 115 | 1.090 | 1.67 | 1.83 | 7.8 | 4.27 |
+| ff 125 C | 350 | 110 | 114 | 0.969 | 119 | 117 | 1.019 | 1.57 | 1.68 | 4.8 | 10.08 |
+| ff -40 C | 50 | 97 | 104 | 0.935 | 107 | 112 | 0.959 | 1.72 | 2.10 | 12.9 | 7.07 |
+| ff -40 C | 100 | 97 | 109 | 0.886 | 114 | 113 | 1.011 | 1.70 | 1.87 | 5.9 | 9.49 |
+| ff -40 C | 350 | 100 | 112 | 0.894 | 103 | 113 | 0.911 | 1.65 | 1.75 | 4.0 | 13.91 |
 
-Every edge lies between 96 and 233 ns, inside the 75 to 300 ns limits, tr/tf lies between 0.850 and 1.103 on both lines, and the J to K crossing lies between 1.44 and 1.80 V at every corner and load. The following figures miss the specification's limits, and both misses are those of the later work.
+Every edge lies between 97 and 239 ns, inside the 75 to 300 ns limits, and tr/tf lies between 0.862 and 1.188 on both lines. The J to K crossing lies between 1.28 and 1.72 V. It falls below 1.3 V at ss, 125 C and 350 pF on the schematic alone, because N4A is sized for the extracted NDRV wiring (section 3), which the schematic lacks. After extraction the same case gives 1.45 V (datasheet, section 5.4). The following figures miss the specification's limits, and both misses are those of the later work.
 
-- The K to J crossing is above 2.0 V at 50 pF at every corner (2.14 to 2.24 V). D- rises on the pull-up before the loop acts. Finding 1 of the design review predicts this miss, and the pull-up compensation is the remedy.
-- The skew exceeds 10 ns at 50 and 100 pF at tt and ss, at 350 pF at ss (12.3 ns at 125 C, 10.9 ns at -40 C) and at 50 pF at ff (15.7 and 12.6 ns). The edges driven by the amplifiers reach their 10% point 30 to 105 ns after the data step, because one unit of current must first charge 0.5 to 1 pF of output gate to threshold, while the D- rise reaches it after 10 to 58 ns on the pull-up. Finding 2 predicts this, and the kicker is the remedy.
+- The K to J crossing is above 2.0 V at 50 pF at every corner (2.10 to 2.19 V). D- rises on the pull-up before the loop acts. Finding 1 of the design review predicts this miss, and the pull-up compensation is the remedy.
+- The skew exceeds 10 ns at 50 and 100 pF at tt and ss, at 350 pF at ss (12.4 ns at 125 C, 10.6 ns at -40 C) and at 50 pF at ff (16.3 and 12.9 ns). The edges driven by the amplifiers reach their 10% point 26 to 108 ns after the data step, because one unit of current must first charge 0.5 to 1 pF of output gate to threshold, while the D- rise reaches it after 9 to 58 ns on the pull-up. Finding 2 predicts this, and the kicker is the remedy.
 
-The first release, run the same way, missed tr/tf at ff (0.61 to 0.70 at 125 C and 1.23 to 1.37 at -40 C) and the J to K crossing at ss and -40 C (1.18 to 1.23 V), for the reason of section 4.1. Its peak PAD current into 350 pF was 9.00 mA at tt, 12.97 mA at ff and 125 C and 13.66 mA at ff and -40 C. RD lowers these to 7.46, 10.23 and 12.65 mA. The output stage still slews beyond the loop for a short time after each dead time, because the amplifier charges the output gate at its full tail current while SUM travels from its resting point, and the gate has overshot when the pad starts to move. The kicker, which starts each gate near its threshold, is to remove that part.
+The first release, run the same way, missed tr/tf at ff (0.61 to 0.70 at 125 C and 1.23 to 1.37 at -40 C) and the J to K crossing at ss and -40 C (1.18 to 1.23 V), for the reason of section 4.1. Its peak PAD current into 350 pF was 9.00 mA at tt, 12.97 mA at ff and 125 C and 13.66 mA at ff and -40 C. With RD, C1 of 1.05 pF and N4A of 176 um they were 7.46, 10.23 and 12.65 mA (section 4.2), and with N4A of 88 um 8.82, 10.08 and 13.91 mA. The output stage still slews beyond the loop for a short time after each dead time, because the amplifier charges the output gate at its full tail current while SUM travels from its resting point, and the gate has overshot when the pad starts to move. The kicker, which starts each gate near its threshold, is to remove that part.
 
 ## 8. Commands
 
