@@ -521,13 +521,19 @@ The cell is 525.12 um wide (1094 sites) and 3969.9 um2 in area (``signoff`` figu
 5.6 Corners and the SUM clamp
 -----------------------------
 
-The rise/fall ratio at the corner extremes is set by the SUM clamp. ``python3 -m omslope.study_corners`` runs ``bench/edge_currents.sp`` on the schematics at tt, ss and ff, hot and cold, reads the currents at SUM of the D+ cell over each edge, and writes ``doc/corner_study.md``. The pad slope follows the current left at SUM over C1, the unit of the enabled side plus or minus the clamp currents, within 2.5% of the measured slope. In this release each clamp gate is set by a reference diode of the other type: CBIAS_N is CNTR plus the source-gate voltage of the PMOS diode BP4, and CBIAS_P is CNTR less the gate-source voltage of the NMOS diode BN4. The window therefore moves with the difference of an NMOS and a PMOS threshold, and with SUM near CNTR one clamp conducts during every edge.
+The rise/fall ratio at the corner extremes was set by the SUM clamp in the first release, and the repair of this release removes that cause. ``python3 -m omslope.study_corners`` runs ``bench/edge_currents.sp`` on the schematics of the first release and of the repair at tt, ss and ff, hot and cold, reads the currents at SUM of the D+ cell over each edge, and writes ``doc/corner_study.md``. The pad slope follows the current left at SUM over C1 (the unit of the enabled side, plus or minus the clamp currents and the current through RD) within 0.21 uA, under 1% of the C1 current.
 
-At ff and 125 C (tr/tf 0.61 at 350 pF), CP1 draws 8.7 uA of P1's 24.2 uA away from SUM during the fall, so the fall slows to 18.7 V/us against a rise of 30.6 V/us. At ff and -40 C (tr/tf 1.23), CN1 feeds 4.7 uA back against N1's 26.7 uA during the rise and adds 2.5 uA to the fall. At tt and at ss and -40 C the same CN1 current sets a ratio above 1, and at ss and 125 C the clamps nearly cancel and the 4% excess of the NMOS unit over the PMOS unit sets the ratio. The output devices do not take part: the one that works against an edge carries under 0.04 uA. The rows ``clamp_cn1`` and ``clamp_cp1`` of ``bench/clamp_leak.sp`` hold each clamp's current with SUM at CNTR to 1% of its unit on the extracted netlists. This release measures 3.1% to 7.0% for CN1 and up to 22% for CP1, so both rows are pending.
+In the first release each clamp gate was set by a reference diode of the other type. CBIAS_N was CNTR plus the source-gate voltage of the PMOS diode BP4, and CBIAS_P was CNTR less the gate-source voltage of the NMOS diode BN4. The window moved with the difference of an NMOS and a PMOS threshold, and with SUM near CNTR one clamp conducted during every edge. At ff and 125 C (tr/tf 0.61 at 350 pF) CP1 drew about 8 uA of P1's 24 uA away from SUM during the fall, and at ff and -40 C (tr/tf 1.23) CN1 fed 4.7 uA back against N1 during the rise. At tt and at ss and -40 C the same CN1 current set a ratio above 1. The output devices took no part: the one that works against an edge carried under 0.04 uA.
 
-A repair that gives each clamp a reference of its own type was laid out and run through sign-off, and ``doc/lsbuf_sizing.md`` (section 4.1) gives its figures. It brought every rise/fall ratio and the J to K crossing inside their limits on the schematic, but the wider clamp gap that it needs lengthens the slew of the output gate before each edge and raised the peak PAD current into 350 pF from 9.4 to 14.7 mA at tt, so the current-density row of the block failed. A variant with wider clamps kept the gap of this release and still raised the peak to 12.4 mA on the schematic, because the clamp current near CNTR also damps the loop. The repair therefore waits for the kicker or for damping of the loop, and it is not in this release.
+The repair has three parts, and ``doc/lsbuf_sizing.md`` (sections 3 and 4) gives the runs that chose each.
 
-The kit's rppd model logs "voltage greater than specified by vmax" on the string resistors of BIAS in some operating-point sweeps (``bench/amplifier.sp`` at tt, ``bench/clamp.sp`` at ff and -40 C). The model card sets no vmax, so the model's default of 9.9e9 V applies, and the largest terminal-to-body voltage at any solution is 2.75 V. The warnings come from evaluations that ngspice makes before it reaches the solution, every run converges, and moving the resistor bodies to VSS does not remove them (``doc/corner_study.md``, section 7).
+- BN4 and BP4 of BIAS are replicas of CN1 and CP1 (section 4.1), so each clamp sits the R3 or R2 drop below its replica's gate voltage and the thresholds cancel. With SUM at CNTR, CN1 carries at most 0.56% and CP1 at most 0.50% of its unit on the extracted netlists (rows ``clamp_cn1`` and ``clamp_cp1`` of ``bench/clamp_leak.sp``, limit 1%), and the clamp window stays within 10 mV of CNTR at every corner on the schematic (``bench/clamp.sp``).
+- RD, 9.0 kOhm of ``rppd`` from SUM to CNTR, damps the loop of the output gate and the pad. In the first release the clamp current near CNTR gave that damping, and a first trial of the replica references without RD raised the peak PAD current into 350 pF from 9.0 to 12.4 mA at tt on the schematic. RD carries nothing with SUM at CNTR, and during an edge it carries the few millivolts by which the amplifier holds SUM off CNTR, up to 13% of the unit at ss and 125 C on the schematic. C1 grew from 1.0 to 1.05 pF, which keeps the peak PAD current at ff within the PAD buses' rating (section 7.4).
+- N4A is 88 um instead of 176 um, because the extracted cell loads NDRV with more wiring than PDRV, which put the N-side dead time about 20 ns behind and the J to K crossing above 2.0 V at ff and 350 pF (2.03 V in the sign-off run before the change).
+
+With the repair the unit currents set the ratio at tt and ff, and RD at ss, on the schematic (tr/tf 0.894 to 1.066 at 350 pF). After extraction every rise/fall ratio lies between 0.86 and 1.08 and the J to K crossing between 1.42 and 1.83 V at tt, ss and ff, hot and cold, from 50 to 350 pF (section 5.4). In 300 mismatch samples at tt into 350 pF (``signoff sim signoff/omslope.toml edges --corner tt --at cload=350p --samples 300``, seeds 1 to 300) tr/tf ranged from 0.859 to 1.109 on D+ and from 0.881 to 1.134 on D-, and the J to K crossing from 1.41 to 1.75 V, all inside their limits. The first release had two samples with D- tr/tf over 1.2 in such runs. The skew exceeded 10 ns in 31 of the 300 samples (up to 15.2 ns, sigma 2.84 ns), which ``signoff/pending`` lists with the skew row's reasons. No row of sign-off runs mismatch samples yet.
+
+The kit's rppd model logs "voltage greater than specified by vmax" on the string resistors of BIAS in some operating-point sweeps of the first release (``bench/amplifier.sp`` at tt, ``bench/clamp.sp`` at ff and -40 C). The model card sets no vmax, so the model's default of 9.9e9 V applies, and the largest terminal-to-body voltage at any solution is 2.75 V. The study found that the voltage that trips the warning lies between 9.9e9 V and 1e20 V, so the warnings come from evaluations that ngspice makes before it reaches the solution, and moving the resistor bodies to VSS did not remove them. The model is used inside its range. With the repaired cells and the benches that now take CNTR through a buffer, none of the scanned runs logs the warning (``doc/corner_study.md``, section 7), and neither does any run log of the sign-off run on the repaired cells.
 
 6. PREDRV
 =========
@@ -674,16 +680,16 @@ The report does not model the Metal1 rails and the ring, which lie in parallel w
 9.1 Sign-off
 ------------
 
-``signoff run signoff/omslope.toml`` judges DRC, abutment, LVS, extraction, LEF, originality, Liberty, logic, the specification rows and the planted faults. For BIAS, PREDRV, the reference LSBUF and both fillers, DRC, abutment (all five cells, every pair and flip), LVS, extraction, LEF and originality pass. The BIAS rows, the edge-time, level and high-impedance rows of the LSBUF, and the truth-table and supply rows of the transmitter pass at tt, ss and ff. The mirror-matching rows of BIAS, the LSBUF and the block pass (section 9.4), and the swapped-enable and rotated-unit faults are caught. PREDRV passes logic at tt, ss and ff. BIAS has no logic, so its bench rows stand in for the logic and arc checks.
+``signoff run signoff/omslope.toml`` judges DRC, abutment, LVS, extraction, LEF, originality, Liberty, logic, the specification rows and the planted faults. For BIAS, PREDRV, the reference LSBUF and both fillers, DRC, abutment (all five cells, every pair and flip), LVS, extraction, LEF and originality pass. The BIAS rows, the edge-time, rise/fall matching, J to K crossover, clamp-current, level and high-impedance rows of the LSBUF, and the truth-table and supply rows of the transmitter pass at tt, ss and ff, and the rows that also run at -40 C pass there. The mirror-matching rows of BIAS, the LSBUF and the block pass (section 9.4), and the swapped-enable and rotated-unit faults are caught. PREDRV passes logic at tt, ss and ff. BIAS has no logic, so its bench rows stand in for the logic and arc checks.
 
 The logic check of the LSBUF passes every driven vector and fails the high-impedance ones. It judges a floating output by a pull of about 4.3 MOhm, sized for a 2 fF load, which moves PAD's own capacitance of some picofarads too little within a vector, so PAD stays near its last level. The rows of ``bench/hiz.sp`` stand in: they force PAD to VSS and to VDD with both halves off and hold its current under 10 uA. The item is a ``tool:`` row of ``signoff/pending``.
 
-The routed block passes DRC and LVS, and its current-density row passes at tt and ss and misses at ff (section 7.4). The run ends in SIGNOFF OPEN, not PASS. The Liberty of PREDRV and the LSBUF, and the LSBUF rows that miss stay open, and each of them is a row of ``signoff/pending`` with its reason, as are the cells and parts of the plan that are not built yet.
+The routed block passes DRC and LVS, and its current-density row passes at tt, ss and ff (section 7.4). The run ends in SIGNOFF OPEN, not PASS. The Liberty of PREDRV and the LSBUF, and the K to J crossover, skew and jitter rows that the pull-up compensation and the kicker are to clear stay open, and each of them is a row of ``signoff/pending`` with its reason, as are the cells and parts of the plan that are not built yet.
 
 9.2 Simulated netlists
 ----------------------
 
-``signoff extract`` gives a C-only netlist in which every finger is a device of its own: 1,879 devices for the LSBUF and 383 for BIAS. ``python3 -m omslope.merge`` turns each group of equal parallel fingers into one device of ``m`` fingers (26 and 12 devices), which is exact for a C-only extraction because the fingers of a group share all four nets, and keeps every capacitor. This merged netlist is the one that ``signoff`` simulates (``extracted`` in the configuration) and that the Liberty files are characterised on. ``tests/test_merge.py`` runs the BIAS bench on both netlists and holds the currents, CNTR and the settling time within 0.5% of each other, and in its runs they agreed within 0.01%.
+``signoff extract`` gives a C-only netlist in which every finger is a device of its own: 1,660 devices for the LSBUF and 455 for BIAS. ``python3 -m omslope.merge`` turns each group of equal parallel fingers into one device of ``m`` fingers (27 and 16 devices), which is exact for a C-only extraction because the fingers of a group share all four nets, and keeps every capacitor. This merged netlist is the one that ``signoff`` simulates (``extracted`` in the configuration) and that the Liberty files are characterised on. ``tests/test_merge.py`` runs the BIAS bench on both netlists and holds the currents, CNTR and the settling time within 0.5% of each other, and in its runs they agreed within 0.01%.
 
 9.3 CI budget
 -------------
