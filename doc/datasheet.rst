@@ -531,7 +531,7 @@ The repair has three parts, and ``doc/lsbuf_sizing.md`` (sections 3 and 4) gives
 - RD, 9.0 kOhm of ``rppd`` from SUM to CNTR, damps the loop of the output gate and the pad. In the first release the clamp current near CNTR gave that damping, and a first trial of the replica references without RD raised the peak PAD current into 350 pF from 9.0 to 12.4 mA at tt on the schematic. RD carries nothing with SUM at CNTR, and during an edge it carries the few millivolts by which the amplifier holds SUM off CNTR, up to 13% of the unit at ss and 125 C on the schematic. C1 grew from 1.0 to 1.05 pF, which keeps the peak PAD current at ff within the PAD buses' rating (section 7.4).
 - N4A is 88 um instead of 176 um, because the extracted cell loads NDRV with more wiring than PDRV, which put the N-side dead time about 20 ns behind and the J to K crossing above 2.0 V at ff and 350 pF (2.03 V in the sign-off run before the change).
 
-With the repair the unit currents set the ratio at tt and ff, and RD at ss, on the schematic (tr/tf 0.894 to 1.066 at 350 pF). After extraction every rise/fall ratio lies between 0.86 and 1.08 and the J to K crossing between 1.42 and 1.83 V at tt, ss and ff, hot and cold, from 50 to 350 pF (section 5.4). In 300 mismatch samples at tt into 350 pF (``signoff sim signoff/omslope.toml edges --corner tt --at cload=350p --samples 300``, seeds 1 to 300) tr/tf ranged from 0.859 to 1.109 on D+ and from 0.881 to 1.134 on D-, and the J to K crossing from 1.41 to 1.75 V, all inside their limits. The first release had two samples with D- tr/tf over 1.2 in such runs. The skew exceeded 10 ns in 31 of the 300 samples (up to 15.2 ns, sigma 2.84 ns), which ``signoff/pending`` lists with the skew row's reasons. No row of sign-off runs mismatch samples yet.
+With the repair the unit currents set the ratio at tt and ff, and RD at ss, on the schematic (tr/tf 0.894 to 1.066 at 350 pF). After extraction every rise/fall ratio lies between 0.86 and 1.08 and the J to K crossing between 1.42 and 1.83 V at tt, ss and ff, hot and cold, from 50 to 350 pF (section 5.4). In 300 mismatch samples at tt into 350 pF (``signoff sim signoff/omslope.toml edges --corner tt --at cload=350p --samples 300``, seeds 1 to 300) tr/tf ranged from 0.859 to 1.109 on D+ and from 0.881 to 1.134 on D-, and the J to K crossing from 1.41 to 1.75 V, all inside their limits. In the first release, one sample in a run of 40 and one in a run of 300 gave D- tr/tf over 1.2 (1.202 and 1.239). The skew exceeded 10 ns in 31 of the 300 samples (up to 15.2 ns, sigma 2.84 ns), which ``signoff/pending`` lists with the skew row's reasons. No row of sign-off runs mismatch samples yet.
 
 The kit's rppd model logs "voltage greater than specified by vmax" on the string resistors of BIAS in some operating-point sweeps of the first release (``bench/amplifier.sp`` at tt, ``bench/clamp.sp`` at ff and -40 C). The model card sets no vmax, so the model's default of 9.9e9 V applies, and the largest terminal-to-body voltage at any solution is 2.75 V. The study found that the voltage that trips the warning lies between 9.9e9 V and 1e20 V, so the warnings come from evaluations that ngspice makes before it reaches the solution, and moving the resistor bodies to VSS did not remove them. The model is used inside its range. With the repaired cells and the benches that now take CNTR through a buffer, none of the scanned runs logs the warning (``doc/corner_study.md``, section 7), and neither does any run log of the sign-off run on the repaired cells.
 
