@@ -594,7 +594,7 @@ Into 0.3 pF at ss and 125 C, an output edge takes about 3.1 ns (10-90%) on the e
      - 0.073 uA
      - 10 uA max
 
-With BIAS_EN_N and OE_N high, the transmitter draws 0.00006 uA at tt, 0.012 uA at ss and 0.089 uA at ff, and 0.00000008 uA at ss and 0.00026 uA at ff at -40 C (``bench/supply.sp`` on the extracted netlists, ``signoff sim signoff/omslope.toml supply``, this datasheet's limit of 1 uA). In the first release the operating point of that bench at ss and -40 C converged only through ngspice's transient operating point and read 6.3 uA, so the row ran at 125 C alone. With the repaired cells RD ties each SUM to CNTR, and the operating point converges by gmin stepping at every corner, so the row ``transmitter_off_cold`` holds the cold cases too.
+With BIAS_EN_N and OE_N high, the transmitter draws 0.00006 uA at tt, 0.012 uA at ss and 0.089 uA at ff, and 0.00000008 uA at ss and 0.00026 uA at ff at -40 C (``bench/supply.sp`` on the extracted netlists, ``signoff sim signoff/omslope.toml supply``, this datasheet's limit of 1 uA). In the first release the operating point of that bench at ss and -40 C converged only through ngspice's transient operating point and read 6.3 uA, so the row ran at 125 C alone. With the repaired cells the operating point converges by gmin stepping at every corner (the run logs show no transient operating point), so the row ``transmitter_off_cold`` holds the cold cases too.
 
 7.2 The swapped-enable fault
 ----------------------------
