@@ -12,11 +12,12 @@ XBP1  PD1      PBIAS1     VDD      VDD  sg13_hv_pmos  w=31.36u  l=2u    ng=32  m
 *------------------------------------------------------------------------------
 * Resistor string
 *------------------------------------------------------------------------------
-* The string lies over the NWell band, so the resistor bodies are on VDD.
-XR1   PBIAS1   PBIAS2     VDD  rppd  w=1u  l=20u  b=0
-XR2   PBIAS2   CNTR       VDD  rppd  w=1u  l=10u  b=0
-XR3   CNTR     NBIAS2     VDD  rppd  w=1u  l=10u  b=0
-XR4   NBIAS2   NSTR       VDD  rppd  w=1u  l=20u  b=0
+* The NWell band is cut back over the string, so the resistor bodies lie on
+* the substrate, VSS.
+XR1   PBIAS1   PBIAS2     VSS  rppd  w=1u  l=20u  b=0
+XR2   PBIAS2   CNTR       VSS  rppd  w=1u  l=10u  b=0
+XR3   CNTR     NBIAS2     VSS  rppd  w=1u  l=10u  b=0
+XR4   NBIAS2   NSTR       VSS  rppd  w=1u  l=20u  b=0
 
 *------------------------------------------------------------------------------
 * Clamp references

@@ -103,14 +103,17 @@ def place(canvas)
 
   # R3 alone after BP4, R2 straight above it, and R4 and R1 before R2.
   # BP4 makes the lower PMOS lane the longer one, so only the short R3
-  # follows it.
+  # follows it. The NWell band is cut back over the string, so that its
+  # bodies lie on the substrate. BP4's own NWell still covers the left end
+  # of R3's outline, short of its poly.
   outline = ->(length) { length + 2 * RESISTOR_END }
   r1_room = outline.(R1_LENGTH) + BLOCK_SPACE
   r4_room = outline.(R4_LENGTH) + BLOCK_SPACE
   r3_x    = [Route.up(d[:bp4].act_right + RESISTOR_PMOS),
              Route.up(d[:bp1b].last.act_right + RESISTOR_PMOS) + r4_room + r1_room].max
   string = lambda do |half, x, length|
-    res = Rows.resistor(canvas, "rppd", x: x, y: RESISTOR_LOW, half: half, w: R_WIDTH, l: length, along: :x)
+    res = Rows.resistor(canvas, "rppd", x: x, y: RESISTOR_LOW, half: half, w: R_WIDTH, l: length,
+                        along: :x, notched: true)
     heads = res.ends.map { |e| centre(e) - res.outline[0] }
     unless (res.outline[2] - res.outline[0] - length - 2 * RESISTOR_END).abs < 1e-6 &&
            (heads[0] - RESISTOR_HEAD).abs < 1e-6
@@ -411,7 +414,8 @@ def draw(canvas)
   d = place(canvas)
   w = wire_lower(canvas, d).merge(wire_upper(canvas, d))
   cross(canvas, d, w)
-  canvas.placed.map { |kind, _, _, right| right + (kind == :resistor ? RESISTOR_MARGIN : PMOS_MARGIN) }.max
+  margins = { resistor: RESISTOR_MARGIN, notched: NOTCH_MARGIN }
+  canvas.placed.map { |kind, _, _, right| right + margins.fetch(kind, PMOS_MARGIN) }.max
 end
 
 canvas = Template.fit("oms_bias", 1000) { |trial| draw(trial) }

@@ -54,6 +54,11 @@ RESISTOR_NOTCHED  = 2.81     # body top, its outline under the notch
 NWELL_NOTCH_TOP   = 3.01     # NW.e1 to the ntap Activ
 RESISTOR_NWELL    = 0.62     # outline to PMOS Activ, NW.c1 at the notch's side
 
+# a resistor along x at RESISTOR_LOW, under a low notch in the NWell band
+NWELL_NOTCH_LOW   = 1.89     # notch top, the outline top of a 1 um body
+NWELL_WIDTH       = 0.62     # NW.a
+NOTCH_MARGIN      = 0.31     # outline to the cell edge, half of NW.a
+
 # The gate bar sits 0.18 (M1.b) beyond the lane edge, so no column may be
 # extended into the gap, and a lane holds one Metal2 bar at most. A device
 # whose sources are on a net of their own is wired split: sources to a bar
@@ -84,9 +89,14 @@ PLACEMENT_SPACES = {
   [:resistor, :resistor] => BLOCK_SPACE,
   [:nmos, :resistor]     => RESISTOR_SPACE,
   [:pmos, :resistor]     => RESISTOR_PMOS,
-  [:resistor, :raised]   => BLOCK_SPACE,
+  [:raised, :resistor]   => BLOCK_SPACE,
   [:raised, :raised]     => BLOCK_SPACE,
   [:pmos, :raised]       => RESISTOR_NWELL,
+  [:nmos, :notched]      => RESISTOR_SPACE,
+  [:notched, :notched]   => BLOCK_SPACE,
+  [:notched, :pmos]      => RESISTOR_PMOS,
+  [:notched, :raised]    => BLOCK_SPACE,
+  [:notched, :resistor]  => BLOCK_SPACE,
 }
 
 module Rows
@@ -387,14 +397,18 @@ module Rows
   # body up the half, along :x across it; ends lists the two Metal1 heads,
   # low end first. A raised resistor runs along x over an NMOS lane, whose
   # devices it does not claim against, and cuts the NWell band back over
-  # its outline so that its body lies on the substrate.
-  def resistor(canvas, kind, x:, y:, half:, w:, l:, along: :y, raised: false)
+  # its outline so that its body lies on the substrate. A notched one runs
+  # along x at the band's lower edge and cuts the band back over its
+  # outline up to NWELL_NOTCH_LOW.
+  def resistor(canvas, kind, x:, y:, half:, w:, l:, along: :y, raised: false, notched: false)
     unless ["rppd", "rhigh"].include?(kind)
       raise ArgumentError, "#{canvas.name}: resistor kind #{kind.inspect} is not rppd or rhigh"
     end
     rotation = { y: RBA::DTrans::R0, x: RBA::DTrans::R90 }[along]
     raise ArgumentError, "resistor direction #{along.inspect} is not :x or :y" if rotation.nil?
     raise ArgumentError, "#{canvas.name}: a raised #{kind} runs along :x" if raised && along != :x
+    raise ArgumentError, "#{canvas.name}: a notched #{kind} runs along :x" if notched && along != :x
+    raise ArgumentError, "#{canvas.name}: a #{kind} is not both raised and notched" if raised && notched
     low, high = if raised then [RESISTOR_RAISED, RESISTOR_NOTCHED]
                 elsif along == :y then [RESISTOR_BOTTOM, RESISTOR_TOP]
                 else [RESISTOR_LOW, RESISTOR_HIGH]
@@ -413,15 +427,48 @@ module Rows
     shift   = RBA::DVector.new(Route.nearest(x - turned.left), y)
     trans   = RBA::DTrans.new(shift) * rotation
     outline = box_list(cell.dbbox.transformed(trans))
-    if outline[0] < RESISTOR_MARGIN - 1e-9 || outline[2] > canvas.width - RESISTOR_MARGIN + 1e-9
-      raise ArgumentError, "#{canvas.name}: #{kind} at x #{x} is within #{RESISTOR_MARGIN} um of the cell edge"
+    margin  = notched ? NOTCH_MARGIN : RESISTOR_MARGIN
+    if outline[0] < margin - 1e-9 || outline[2] > canvas.width - margin + 1e-9
+      raise ArgumentError, "#{canvas.name}: #{kind} at x #{x} is within #{margin} um of the cell edge"
     end
-    claim(canvas, raised ? :raised : :resistor, half, outline[0], outline[2])
+    if notched && outline[3] > NWELL_NOTCH_LOW + 1e-9
+      raise ArgumentError, "#{canvas.name}: #{kind} outline top #{outline[3]} is above the notch at #{NWELL_NOTCH_LOW}"
+    end
+    claim(canvas, raised ? :raised : notched ? :notched : :resistor, half, outline[0], outline[2])
     canvas.instance(cell, shift.x, shift.y, half, rotation)
     canvas.clear(:nwell, outline[0], 0, outline[2], NWELL_NOTCH_TOP, half) if raised
+    body_box = box_list(body.transformed(trans))
+    if notched
+      left, right = low_notch(canvas, half, outline)
+      if left > body_box[0] + 1e-9 || right < body_box[2] - 1e-9
+        raise ArgumentError, "#{canvas.name}: the NWell notch #{left}..#{right} leaves part of the #{kind} " \
+                             "body #{body_box[0]}..#{body_box[2]} in the band"
+      end
+      canvas.clear(:nwell, left, 0, right, NWELL_NOTCH_LOW, half)
+    end
 
     ends = heads.map { |h| box_list(h.transformed(trans)) }.sort_by { |b| [b[0], b[1]] }
-    Resistor.new(kind, half, box_list(body.transformed(trans)), outline, ends)
+    Resistor.new(kind, half, body_box, outline, ends)
+  end
+
+  # x extent of the low notch over an outline. It takes the gap to a
+  # notched neighbour closer than NW.a, so that no narrow NWell is left
+  # between them, and stops NW.c1 short of a PMOS lane beside it, whose
+  # NWell then covers the end of the outline but not the body.
+  def low_notch(canvas, half, outline)
+    left, right = outline[0], outline[2]
+    canvas.placed.each do |other, other_half, x1, x2|
+      next unless other_half == half
+      case other
+      when :notched
+        left  = x2 if x2 < left && left - x2 < NWELL_WIDTH - 1e-9
+        right = x1 if x1 > right && x1 - right < NWELL_WIDTH - 1e-9
+      when :pmos
+        left  = [left, x2 + RESISTOR_NWELL].max if x2 < outline[0]
+        right = [right, x1 - RESISTOR_NWELL].min if x1 > outline[2]
+      end
+    end
+    [left, right]
   end
 
   # Via1 on one Metal1 head of a resistor at (x, y), local coordinates; the
