@@ -60,6 +60,10 @@ VARIANT_LINES = {
             "XBN4": "XBN4  CNTR     CNTR       CBIAS_P  VSS  sg13_hv_nmos  w=3.2u    l=1u    ng=8   m=1",
             "XBP3": "XBP3  CBIAS_N  PBIAS1     VDD      VDD  sg13_hv_pmos  w=31.36u  l=2u    ng=32  m=1",
             "XBP4": "XBP4  CNTR     CNTR       CBIAS_N  VDD  sg13_hv_pmos  w=27.44u  l=0.5u  ng=28  m=1",
+            "XR1":  "XR1   PBIAS1   PBIAS2     VDD  rppd  w=1u  l=20u  b=0",
+            "XR2":  "XR2   PBIAS2   CNTR       VDD  rppd  w=1u  l=10u  b=0",
+            "XR3":  "XR3   CNTR     NBIAS2     VDD  rppd  w=1u  l=10u  b=0",
+            "XR4":  "XR4   NBIAS2   NSTR       VDD  rppd  w=1u  l=20u  b=0",
         },
         "oms_lsbuf_integrator": {
             "XCN1": "XCN1  VDD   CBIAS_N  SUM   VSS  sg13_hv_nmos  w=3.2u    l=1u    ng=8    m=1",
@@ -75,6 +79,10 @@ VARIANT_LINES = {
             "XBN4": "XBN4  CBIAS_N  CBIAS_N    NBIAS2   VSS  sg13_hv_nmos  w=19.2u   l=0.6u  ng=48  m=1",
             "XBP3": "XBP3  CBIAS_N  PBIAS1     VDD      VDD  sg13_hv_pmos  w=31.36u  l=2u    ng=32  m=1",
             "XBP4": "XBP4  CBIAS_P  CBIAS_P    PBIAS2   VDD  sg13_hv_pmos  w=54.88u  l=0.5u  ng=56  m=1",
+            "XR1":  "XR1   PBIAS1   PBIAS2     VSS  rppd  w=1u  l=20u  b=0",
+            "XR2":  "XR2   PBIAS2   CNTR       VSS  rppd  w=1u  l=10u  b=0",
+            "XR3":  "XR3   CNTR     NBIAS2     VSS  rppd  w=1u  l=10u  b=0",
+            "XR4":  "XR4   NBIAS2   NSTR       VSS  rppd  w=1u  l=20u  b=0",
         },
         "oms_lsbuf_integrator": {
             "XCN1": "XCN1  VDD   CBIAS_N  SUM   VSS  sg13_hv_nmos  w=6.4u    l=0.6u  ng=16   m=1",
@@ -638,6 +646,31 @@ def string_lines(bias_text, model=None, body=None):
     return "\n".join(result)
 
 
+# the other supply, where the probes move the string bodies
+OTHER_BODY = {"VDD": "VSS", "VSS": "VDD"}
+
+
+def string_body_net(bias_text):
+    """The one body net of the string resistors of BIAS."""
+    bodies = {}
+    for line in bias_text.split("\n"):
+        words = line.split()
+        if words and words[0].upper() in STRING:
+            if len(words) < 5 or words[4] != "rppd":
+                raise StudyError(f"garbled string resistor line: {line.strip()!r}")
+            bodies[words[0].upper()] = words[3].upper()
+    if sorted(bodies) != list(STRING):
+        raise StudyError(f"expected string resistors {', '.join(STRING)}, found {sorted(bodies)}")
+    nets = set(bodies.values())
+    if len(nets) != 1 or not nets <= set(OTHER_BODY):
+        raise StudyError(f"string bodies on {', '.join(sorted(nets))}, not on one supply")
+    return nets.pop()
+
+
+def variant_body(variant):
+    return string_body_net(with_variant("oms_bias", committed_texts()["oms_bias"], variant))
+
+
 def rd_model(lsbuf_text, model):
     """LSBUF with RD moved to another model, unchanged without RD."""
     result = []
@@ -766,9 +799,10 @@ def edge_rows(keys, results):
         timing     = edges.figures(wave_of(columns))
         log        = (Path(folder) / "run.log").read_text(encoding="utf-8", errors="replace")
         rd_body    = string_body(columns, 0.0, RD_NODES) if has_rd(variant) else None
+        body_v     = vdd if variant_body(variant) == "VDD" else 0.0
         rows.append(Row(variant, case, load_pf, rise, fall,
                         timing["tr_dp_ns"], timing["tf_dp_ns"],
-                        string_body(columns, vdd), read_warnings(log).count,
+                        string_body(columns, body_v), read_warnings(log).count,
                         edges.transitions(wave_of(columns)), rd_body))
     return rows
 
@@ -787,7 +821,7 @@ def probe_job(bench, case, vmax, body, texts, kit):
     """Run of a scanned bench with the string bodies and the rppd card moved."""
     bench_text = (REPOSITORY / "bench" / f"{bench}.sp").read_text(encoding="utf-8")
     texts, extra = dict(texts), ""
-    if body != "VDD":
+    if body != string_body_net(texts["oms_bias"]):
         texts["oms_bias"] = string_lines(texts["oms_bias"], body=body)
     if vmax is not None:
         texts["oms_bias"] = string_lines(texts["oms_bias"], model="rppd_probe")
@@ -804,21 +838,23 @@ def probe_job(bench, case, vmax, body, texts, kit):
 def scan_jobs():
     """Every scanned bench at every case with the kit's card."""
     texts, kit = committed_texts(), kit_rppd()
-    pairs = [probe_job(bench, case, None, "VDD", texts, kit)
+    body       = string_body_net(texts["oms_bias"])
+    pairs = [probe_job(bench, case, None, body, texts, kit)
              for bench in SCANS for case in CASES]
     return [job for job, _ in pairs], [key for _, key in pairs]
 
 
-def logging_runs(scans):
+def logging_runs(scans, body):
     """Bench and case of the scan runs that log the warning, in scan order."""
     return [(probe.bench, probe.case) for probe in scans
-            if probe.vmax is None and probe.body == "VDD" and probe.warnings.count]
+            if probe.vmax is None and probe.body == body and probe.warnings.count]
 
 
 def probe_jobs(vmax_kit, chosen):
-    """Runs of the chosen scans with the bodies on VSS and with vmax set."""
+    """Runs of the chosen scans with the bodies on the other supply and with vmax set."""
     texts, kit = committed_texts(), kit_rppd()
-    settings   = [(None, "VSS")] + [(vmax, "VDD") for vmax in (vmax_kit,) + VMAX_STEPS]
+    body       = string_body_net(texts["oms_bias"])
+    settings   = [(None, OTHER_BODY[body])] + [(vmax, body) for vmax in (vmax_kit,) + VMAX_STEPS]
     pairs = [probe_job(bench, case, vmax, body, texts, kit)
              for bench, case in chosen for vmax, body in settings]
     return [job for job, _ in pairs], [key for _, key in pairs]
@@ -1215,6 +1251,7 @@ def ratio_section(out, rows):
 
 
 def vmax_section(out, rows, probes, texts, vmax_kit):
+    body = string_body_net(texts["oms_bias"])
     out.append("## 7. rppd vmax warnings")
     out.append("")
     origin = ("sets no vmax, so the default of the model source "
@@ -1239,23 +1276,24 @@ def vmax_section(out, rows, probes, texts, vmax_kit):
         for case in CASES:
             cells += [str(probe.warnings.count) for probe in probes
                       if probe.bench == bench and probe.case == case
-                      and probe.vmax is None and probe.body == "VDD"]
+                      and probe.vmax is None and probe.body == body]
         lines.append(cells)
     out.append(table(["Bench"] + [case.label for case in CASES], lines))
     out.append("")
-    chosen = logging_runs(probes)
+    chosen = logging_runs(probes, body)
     if not chosen:
         out.append("No run of the scan logs the warning, so no probe runs were made.")
         out.append("")
     else:
-        probe_tables(out, probes, chosen, texts)
-    body_table(out, rows, probes, vmax_kit)
+        probe_tables(out, probes, chosen, texts, body)
+    body_table(out, rows, probes, vmax_kit, body)
 
 
-def probe_tables(out, probes, chosen, texts):
+def probe_tables(out, probes, chosen, texts, body):
+    other = OTHER_BODY[body]
     out.append(
         "The following table gives the warnings of the runs that log them, with the "
-        "kit's card, with the string bodies on VSS instead of VDD, and with a copy of "
+        f"kit's card, with the string bodies on {other} instead of {body}, and with a copy of "
         "the kit's `rppd` whose card sets vmax to each value, used for the string "
         "resistors and RD.")
     out.append("")
@@ -1273,8 +1311,8 @@ def probe_tables(out, probes, chosen, texts):
     out.append("")
     for bench, case in chosen:
         group = [probe for probe in probes if probe.bench == bench and probe.case == case]
-        kit   = next(probe for probe in group if probe.vmax is None and probe.body == "VDD")
-        vss   = next(probe for probe in group if probe.vmax is None and probe.body == "VSS")
+        kit   = next(probe for probe in group if probe.vmax is None and probe.body == body)
+        moved = next(probe for probe in group if probe.vmax is None and probe.body == other)
         steps = [probe for probe in group if probe.vmax is not None]
         trips = [probe.vmax for probe in steps if probe.warnings.count]
         quiet = [probe.vmax for probe in steps if not probe.warnings.count]
@@ -1283,7 +1321,7 @@ def probe_tables(out, probes, chosen, texts):
         if kit.warnings.count:
             text += (f", all in analysis {kit.warnings.analysis} (`{kit.command}`), "
                      f"and the log line after them is \"{kit.warnings.after}\"")
-        text += f". With the string bodies on VSS it logs {vss.warnings.count}."
+        text += f". With the string bodies on {other} it logs {moved.warnings.count}."
         if trips and quiet and max(trips) < min(quiet):
             text += (f" The voltage that trips the warning lies between "
                      f"{power(max(trips))} V and {power(min(quiet))} V. No node of "
@@ -1297,10 +1335,12 @@ def probe_tables(out, probes, chosen, texts):
         out.append("")
 
 
-def body_table(out, rows, probes, vmax_kit):
+def body_table(out, rows, probes, vmax_kit, body):
+    other = OTHER_BODY[body]
     out.append(
         "The following table gives the largest voltage of a string node against the "
-        "string body (VDD) and of an RD terminal against the RD body (VSS) over the "
+        "string body (the supply of the variant's string) and of an RD terminal against "
+        "the RD body (VSS) over the "
         f"whole transient of each edge-current run at {MAIN_LOAD_PF} pF, and the "
         "warnings that the run logged.")
     out.append("")
@@ -1310,23 +1350,23 @@ def body_table(out, rows, probes, vmax_kit):
             row = find(rows, variant, MAIN_LOAD_PF, case)
             rd  = ["none", "none"] if row.rd_body is None else [
                 row.rd_body[0], f"{row.rd_body[1]:+.3f}"]
-            lines.append([label, case.label, row.body[0], f"{row.body[1]:+.3f}"] + rd
-                         + [str(row.warnings)])
-    out.append(table(["Variant", "Case", "String node", "Against VDD (V)", "RD node",
+            lines.append([label, case.label, variant_body(variant), row.body[0],
+                          f"{row.body[1]:+.3f}"] + rd + [str(row.warnings)])
+    out.append(table(["Variant", "Case", "String body", "String node", "Against the body (V)", "RD node",
                       "Against VSS (V)", "vmax warnings"], lines))
     out.append("")
     largest = max(abs(voltage) for row in rows
                   for _, voltage in (row.body, row.rd_body or ("", 0.0)))
-    vss     = [probe.warnings.count for probe in probes
-               if probe.vmax is None and probe.body == "VSS"]
+    moved   = [probe.warnings.count for probe in probes
+               if probe.vmax is None and probe.body == other]
     text    = (f"At the solution the largest terminal-to-body voltage is {largest:.2f} V, "
                f"{power(vmax_kit[0] / largest)} times below vmax, so the model is used "
                "inside its range.")
-    if vss:
-        verdict = ("does not remove them" if all(vss) else
-                   "removes them in some of the probes" if any(vss) else "removes them")
+    if moved:
+        verdict = ("does not remove them" if all(moved) else
+                   "removes them in some of the probes" if any(moved) else "removes them")
         text += (" The warnings come from evaluations on the way to a solution that "
-                 f"every run reaches, and moving the string bodies to VSS {verdict}.")
+                 f"every run reaches, and moving the string bodies to {other} {verdict}.")
     out.append(text)
     out.append("")
 
@@ -1374,7 +1414,8 @@ def main(arguments=None):
         scans   = probe_rows(scan_keys)
 
         # the probes depend on which scan runs log the warning
-        probe_list, probe_keys = probe_jobs(vmax_kit[0], logging_runs(scans))
+        body = string_body_net(texts["oms_bias"])
+        probe_list, probe_keys = probe_jobs(vmax_kit[0], logging_runs(scans, body))
         spice.run_many(probe_list)
         probes  = scans + probe_rows(probe_keys)
         ledger  = spice.ledger_path().read_text(encoding="utf-8")

@@ -413,8 +413,6 @@ def test_string_body_picks_the_largest_magnitude_in_both_orders():
 def bias_cell(variant="release"):
     lines = ["* bias", ".subckt oms_bias A B", "XBN1 a b c d sg13_hv_nmos w=1u l=1u"]
     lines += list(study.VARIANT_LINES[variant]["oms_bias"].values())
-    lines += [f"{name} n{i} n{i + 1} VDD  rppd  w=1u  l=10u  b=0"
-              for i, name in enumerate(study.STRING)]
     lines += [".ends oms_bias"]
     return "\n".join(lines)
 
@@ -609,7 +607,7 @@ def test_end_node_finds_rd_in_the_lsbuf():
     texts = cells("repair")
     assert study.end_node(texts, "XRD", "i1") == "SUM"
     assert study.end_node(texts, "XRD", "i2") == "CNTR"
-    assert study.end_node(texts, "XR3", "i2") == "n3"
+    assert study.end_node(texts, "XR3", "i2") == "NBIAS2"
     with pytest.raises(StudyError, match="no resistor XRD"):
         study.end_node(cells("release"), "XRD", "i1")
 
@@ -626,7 +624,26 @@ def test_logging_runs_are_the_kit_runs_that_warn():
               study.Probe("clamp", Case("ff", -40), None, "VDD", loud, "dc"),
               study.Probe("clamp", Case("ff", -40), None, "VSS", loud, "dc"),
               study.Probe("amplifier", Case("tt", 25), 1e20, "VDD", loud, "dc")]
-    assert study.logging_runs(probes) == [("clamp", Case("ff", -40))]
+    assert study.logging_runs(probes, "VDD") == [("clamp", Case("ff", -40))]
+    assert study.logging_runs(probes, "VSS") == [("clamp", Case("ff", -40))]
+    probes[2] = study.Probe("clamp", Case("ff", -40), None, "VSS", quiet, "")
+    assert study.logging_runs(probes, "VSS") == []
+
+
+# the committed string body is read from BIAS, and a mixed or unknown body fails
+def test_string_body_net_of_each_variant():
+    assert study.string_body_net(bias_cell("release")) == "VDD"
+    assert study.string_body_net(bias_cell("repair")) == "VSS"
+    mixed = bias_cell("repair").replace("XR2   PBIAS2   CNTR       VSS", "XR2   PBIAS2   CNTR       VDD")
+    with pytest.raises(StudyError):
+        study.string_body_net(mixed)
+    unknown = bias_cell("repair").replace(" VSS  rppd", " NSUB  rppd")
+    with pytest.raises(StudyError):
+        study.string_body_net(unknown)
+    missing = "\n".join(line for line in bias_cell("repair").split("\n")
+                        if not line.startswith("XR4"))
+    with pytest.raises(StudyError):
+        study.string_body_net(missing)
 
 
 def test_analysis_commands_of_the_control_section():

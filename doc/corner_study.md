@@ -20,6 +20,10 @@ The following table gives the lines of both variants, which the command puts in 
 | `oms_bias` | `XBN4` | `sg13_hv_nmos` | CNTR CNTR CBIAS_P VSS | CBIAS_N CBIAS_N NBIAS2 VSS | 3.2u / 1u | 19.2u / 0.6u |
 | `oms_bias` | `XBP3` | `sg13_hv_pmos` | CBIAS_N PBIAS1 VDD VDD | CBIAS_N PBIAS1 VDD VDD | 31.36u / 2u | 31.36u / 2u |
 | `oms_bias` | `XBP4` | `sg13_hv_pmos` | CNTR CNTR CBIAS_N VDD | CBIAS_P CBIAS_P PBIAS2 VDD | 27.44u / 0.5u | 54.88u / 0.5u |
+| `oms_bias` | `XR1` | `rppd` | PBIAS1 PBIAS2 VDD | PBIAS1 PBIAS2 VSS | 1u / 20u | 1u / 20u |
+| `oms_bias` | `XR2` | `rppd` | PBIAS2 CNTR VDD | PBIAS2 CNTR VSS | 1u / 10u | 1u / 10u |
+| `oms_bias` | `XR3` | `rppd` | CNTR NBIAS2 VDD | CNTR NBIAS2 VSS | 1u / 10u | 1u / 10u |
+| `oms_bias` | `XR4` | `rppd` | NBIAS2 NSTR VDD | NBIAS2 NSTR VSS | 1u / 20u | 1u / 20u |
 | `oms_lsbuf_integrator` | `XCN1` | `sg13_hv_nmos` | VDD CBIAS_N SUM VSS | VDD CBIAS_N SUM VSS | 3.2u / 1u | 6.4u / 0.6u |
 | `oms_lsbuf_integrator` | `XCP1` | `sg13_hv_pmos` | VSS CBIAS_P SUM VDD | VSS CBIAS_P SUM VDD | 27.44u / 0.5u | 19.6u / 0.5u |
 | `oms_lsbuf_integrator` | `XRD` | `rppd` | none | SUM CNTR VSS | none | 1u / 34.76u |
@@ -34,7 +38,7 @@ The cells in `cells/` that the command read hold the repair.
 
 The charge balance at SUM gives the slope. The unit term is the unit of the enabled side less that of the other side. The clamp term is CP1 less CN1 on the rise and CN1 less CP1 on the fall. The RD term is the current that leaves SUM through RD (SUM less CNTR over RD) on the rise and the current that enters SUM through it on the fall. It is zero for a variant without RD. The SUM term is C1 times the SUM slope over the span, in the sense of the edge. The predicted slope is the sum of the four terms over C1, and the residual is the current at SUM that they leave out (for example the gates of P7 and N7 and the junctions at SUM). The ratio tr/tf then splits into a unit factor (fall unit term over rise unit term), a clamp factor (1 + clamp term / unit term of the fall, over that of the rise), an RD factor (1 + RD term / (unit term + clamp term) of the fall, over that of the rise) and a rest factor that holds the SUM term and the residual. The factor farthest from one on a log scale is named as the term that sets the ratio.
 
-The command makes 35 ngspice runs of one thread each. The 20 runs of `bench/edge_currents.sp` (2 variants, 2 loads, 5 cases) took 2.1 s to 3.9 s each, and the 15 runs of section 7 took 0.3 s to 1.2 s each, as the run ledger records.
+The command makes 35 ngspice runs of one thread each. The 20 runs of `bench/edge_currents.sp` (2 variants, 2 loads, 5 cases) took 3.4 s to 4.3 s each, and the 15 runs of section 7 took 0.5 s to 2.2 s each, as the run ledger records.
 
 ## 3. Edge times
 
@@ -190,19 +194,19 @@ The following table gives the number of warnings that the existing benches with 
 
 No run of the scan logs the warning, so no probe runs were made.
 
-The following table gives the largest voltage of a string node against the string body (VDD) and of an RD terminal against the RD body (VSS) over the whole transient of each edge-current run at 350 pF, and the warnings that the run logged.
+The following table gives the largest voltage of a string node against the string body (the supply of the variant's string) and of an RD terminal against the RD body (VSS) over the whole transient of each edge-current run at 350 pF, and the warnings that the run logged.
 
-| Variant | Case | String node | Against VDD (V) | RD node | Against VSS (V) | vmax warnings |
-|---|---|---|---|---|---|---|
-| first release | tt 25 C | NSTR | -2.428 | none | none | 0 |
-| first release | ss 125 C | NSTR | -2.130 | none | none | 0 |
-| first release | ss -40 C | NSTR | -2.122 | none | none | 0 |
-| first release | ff 125 C | NSTR | -2.726 | none | none | 0 |
-| first release | ff -40 C | NSTR | -2.747 | none | none | 0 |
-| repair | tt 25 C | NSTR | -2.412 | SUM | +1.829 | 0 |
-| repair | ss 125 C | NSTR | -2.118 | SUM | +1.668 | 0 |
-| repair | ss -40 C | NSTR | -2.111 | SUM | +1.609 | 0 |
-| repair | ff 125 C | NSTR | -2.709 | SUM | +2.066 | 0 |
-| repair | ff -40 C | NSTR | -2.731 | SUM | +2.010 | 0 |
+| Variant | Case | String body | String node | Against the body (V) | RD node | Against VSS (V) | vmax warnings |
+|---|---|---|---|---|---|---|---|
+| first release | tt 25 C | VDD | NSTR | -2.428 | none | none | 0 |
+| first release | ss 125 C | VDD | NSTR | -2.130 | none | none | 0 |
+| first release | ss -40 C | VDD | NSTR | -2.122 | none | none | 0 |
+| first release | ff 125 C | VDD | NSTR | -2.726 | none | none | 0 |
+| first release | ff -40 C | VDD | NSTR | -2.747 | none | none | 0 |
+| repair | tt 25 C | VSS | PBIAS1 | +2.376 | SUM | +1.829 | 0 |
+| repair | ss 125 C | VSS | PBIAS1 | +2.139 | SUM | +1.668 | 0 |
+| repair | ss -40 C | VSS | PBIAS1 | +2.030 | SUM | +1.609 | 0 |
+| repair | ff 125 C | VSS | PBIAS1 | +2.742 | SUM | +2.066 | 0 |
+| repair | ff -40 C | VSS | PBIAS1 | +2.660 | SUM | +2.010 | 0 |
 
 At the solution the largest terminal-to-body voltage is 2.75 V, 3.6e9 times below vmax, so the model is used inside its range.
