@@ -296,9 +296,11 @@ The cell is 295.68 um wide (616 sites) and 2235.3 um2 in area (``signoff`` figur
    * - Corner
      - BIAS_EN_N capacitance
    * - tt
-     - 22.4 fF
+     - 22.5 fF
    * - ss
-     - 22.3 fF
+     - 21.8 fF
+   * - ff
+     - 24.5 fF
 
 ``tests/test_liberty.py`` compares these values with the mean of two small-signal AC runs of the same netlist, with BIAS_EN_N at 0 and at VDD, and holds them within 30%.
 
