@@ -113,7 +113,7 @@ The well ties are drawn as plain Activ and contact rather than with the kit's ``
 4.1 Function
 ------------
 
-BIAS follows Figure 2-3 of the design guide. Five reference diodes in each of BN1 and BP1 carry the current of a resistor string R1 to R4 in ``rppd``, so each reference device and each mirror unit on NBIAS1 or PBIAS1 carries one unit current. R1 and R4 drop about 0.5 V and set NBIAS2 and PBIAS2 for the cascodes, and R2 and R3 centre CNTR at VDD/2. BN3 and BP3 each carry one unit through the diodes BN4 and BP4, which are replicas of the LSBUF clamps CN1 and CP1 (the same type, length and finger width, with three and 2.8 times their fingers). BN4 runs from CBIAS_N down to NBIAS2 and BP4 from PBIAS2 down to CBIAS_P, so CBIAS_N lies one NMOS gate voltage over NBIAS2 and CBIAS_P one PMOS gate voltage under PBIAS2. With SUM at CNTR each clamp then sits the R3 or R2 drop (about 0.25 V) below its replica's gate voltage at a third of its current density, and the thresholds cancel, so the clamp window stays centred on CNTR over process and temperature. The replicas take one unit out of the string at PBIAS2 and return it at NBIAS2, and nothing but R2 and R3 meets CNTR.
+BIAS follows Figure 2-3 of the design guide. Five reference diodes in each of BN1 and BP1 carry the current of a resistor string R1 to R4 in ``rppd``, so each reference device and each mirror unit on NBIAS1 or PBIAS1 carries one unit current. R1 and R4 drop about 0.5 V and set NBIAS2 and PBIAS2 for the cascodes, and R2 and R3 centre CNTR at VDD/2. The string lies on the substrate, where the NWell band is cut back over it, so the bodies of R1 to R4 are on VSS in the schematic and in the extracted netlist. In the first release they were tied to VDD in the schematic while about 91% of each body lay over the substrate. BN3 and BP3 each carry one unit through the diodes BN4 and BP4, which are replicas of the LSBUF clamps CN1 and CP1 (the same type, length and finger width, with three and 2.8 times their fingers). BN4 runs from CBIAS_N down to NBIAS2 and BP4 from PBIAS2 down to CBIAS_P, so CBIAS_N lies one NMOS gate voltage over NBIAS2 and CBIAS_P one PMOS gate voltage under PBIAS2. With SUM at CNTR each clamp then sits the R3 or R2 drop (about 0.25 V) below its replica's gate voltage at a third of its current density, and the thresholds cancel, so the clamp window stays centred on CNTR over process and temperature. The replicas take one unit out of the string at PBIAS2 and return it at NBIAS2, and nothing but R2 and R3 meets CNTR.
 
 BIAS_EN_N high turns the whole cell off. The guide's enables BN2 and BP2 alone leave PBIAS1 floating towards CNTR with BP3 and the string conducting, so the cell also pulls PBIAS1 to VDD (BP5), opens the string (BN5) and holds NBIAS1 at VSS (BN2). Every mirror in BIAS and in the LSBUF cells is then off, and the CBIAS branch carries no current. An inverter inside the cell gives the active-high enable EN.
 
