@@ -269,7 +269,7 @@ The following table gives the bench figures of the extracted cell, from the run 
    * - Supply current, BIAS_EN_N high
      - 7.1e-7 uA
      - 2.9e-4 uA
-     - 2.3e-8 uA
+     - 2.7e-8 uA
      - 1.3e-3 uA
      - 1.2e-6 uA
      - 1 uA
@@ -488,7 +488,7 @@ The skew row holds 10 ns as this library's own limit. USB 1.1, chapter 7, limits
    * - tt, 25 C
      - 50 / 100 / 350 pF
      - 28.4 / 9.9 / 6.6 ns
-     - 0.016 / 0.003 / 0.006 ns
+     - 0.005 / 0.003 / 0.006 ns
      - 98 to 143 ns
    * - ss, 125 C
      - 50 / 100 / 350 pF
@@ -508,7 +508,7 @@ The skew row holds 10 ns as this library's own limit. USB 1.1, chapter 7, limits
    * - ff, -40 C
      - 50 / 350 pF
      - 12.1 / 4.0 ns
-     - 0.013 / 0.004 ns
+     - 0.016 / 0.017 ns
      - 77 to 101 ns
 
 The jitter to the next transition equals the skew of ``bench/edges.sp`` at every corner and load within 0.1 ns, which the two benches show independently, and it misses at 50 pF at tt and ss and at 100 pF at ss for the reasons of findings 1 and 2. At ff it passes at every load. The paired intervals keep their nominal length within 0.06 ns, so the run lengths before a transition leave no history in its delay, and the paired rows pass.
@@ -596,7 +596,7 @@ Into 0.3 pF at ss and 125 C, an output edge takes about 3.1 ns (10-90%) on the e
      - 0.073 uA
      - 10 uA max
 
-With BIAS_EN_N and OE_N high, the transmitter draws 0.00006 uA at tt, 0.012 uA at ss and 0.089 uA at ff, and 0.00000008 uA at ss and 0.00026 uA at ff at -40 C (``bench/supply.sp`` on the extracted netlists, ``signoff sim signoff/omslope.toml supply``, this datasheet's limit of 1 uA). In the first release the operating point of that bench at ss and -40 C converged only through ngspice's transient operating point and read 6.3 uA, so the row ran at 125 C alone. With the repaired cells the operating point converges by gmin stepping at every corner (the run logs show no transient operating point), so the row ``transmitter_off_cold`` holds the cold cases too.
+With BIAS_EN_N and OE_N high, the transmitter draws 0.00006 uA at tt, 0.012 uA at ss and 0.089 uA at ff, and 0.0000001 uA at ss and 0.00026 uA at ff at -40 C (``bench/supply.sp`` on the extracted netlists, ``signoff sim signoff/omslope.toml supply``, this datasheet's limit of 1 uA). In the first release the operating point of that bench at ss and -40 C converged only through ngspice's transient operating point and read 6.3 uA, so the row ran at 125 C alone. With the repaired cells the operating point converges by gmin stepping at every corner (the run logs show no transient operating point), so the row ``transmitter_off_cold`` holds the cold cases too.
 
 7.2 The swapped-enable fault
 ----------------------------
