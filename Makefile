@@ -20,12 +20,14 @@ LEF          := $(CELLS:%=build/lef/%.lef) build/lef/oms_hv_site.lef
 EXTRACTED    := $(CELLS:%=build/extracted/%.spice)
 MERGED       := $(CELLS:%=build/merged/%.spice)
 LIBERTY      := $(CORNERS:%=build/lib/omslope_%.lib)
+TIMED        := oms_predrv oms_lsbuf_integrator
+VERILOG      := $(TIMED:%=build/verilog/%.v)
 BLOCK        := build/block/omslope_block.gds
 
-.PHONY: all packages gds lef extract merge liberty block views test signoff check study clean
+.PHONY: all packages gds lef extract merge liberty verilog block views test signoff check study clean
 .DELETE_ON_ERROR:
 
-all: packages gds lef extract merge liberty block
+all: packages gds lef extract merge liberty verilog block
 
 #------------------------------------------------------------------------------
 # Python packages
@@ -88,9 +90,22 @@ build/merged/%.spice: build/extracted/%.spice omslope/merge.py omslope/netlist.p
 
 liberty: $(LIBERTY)
 
-build/lib/omslope_%.lib: $(MERGED) $(LEF) omslope/liberty.py omslope/cells.py | packages
+build/lib/omslope_%.lib: $(MERGED) $(LEF) omslope/liberty.py omslope/characterise.py omslope/spice.py omslope/cells.py $(CONFIG) | packages
 	@mkdir -p build/lib
 	$(PYTHON) -m omslope.liberty --corner $* --out $@
+
+#------------------------------------------------------------------------------
+# Verilog delays
+#------------------------------------------------------------------------------
+
+verilog: $(VERILOG)
+
+# the specify block of each timed cell is rewritten from the tables of all
+# corners; make views copies the result over the model in cells/
+build/verilog/%.v: cells/%.v $(LIBERTY) omslope/specify.py | packages
+	@mkdir -p build/verilog
+	$(PYTHON) -m omslope.specify $* --verilog $< --out $@ \
+	  --lib $(foreach corner,$(CORNERS),$(corner)=build/lib/omslope_$(corner).lib)
 
 #------------------------------------------------------------------------------
 # Routed block
@@ -110,9 +125,10 @@ $(BLOCK): build/block/omslope_block.odb block/block_gds.py $(GDS) | packages
 # Committed views
 #------------------------------------------------------------------------------
 
-views: lef liberty
+views: lef liberty verilog
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	cp $(LIBERTY) lib/
+	cp $(VERILOG) cells/
 
 #------------------------------------------------------------------------------
 # Tests and sign-off

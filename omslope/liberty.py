@@ -9,12 +9,12 @@ import re
 import sys
 from pathlib import Path
 
-from omslope import spice
+from omslope import characterise, spice
 from omslope.cells import CELLS
 
 ROOT        = Path(__file__).resolve().parent.parent
 CELL_HEIGHT = 7.56
-LIBRARY     = ["oms_fill_1", "oms_fill_4", "oms_bias"]
+LIBRARY     = ["oms_fill_1", "oms_fill_4", "oms_bias", "oms_predrv", "oms_lsbuf_integrator"]
 
 
 class LibertyError(Exception):
@@ -40,48 +40,17 @@ def lef_width(lef_path):
 # Input capacitance
 #------------------------------------------------------------------------------
 
-# The pin is ramped from 0 to VDD and back in 1 ns edges, and the charge
-# drawn from the driving source over each edge, divided by the swing, gives
-# the capacitance. The rise and fall values are averaged. The operating point
-# starts with gmin stepping, because a first Newton pass from zero meets a
-# singular matrix at BIAS's string nodes.
-CAPACITANCE_DECK = """\
-* {cell} {pin} input capacitance
-{header}
-.include "{netlist}"
-.options noopiter
-
-vdd   VDD  0  {{vdd}}
-vss   VSS  0  0
-vin   {pin}  0  pwl(0 0 100n 0 101n {{vdd}} 300n {{vdd}} 301n 0)
-xdut  {ports} {cell}
-
-.control
-tran 0.5n 400n
-meas tran q_rise integ i(vin) from=99n to=200n
-meas tran q_fall integ i(vin) from=299n to=400n
-let c_pf = (abs(q_rise) + abs(q_fall)) / 2 / {vdd} * 1e12
-print c_pf
-.endc
-.end
-"""
-
-
 def subckt_ports(netlist, cell):
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise LibertyError(f"{netlist}: no subcircuit {cell}")
+    try:
+        return characterise.subckt_ports(netlist, cell)
+    except characterise.CharacteriseError as failure:
+        raise LibertyError(str(failure)) from None
 
 
 def input_capacitance(cell, pin, corner, netlist, folder):
-    vdd = spice.CORNERS[corner].vdd
-    ports = subckt_ports(netlist, cell)
-    if pin not in ports:
+    if pin not in subckt_ports(netlist, cell):
         raise LibertyError(f"{netlist}: {cell} has no port {pin}")
-    deck = CAPACITANCE_DECK.format(cell=cell, pin=pin, netlist=Path(netlist).resolve(),
-                                   header=spice.header(corner), ports=" ".join(ports), vdd=vdd)
+    deck = characterise.capacitance_deck(cell, pin, corner, netlist)
     return positive_capacitance(spice.run(deck, folder), f"{cell}/{pin} at {corner}")
 
 
@@ -92,6 +61,264 @@ def positive_capacitance(figures, what):
     if not (math.isfinite(value) and value > 0):
         raise LibertyError(f"{what}: capacitance {value!r} pF is not above zero")
     return value
+
+
+#------------------------------------------------------------------------------
+# Conditions of the runs
+#------------------------------------------------------------------------------
+
+PREDRV = characterise.PREDRV
+LSBUF  = characterise.LSBUF
+
+# other inputs while a pin's charge is taken; PAD is measured with both
+# halves of the LSBUF off
+HELD = {
+    (PREDRV, "DAT_P"):  (("DAT_M", 0), ("OE_N", 0)),
+    (PREDRV, "DAT_M"):  (("DAT_P", 0), ("OE_N", 0)),
+    (PREDRV, "OE_N"):   (("DAT_P", 0), ("DAT_M", 0)),
+    (LSBUF,  "P_EN"):   (("N_EN_N", 1),),
+    (LSBUF,  "N_EN_N"): (("P_EN", 0),),
+    (LSBUF,  "PAD"):    (("P_EN", 0), ("N_EN_N", 1)),
+}
+
+# the LSBUF's PAD and inputs move the integrator, which settles in about
+# a microsecond
+DWELL_NS = {LSBUF: 1000.0}
+
+LEAKAGE_STATES = {
+    PREDRV: [tuple(zip(("DAT_P", "DAT_M", "OE_N"), (a, b, c)))
+             for a in (0, 1) for b in (0, 1) for c in (0, 1)],
+    LSBUF:  [(("P_EN", 0), ("N_EN_N", 0)), (("P_EN", 0), ("N_EN_N", 1)),
+             (("P_EN", 1), ("N_EN_N", 1))],
+}
+
+FUNCTIONS = {
+    "P_EN_P":   "(DAT_P & !OE_N)",
+    "N_EN_N_P": "(DAT_P | OE_N)",
+    "P_EN_M":   "(DAT_M & !OE_N)",
+    "N_EN_N_M": "(DAT_M | OE_N)",
+}
+
+PAD_FUNCTION    = "P_EN"
+PAD_THREE_STATE = "(!P_EN & N_EN_N)"
+
+# LSBUF events as three-state arcs of PAD: (related pin, timing type, sense,
+# table direction); a disable from high is Liberty's 1 to Z, its cell_fall
+LSBUF_ARCS = (
+    ("P_EN",   "three_state_enable",  "positive_unate", "rise", "en_high"),
+    ("P_EN",   "three_state_disable", "negative_unate", "fall", "dis_high"),
+    ("N_EN_N", "three_state_enable",  "negative_unate", "fall", "en_low"),
+    ("N_EN_N", "three_state_disable", "positive_unate", "rise", "dis_low"),
+)
+
+
+def signal_inputs(name):
+    return [pin.name for pin in CELLS[name].pins
+            if pin.direction == "INPUT" and pin.use == "SIGNAL"]
+
+
+def measured_pins(name):
+    """Pins whose charge over swing Liberty gives: signal inputs and PAD."""
+    pins = signal_inputs(name)
+    if name == LSBUF:
+        pins.append("PAD")
+    return pins
+
+
+def fixture_parts(name, merged):
+    if name != LSBUF:
+        return (), ""
+    return (characterise.netlist_path(merged, characterise.BIAS),), characterise.fixture(name)
+
+
+#------------------------------------------------------------------------------
+# Table text
+#------------------------------------------------------------------------------
+
+def number(value):
+    if not math.isfinite(value):
+        raise LibertyError(f"table value {value!r} is not finite")
+    return f"{value:.6g}"
+
+
+def index_text(values):
+    return ", ".join(number(value) for value in values)
+
+
+def table_text(kind, template, slews, loads, values, indent):
+    pad = " " * indent
+    rows = ", ".join('"' + index_text(row) + '"' for row in values)
+    return (f"{pad}{kind} ({template}) {{\n"
+            f'{pad}  index_1 ("{index_text(slews)}") ;\n'
+            f'{pad}  index_2 ("{index_text(loads)}") ;\n'
+            f"{pad}  values ({rows}) ;\n"
+            f"{pad}}}\n")
+
+
+def grid_values(table, slews, loads, field, what):
+    rows = []
+    for slew in slews:
+        row = []
+        for load in loads:
+            edge = table.get((slew, load))
+            if edge is None:
+                raise LibertyError(f"{what}: no value at slew {slew:g} ns, load {load:g} pF")
+            row.append(getattr(edge, field))
+        rows.append(row)
+    return rows
+
+
+def checked_delays(rows, what):
+    for row in rows:
+        for value in row:
+            if not (math.isfinite(value) and value > 0):
+                raise LibertyError(f"{what}: delay {value!r} ns is not above zero")
+    return rows
+
+
+def checked_slews(rows, what):
+    for row in rows:
+        for value in row:
+            if not (math.isfinite(value) and value > 0):
+                raise LibertyError(f"{what}: slew {value!r} ns is not above zero")
+    return rows
+
+
+def template_text(name, kind, slews, loads):
+    return (f"  {kind} ({name}) {{\n"
+            "    variable_1 : input_net_transition ;\n"
+            "    variable_2 : total_output_net_capacitance ;\n"
+            f'    index_1 ("{index_text(slews)}") ;\n'
+            f'    index_2 ("{index_text(loads)}") ;\n'
+            "  }\n")
+
+
+def templates_text():
+    return "".join([
+        template_text("predrv_delay",  "lu_table_template", characterise.PREDRV_SLEWS_NS,
+                      characterise.PREDRV_LOADS_PF),
+        template_text("predrv_energy", "power_lut_template", characterise.PREDRV_SLEWS_NS,
+                      characterise.PREDRV_LOADS_PF),
+        template_text("lsbuf_delay",   "lu_table_template", characterise.LSBUF_SLEWS_NS,
+                      characterise.LSBUF_LOADS_PF),
+        template_text("lsbuf_energy",  "power_lut_template", characterise.LSBUF_SLEWS_NS,
+                      characterise.LSBUF_LOADS_PF),
+    ])
+
+
+#------------------------------------------------------------------------------
+# Cell text
+#------------------------------------------------------------------------------
+
+def capacitance_text(cell, pin, capacitances):
+    written = f"{capacitances[pin]:.5f}"
+    if float(written) <= 0:
+        raise LibertyError(f"{cell}/{pin}: capacitance {capacitances[pin]!r} pF "
+                           f"is written as {written}")
+    return f"      capacitance : {written} ;"
+
+
+def leakage_text(leakages):
+    if not leakages:
+        return []
+    for levels, value in leakages:
+        if not (math.isfinite(value) and value > 0):
+            raise LibertyError(f"leakage {value!r} nW in state {characterise.when_text(levels)} "
+                               "is not above zero")
+    mean = sum(value for _, value in leakages) / len(leakages)
+    lines = [f"    cell_leakage_power : {number(mean)} ;"]
+    for levels, value in leakages:
+        lines.append(f'    leakage_power () {{ when : "{characterise.when_text(levels)}" ; '
+                     f"value : {number(value)} ; }}")
+    return lines
+
+
+def predrv_pin_text(name, arcs):
+    slews, loads = characterise.PREDRV_SLEWS_NS, characterise.PREDRV_LOADS_PF
+    lines = [f"    pin ({name}) {{", "      direction : output ;",
+             f'      function : "{FUNCTIONS[name]}" ;']
+    related = sorted(key[0] for key in arcs if key[1] == name)
+    if not related:
+        raise LibertyError(f"{PREDRV}/{name}: no arc was characterised")
+    for pin in related:
+        arc = arcs[(pin, name)]
+        what = f"{PREDRV} {pin} to {name}"
+        lines += ["      timing () {", f'        related_pin : "{pin}" ;',
+                  f"        timing_sense : {arc['sense']} ;"]
+        body = ""
+        for way in ("rise", "fall"):
+            delays = checked_delays(grid_values(arc[way], slews, loads, "delay", what), what)
+            slew_rows = checked_slews(grid_values(arc[way], slews, loads, "slew", what), what)
+            body += table_text(f"cell_{way}", "predrv_delay", slews, loads, delays, 8)
+            body += table_text(f"{way}_transition", "predrv_delay", slews, loads, slew_rows, 8)
+        lines += [body.rstrip("\n"), "      }"]
+    for pin in related:
+        arc = arcs[(pin, name)]
+        what = f"{PREDRV} {pin} to {name} energy"
+        body = "".join(table_text(f"{way}_power", "predrv_energy", slews, loads,
+                                  grid_values(arc[way], slews, loads, "energy", what), 8)
+                       for way in ("rise", "fall"))
+        lines += ["      internal_power () {", f'        related_pin : "{pin}" ;',
+                  body.rstrip("\n"), "      }"]
+    lines.append("    }")
+    return lines
+
+
+def pad_text(events, capacitances):
+    slews, loads = characterise.LSBUF_SLEWS_NS, characterise.LSBUF_LOADS_PF
+    lines = ["    pin (PAD) {", "      direction : inout ;",
+             f'      function : "{PAD_FUNCTION}" ;',
+             f'      three_state : "{PAD_THREE_STATE}" ;',
+             capacitance_text(LSBUF, "PAD", capacitances)]
+    for pin, kind, sense, way, event in LSBUF_ARCS:
+        what = f"{LSBUF} {pin} to PAD, {event}"
+        table = events[event]
+        body = table_text(f"cell_{way}", "lsbuf_delay", slews, loads,
+                          checked_delays(grid_values(table, slews, loads, "delay", what), what), 8)
+        body += table_text(f"{way}_transition", "lsbuf_delay", slews, loads,
+                               checked_slews(grid_values(table, slews, loads, "slew", what), what), 8)
+        lines += ["      timing () {", f'        related_pin : "{pin}" ;',
+                  f"        timing_sense : {sense} ;", f"        timing_type : {kind} ;",
+                  body.rstrip("\n"), "      }"]
+    for pin in ("P_EN", "N_EN_N"):
+        body = ""
+        for _, _, _, way, event in (arc for arc in LSBUF_ARCS if arc[0] == pin):
+            what = f"{LSBUF} {pin} to PAD, {event} energy"
+            body += table_text(f"{way}_power", "lsbuf_energy", slews, loads,
+                               grid_values(events[event], slews, loads, "energy", what), 8)
+        lines += ["      internal_power () {", f'        related_pin : "{pin}" ;',
+                  body.rstrip("\n"), "      }"]
+    lines.append("    }")
+    return lines
+
+
+def cell_text(name, area, capacitances, arcs=None, leakages=()):
+    cell = CELLS[name]
+    lines = [f"  cell ({name}) {{", f"    area : {area:.4f} ;"]
+    if cell.lef_class.endswith("SPACER"):
+        lines += ["    dont_touch : true ;", "    dont_use : true ;"]
+    lines += leakage_text(leakages)
+    for pin in cell.pins:
+        if pin.use == "POWER":
+            lines.append(f"    pg_pin ({pin.name}) {{ pg_type : primary_power ; voltage_name : {pin.name} ; }}")
+        elif pin.use == "GROUND":
+            lines.append(f"    pg_pin ({pin.name}) {{ pg_type : primary_ground ; voltage_name : {pin.name} ; }}")
+    for pin in cell.pins:
+        if pin.use in ("POWER", "GROUND"):
+            continue
+        if name == PREDRV and pin.direction == "OUTPUT":
+            lines += predrv_pin_text(pin.name, arcs)
+            continue
+        if name == LSBUF and pin.name == "PAD":
+            lines += pad_text(arcs, capacitances)
+            continue
+        lines.append(f"    pin ({pin.name}) {{")
+        lines.append(f"      direction : {pin.direction.lower()} ;")
+        if pin.direction == "INPUT" and pin.use == "SIGNAL":
+            lines.append(capacitance_text(cell.name, pin.name, capacitances))
+        lines.append("    }")
+    lines.append("  }")
+    return "\n".join(lines) + "\n"
 
 
 #------------------------------------------------------------------------------
@@ -130,30 +357,26 @@ library (omslope_{corner}) {{
 """
 
 
-def cell_text(name, area, capacitances):
-    cell = CELLS[name]
-    lines = [f"  cell ({name}) {{", f"    area : {area:.4f} ;"]
-    if cell.lef_class.endswith("SPACER"):
-        lines += ["    dont_touch : true ;", "    dont_use : true ;"]
-    for pin in cell.pins:
-        if pin.use == "POWER":
-            lines.append(f"    pg_pin ({pin.name}) {{ pg_type : primary_power ; voltage_name : {pin.name} ; }}")
-        elif pin.use == "GROUND":
-            lines.append(f"    pg_pin ({pin.name}) {{ pg_type : primary_ground ; voltage_name : {pin.name} ; }}")
-    for pin in cell.pins:
-        if pin.use in ("POWER", "GROUND"):
+def static_jobs(corner, merged, run_folder):
+    """Capacitance and leakage runs of every cell: (jobs, keys)."""
+    jobs, keys = [], []
+    for name in LIBRARY:
+        pins = measured_pins(name)
+        if not pins:
             continue
-        lines.append(f"    pin ({pin.name}) {{")
-        lines.append(f"      direction : {pin.direction.lower()} ;")
-        if pin.direction == "INPUT":
-            written = f"{capacitances[pin.name]:.5f}"
-            if float(written) <= 0:
-                raise LibertyError(f"{cell.name}/{pin.name}: capacitance {capacitances[pin.name]!r} pF "
-                                   f"is written as {written}")
-            lines.append(f"      capacitance : {written} ;")
-        lines.append("    }")
-    lines.append("  }")
-    return "\n".join(lines) + "\n"
+        netlist = characterise.netlist_path(merged, name)
+        extra, lines = fixture_parts(name, merged)
+        for pin in pins:
+            deck = characterise.capacitance_deck(
+                name, pin, corner, netlist, HELD.get((name, pin), ()), extra, lines,
+                DWELL_NS.get(name, 100.0))
+            jobs.append((deck, str(Path(run_folder) / f"{name}_{pin}_{corner}")))
+            keys.append(("capacitance", name, pin))
+        for number_, levels in enumerate(LEAKAGE_STATES.get(name, ())):
+            deck = characterise.leakage_deck(name, corner, netlist, levels, extra, lines)
+            jobs.append((deck, str(Path(run_folder) / f"{name}_leakage{number_}_{corner}")))
+            keys.append(("leakage", name, levels))
+    return jobs, keys
 
 
 def write(corner, out, lef_folder, extracted_folder, run_folder):
@@ -161,21 +384,34 @@ def write(corner, out, lef_folder, extracted_folder, run_folder):
         raise LibertyError(f"unknown corner {corner}")
     vdd = spice.CORNERS[corner].vdd
     temp = spice.CORNERS[corner].temp
-    parts = [HEADER.format(corner=corner, vdd=vdd, temp=temp)]
     for name in LIBRARY:
         if name not in CELLS:
             raise LibertyError(f"{name} is not in omslope.cells")
-        area = lef_width(Path(lef_folder) / f"{name}.lef") * CELL_HEIGHT
-        capacitances = {}
-        for pin in CELLS[name].pins:
-            if pin.direction == "INPUT" and pin.use not in ("POWER", "GROUND"):
-                netlist = Path(extracted_folder) / f"{name}.spice"
-                folder = Path(run_folder) / f"{name}_{pin.name}_{corner}"
-                capacitances[pin.name] = input_capacitance(name, pin.name, corner, netlist, folder)
-        parts.append(cell_text(name, area, capacitances))
+    areas = {name: lef_width(Path(lef_folder) / f"{name}.lef") * CELL_HEIGHT for name in LIBRARY}
+
+    jobs, keys = static_jobs(corner, extracted_folder, run_folder)
+    results = spice.run_many(jobs)
+    capacitances = {name: {} for name in LIBRARY}
+    leakages = {name: [] for name in LIBRARY}
+    for (kind, name, item), figures in zip(keys, results):
+        if kind == "capacitance":
+            capacitances[name][item] = positive_capacitance(figures, f"{name}/{item} at {corner}")
+        else:
+            value = characterise.figure(figures, "leak_nw", f"{name} leakage at {corner}")
+            leakages[name].append((item, value))
+
+    predrv, predrv_runs = characterise.predrv_arcs(corner, extracted_folder, run_folder)
+    lsbuf, lsbuf_runs = characterise.lsbuf_arcs(corner, extracted_folder, run_folder)
+    arcs = {PREDRV: predrv, LSBUF: lsbuf}
+
+    parts = [HEADER.format(corner=corner, vdd=vdd, temp=temp), templates_text()]
+    for name in LIBRARY:
+        parts.append(cell_text(name, areas[name], capacitances[name], arcs.get(name),
+                               leakages[name]))
     parts.append("}\n")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("".join(parts))
+    return len(jobs) + predrv_runs + lsbuf_runs
 
 
 def main(argv=None):
@@ -187,10 +423,12 @@ def main(argv=None):
     parser.add_argument("--runs", default=str(ROOT / "build" / "runs" / "liberty"))
     args = parser.parse_args(argv)
     try:
-        write(args.corner, args.out, args.lef, args.extracted, args.runs)
-    except (LibertyError, OSError, spice.SimulationError) as error:
+        runs = write(args.corner, args.out, args.lef, args.extracted, args.runs)
+    except (LibertyError, characterise.CharacteriseError, OSError, ValueError,
+            spice.SimulationError) as error:
         print(f"liberty: {error}", file=sys.stderr)
         return 1
+    print(f"liberty: {runs} ngspice runs at {args.corner}, wrote {args.out}")
     return 0
 
 
