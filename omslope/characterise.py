@@ -78,6 +78,11 @@ def ramp_ns(slew_ns):
     return slew_ns / (SLEW_HIGH - SLEW_LOW)
 
 
+def check_corner(corner):
+    if corner not in spice.CORNERS:
+        raise CharacteriseError(f"unknown corner {corner!r} (known: {', '.join(spice.CORNERS)})")
+
+
 def netlist_path(folder, cell):
     path = Path(folder) / f"{cell}.spice"
     if not path.is_file():
@@ -269,6 +274,7 @@ def worst(tables_by_state, what):
 
 def predrv_arcs(corner, merged, run_folder, slews=PREDRV_SLEWS_NS, loads=PREDRV_LOADS_PF):
     """{(input, output): {'sense': ..., 'rise'/'fall': {(slew, load): Edge}}} and the job count."""
+    check_corner(corner)
     netlist = netlist_path(merged, PREDRV)
     cases   = predrv_cases()
     jobs    = [(predrv_deck(case, corner, netlist, slews, loads),
@@ -412,6 +418,7 @@ def lsbuf_events(figures, corner, load, what):
 
 def lsbuf_arcs(corner, merged, run_folder, slews=LSBUF_SLEWS_NS, loads=LSBUF_LOADS_PF):
     """{event name: {(slew, load): Edge}} and the job count."""
+    check_corner(corner)
     netlist = netlist_path(merged, LSBUF)
     bias    = netlist_path(merged, BIAS)
     points  = list(product(slews, loads))
