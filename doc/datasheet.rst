@@ -518,7 +518,7 @@ Driven low against 1.5 kOhm to 3.6 V, PAD sits at 0.034 V at tt, 0.057 V at ss a
 5.5 Views
 ---------
 
-The cell is 525.12 um wide (1094 sites) and 3969.9 um2 in area (``signoff`` figure ``oms_lsbuf_integrator.area_um2``), against the 400 to 450 um the plan expected. C1 (116.75 um of plate along x) ends at the PAD pin, and the output stage of 205 P4 fingers a half follows it, so the width is the length of C1 and its island plus the output stage. C1 lies over the cell between Metal5 and TopMetal1 and is an obstruction in the LEF. PAD is one pin, 3.2 um wide on Metal2, Metal3 and Metal4 at the left end of the output stage, where C1's bottom plate lands, with a Metal3 PAD bus 2.8 um high over each half and a Metal3 exit bar 1 um wide and 6.36 um high across both buses at the cell's right edge, where a block takes the line out. Every drain of N4 and P4 reaches the buses through at least one contact and one via per finger. The 0.44 um Metal1 rails cannot carry the output stage's current, so the cell brings VSS and VDD up to Metal4 buses over x 332.2 to 525.0 um, which a block feeds from above (section 7.3). At 2.4 mA of DC current (D- low against the pull-up) and 6.2 mA of charging current, a contact carries at most 12 uA and 31 uA and a via 12 uA and 32 uA, against ratings of 0.3 mA and 0.4 mA (figures from the layout macro's wiring, not from a run). The charging current peaks higher than the mean slope gives, at 9.98 mA at ff (section 7.4), which scales those figures to 50 uA a contact and 52 uA a via. Liberty of this cell comes with the characterisation issue.
+The cell is 525.12 um wide (1094 sites) and 3969.9 um2 in area (``signoff`` figure ``oms_lsbuf_integrator.area_um2``), against the 400 to 450 um the plan expected. C1 (116.75 um of plate along x) ends at the PAD pin, and the output stage of 205 P4 fingers a half follows it, so the width is the length of C1 and its island plus the output stage. C1 lies over the cell between Metal5 and TopMetal1 and is an obstruction in the LEF. PAD is one pin, 3.2 um wide on Metal2, Metal3 and Metal4 at the left end of the output stage, where C1's bottom plate lands, with a Metal3 PAD bus 2.8 um high over each half and a Metal3 exit bar 1 um wide and 6.36 um high across both buses at the cell's right edge, where a block takes the line out. Every drain of N4 and P4 reaches the buses through at least one contact and one via per finger. The 0.44 um Metal1 rails cannot carry the output stage's current, so the cell brings VSS and VDD up to Metal4 buses over x 332.2 to 525.0 um, which a block feeds from above (section 7.3). At 2.4 mA of DC current (D- low against the pull-up) and 6.2 mA of charging current, a contact carries at most 12 uA and 31 uA and a via 12 uA and 32 uA, against ratings of 0.3 mA and 0.4 mA (figures from the layout macro's wiring, not from a run). The charging current peaks higher than the mean slope gives, at 9.98 mA at ff (section 7.4), which scales those figures to 50 uA a contact and 52 uA a via. Section 9.5 gives the cell's Liberty and Verilog timing.
 
 5.6 Corners and the SUM clamp
 -----------------------------
@@ -566,7 +566,7 @@ The following table lists its ports.
      - supply
      - Rails
 
-Into 0.3 pF at ss and 125 C, an output edge takes about 3.1 ns (10-90%) on the extracted netlist, and DAT_P to P_EN_P takes 2.0 ns (ngspice runs of the extracted cell outside sign-off). ``signoff``'s logic check passes every input vector at tt and ss. Liberty of PREDRV comes with the characterisation issue.
+Into 0.3 pF at ss and 125 C, an output edge takes about 3.1 ns (10-90%) on the extracted netlist, and DAT_P to P_EN_P takes 2.0 ns (ngspice runs of the extracted cell outside sign-off). ``signoff``'s logic check passes every input vector at tt, ss and ff. Section 9.5 gives the cell's Liberty and Verilog timing.
 
 7. Transmitter
 ==============
@@ -684,9 +684,9 @@ The report does not model the Metal1 rails and the ring, which lie in parallel w
 
 ``signoff run signoff/omslope.toml`` judges DRC, abutment, LVS, extraction, LEF, originality, Liberty, logic, the specification rows and the planted faults. For BIAS, PREDRV, the reference LSBUF and both fillers, DRC, abutment (all five cells, every pair and flip), LVS, extraction, LEF and originality pass. The BIAS rows, the edge-time, rise/fall matching, J to K crossover, clamp-current, level and high-impedance rows of the LSBUF, and the truth-table and supply rows of the transmitter pass at tt, ss and ff, and the rows that also run at -40 C pass there. The mirror-matching rows of BIAS, the LSBUF and the block pass (section 9.4), and the swapped-enable and rotated-unit faults are caught. PREDRV passes logic at tt, ss and ff. BIAS has no logic, so its bench rows stand in for the logic and arc checks.
 
-The logic check of the LSBUF passes every driven vector and fails the high-impedance ones. It judges a floating output by a pull of about 4.3 MOhm, sized for a 2 fF load, which moves PAD's own capacitance of some picofarads too little within a vector, so PAD stays near its last level. The rows of ``bench/hiz.sp`` stand in: they force PAD to VSS and to VDD with both halves off and hold its current under 10 uA. The item is a ``tool:`` row of ``signoff/pending``.
+The logic check of the LSBUF passes every driven vector and fails the high-impedance ones, against both the Verilog model and the Liberty function. It judges a floating output by a pull of about 4.3 MOhm, sized for a 2 fF load, which moves PAD's own capacitance (1.68 pF at tt in Liberty) too little within a vector of 1.5 us, so PAD stays near its last level (0.27 to 0.29 V at tt after a driven low). Giving PAD its capacitance in Liberty did not change the pull. The rows of ``bench/hiz.sp`` stand in: they force PAD to VSS and to VDD with both halves off and hold its current under 10 uA. The item is a ``tool:`` row of ``signoff/pending``.
 
-The routed block passes DRC and LVS, and its current-density row passes at tt, ss and ff (section 7.4). The run ends in SIGNOFF OPEN, not PASS. The Liberty of PREDRV and the LSBUF, and the K to J crossover, skew and jitter rows that the pull-up compensation and the kicker are to clear stay open, and each of them is a row of ``signoff/pending`` with its reason, as are the cells and parts of the plan that are not built yet.
+The routed block passes DRC and LVS, and its current-density row passes at tt, ss and ff (section 7.4). Liberty and arcs pass for every cell at tt, ss and ff (section 9.5). The run ends in SIGNOFF OPEN, not PASS. The high-impedance items of the LSBUF's logic check, and the K to J crossover, skew and jitter rows that the pull-up compensation and the kicker are to clear, stay open, and each of them is a row of ``signoff/pending`` with its reason, as are the cells and parts of the plan that are not built yet.
 
 9.2 Simulated netlists
 ----------------------
@@ -731,9 +731,9 @@ The CI time is counted in simulation runs and measured. With the merged netlists
    * - Routed block (OpenROAD placement, power straps and routing)
      - none
      - about 105 s
-   * - Liberty of the LSBUF
-     - none, characterised outside CI
-     -
+   * - Liberty of PREDRV and the LSBUF (``make liberty``, tt, ss and ff)
+     - 41 runs a corner, 123 in all (8 PREDRV transients, 15 LSBUF transients, 7 capacitance and 11 leakage runs a corner)
+     - 76 to 92 s a corner with 4 workers on a shared machine
 
 ``.ci/run`` on a clean clone with the routed block took 557 s on this machine restricted to two cores (``taskset -c 0,1``), of which the tests took 54 s and ``signoff run`` about 330 s, with its abutment (313 s), spec and logic checks running side by side. With the mirror-matching deck, its rows, its fault and its tests, ``.ci/run`` on a clean clone with an empty HOME took 844 s restricted to two cores (``taskset -c 0,1``). The tests took 345 s of that, up from 54 s, because ``tests/test_mirror_matching.py`` runs KLayout about 60 times at 4 to 7 s each, one after another. With the block's power straps, its current-density row and the LSBUF's PAD exit bar, ``.ci/run`` on a clean clone with an empty HOME, started with a ``python3`` that lacked pytest (which ``make`` then installed), took 832 s restricted to two cores, of which the tests took 316 s. With the jitter rows (8 transients of 7.2 us), the merge, ledger and edge repairs and their tests, ``.ci/run`` on a clean clone with an empty HOME took 969 s restricted to two cores, of which the tests took 340 s. With ff in sign-off (13 edge and 13 jitter transients in place of 8 and 8, a third Liberty corner, and the clamp-current rows), ``.ci/run`` on a clean clone took 1219 s restricted to two cores, of which the tests took 424 s, while a second CI run used the other cores of the machine. With the corner repair of the reference LSBUF (replica clamp references, RD, C1 of 1.05 pF and N4A of 88 um, at commit 094f6f3), ``.ci/run`` on a clean clone with an empty HOME took 606 s restricted to two cores (``taskset -c 0,1``) with no other run beside it, of which the tests took 191 s and ``signoff run`` its spec check 279 s. Three variants would add about 16 edge transients and 4 logic transients, under 5 minutes of one core, so CI stays well inside 60 minutes without cutting loads or grid points.
 
@@ -800,3 +800,57 @@ A half-turn of a unit with an even number of fingers and its sources at both end
 
 The deck does not judge the placement of units against each other (interdigitation or a common centroid), and it knows the rails and mirror gates by their labels (VSS, VDD, NBIAS1 and PBIAS1). The kit's KLayout LVS deck cannot compare these cells as a whole, because its schematic reader makes devices of ``M``, ``R``, ``C``, ``D``, ``Q`` and ``L`` lines while this library's schematics call every device by an ``X`` line, and because it does not extract ``rppd`` under ThickGateOx, so ``signoff``'s LVS stays the comparison of record, and the deck takes only the kit's MOS extraction from it.
 
+9.5 Timing views
+----------------
+
+``python3 -m omslope.liberty`` writes PREDRV and the reference LSBUF into ``lib/omslope_tt.lib``, ``lib/omslope_ss.lib`` and ``lib/omslope_ff.lib`` from ngspice runs of the merged extracted netlists (section 9.2) that ``signoff`` simulates. The LSBUF runs with the BIAS fixture of the sign-off configuration on its bias ports. ``omslope/characterise.py`` builds the decks, and every run goes through the project's process pool with one thread. The input is a straight ramp of slew / 0.8 from 0 to VDD, and the library's thresholds apply (10% and 90% for slews, 50% for delays). ``make liberty`` made 41 runs a corner, 123 in all.
+
+The following table gives the grids and what each cell's entry holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Input slew (ns)
+     - Output load (pF)
+     - Arcs
+   * - ``oms_predrv``
+     - 0.05, 0.2, 0.6, 1.5, 3
+     - 0.02, 0.06, 0.12, 0.2, 0.3, 0.45
+     - DAT_P and OE_N to P_EN_P and N_EN_N_P, DAT_M and OE_N to P_EN_M and N_EN_N_M, combinational, each at the slowest of its side states (the other line's data at either level)
+   * - ``oms_lsbuf_integrator``
+     - 0.4, 1.2, 3
+     - 50, 100, 150, 250, 350
+     - P_EN to PAD (three-state enable high, disable from high) and N_EN_N to PAD (three-state enable low, disable from low), into a plain capacitor
+
+PAD is a three-state pin with function ``P_EN`` and three_state ``(!P_EN & N_EN_N)``, which agree with ``cells/oms_lsbuf_integrator.v`` over the legal inputs (``!(P_EN & !N_EN_N)``). With legal single-input changes every PAD transition is an enable or a disable. One transient a grid point steps through disable low, enable high from VSS, disable high and enable low from VDD. The enable delays run from the input's 50% point to PAD's, so they hold the dead time of the output gate. A disabled PAD into a plain capacitor does not move, so the disable arcs are timed at the output gate that turns off (PDRV or NDRV), and ``signoff`` does not simulate them. The PREDRV loads span the LSBUF's input capacitances (0.21 pF on P_EN and 0.12 pF on N_EN_N at tt). PAD's capacitance is measured with both halves off: 1.68 pF at tt, 1.80 pF at ss and 1.59 pF at ff, mostly C1 and the drains of N4 and P4. The LSBUF's leakage states include the supply current of the BIAS fixture (0.39 to 0.55 mW at tt), because a cell without BIAS has no defined state, so a block that sums both cells counts BIAS twice.
+
+``python3 -m omslope.specify`` writes the ``specify`` block of each Verilog model from the tt tables at one reference point (0.2 ns and 0.2 pF for PREDRV, 1.2 ns and 100 pF for the LSBUF), and ``make verilog`` and ``make views`` put the result in ``cells/``. Each model's banner names the command. ``signoff``'s liberty check holds each specify delay within its tables' range, and a ``[[rebuilt]]`` entry holds ``cells/*.v`` equal to the rebuilt models.
+
+``tests/test_second_opinion.py`` compares the tables with other measurements. The following table gives the LSBUF at tt and 100 pF (Liberty row at 1.2 ns of input slew) against ``bench/edges.sp`` on the extracted netlists, whose delays run from the data edge and so include about 1 ns of PREDRV, and against the hand calculation 0.8 VDD C1 / iCAP with C1 = 1.05 pF and iCAP the unit current of the NMOS or PMOS test unit of ``bench/bias.sp`` (21.03 and 19.97 uA). The test holds slews within 8% and delays within 15% of the bench, each Liberty slew nearer its own edge than the other, and the hand figure within 15%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Liberty
+     - ``bench/edges.sp``
+     - Hand calculation
+   * - PAD rise transition
+     - 139.1 ns
+     - 139.8 ns
+     - 131.8 ns
+   * - PAD fall transition
+     - 151.6 ns
+     - 144.0 ns
+     - 138.8 ns
+   * - PAD rise delay
+     - 125.2 ns
+     - 130.9 ns
+     -
+   * - PAD fall delay
+     - 126.2 ns
+     - 128.8 ns
+     -
+
+For PREDRV, the fall transition of N_EN_N_P from DAT_P grows by 0.964 ns between 0.3 and 0.45 pF in the tt table, and integrating C dV / I over the output NMOS's current from 90% to 10% of VDD gives 0.970 ns. The test allows 15%. ``tests/test_characterise.py`` holds the writer to its limits (delays, slews and leakage above zero, finite table values, every grid point present, the specify point on the grid), takes the worst side state in both orders, and fails on a missing netlist, a failed or garbled ngspice run and a corner named ``nokit``. Energy and leakage are written as Liberty expects, and no test of this project bounds their values, so ``signoff``'s arcs check, which compares leakage and energy within a factor of 1.35 where it simulates them, is their only check.
