@@ -825,7 +825,7 @@ The following table gives the grids and what each cell's entry holds.
 
 PAD is a three-state pin with function ``P_EN`` and three_state ``(!P_EN & N_EN_N)``, which agree with ``cells/oms_lsbuf_integrator.v`` over the legal inputs (``!(P_EN & !N_EN_N)``). With legal single-input changes every PAD transition is an enable or a disable. One transient a grid point steps through disable low, enable high from VSS, disable high and enable low from VDD. The enable delays run from the input's 50% point to PAD's, so they hold the dead time of the output gate. A disabled PAD into a plain capacitor does not move, so the disable arcs are timed at the output gate that turns off (PDRV or NDRV), and ``signoff`` does not simulate them. The PREDRV loads span the LSBUF's input capacitances (0.21 pF on P_EN and 0.12 pF on N_EN_N at tt). PAD's capacitance is measured with both halves off: 1.68 pF at tt, 1.80 pF at ss and 1.59 pF at ff, mostly C1 and the drains of N4 and P4. The LSBUF's leakage states include the supply current of the BIAS fixture (0.39 to 0.55 mW at tt), because a cell without BIAS has no defined state, so a block that sums both cells counts BIAS twice.
 
-``python3 -m omslope.specify`` writes the ``specify`` block of each Verilog model from the tt tables at one reference point (0.2 ns and 0.2 pF for PREDRV, 1.2 ns and 100 pF for the LSBUF), and ``make verilog`` and ``make views`` put the result in ``cells/``. Each model's banner names the command. ``signoff``'s liberty check holds each specify delay within its tables' range, and a ``[[rebuilt]]`` entry holds ``cells/*.v`` equal to the rebuilt models.
+``python3 -m omslope.specify`` writes the ``specify`` block of each Verilog model from the tt tables at one reference point (0.2 ns and 0.2 pF for PREDRV, 1.2 ns and 100 pF for the LSBUF), ``make verilog`` writes the result into ``build/verilog/``, and ``make views`` copies it into ``cells/``. Each model's banner names the command. ``signoff``'s liberty check holds each specify delay within its tables' range, and a ``[[rebuilt]]`` entry holds ``cells/*.v`` equal to the rebuilt models.
 
 ``tests/test_second_opinion.py`` compares the tables with other measurements. The following table gives the LSBUF at tt and 100 pF (Liberty row at 1.2 ns of input slew) against ``bench/edges.sp`` on the extracted netlists, whose delays run from the data edge and so include about 1 ns of PREDRV, and against the hand calculation 0.8 VDD C1 / iCAP with C1 = 1.05 pF and iCAP the unit current of the NMOS or PMOS test unit of ``bench/bias.sp`` (21.03 and 19.97 uA). The test holds slews within 8% and delays within 15% of the bench, each Liberty slew nearer its own edge than the other, and the hand figure within 15%.
 
