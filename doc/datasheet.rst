@@ -733,9 +733,9 @@ The CI time is counted in simulation runs and measured. With the merged netlists
      - about 105 s
    * - Liberty of PREDRV and the LSBUF (``make liberty``, tt, ss and ff)
      - 41 runs a corner, 123 in all (8 PREDRV transients, 15 LSBUF transients, 7 capacitance and 11 leakage runs a corner)
-     - 76 to 92 s a corner with 4 workers on a shared machine
+     - 76 to 92 s a corner with 4 workers on a shared machine; 1019 s of ngspice time for all three corners in the two-core CI run
 
-``.ci/run`` on a clean clone with the routed block took 557 s on this machine restricted to two cores (``taskset -c 0,1``), of which the tests took 54 s and ``signoff run`` about 330 s, with its abutment (313 s), spec and logic checks running side by side. With the mirror-matching deck, its rows, its fault and its tests, ``.ci/run`` on a clean clone with an empty HOME took 844 s restricted to two cores (``taskset -c 0,1``). The tests took 345 s of that, up from 54 s, because ``tests/test_mirror_matching.py`` runs KLayout about 60 times at 4 to 7 s each, one after another. With the block's power straps, its current-density row and the LSBUF's PAD exit bar, ``.ci/run`` on a clean clone with an empty HOME, started with a ``python3`` that lacked pytest (which ``make`` then installed), took 832 s restricted to two cores, of which the tests took 316 s. With the jitter rows (8 transients of 7.2 us), the merge, ledger and edge repairs and their tests, ``.ci/run`` on a clean clone with an empty HOME took 969 s restricted to two cores, of which the tests took 340 s. With ff in sign-off (13 edge and 13 jitter transients in place of 8 and 8, a third Liberty corner, and the clamp-current rows), ``.ci/run`` on a clean clone took 1219 s restricted to two cores, of which the tests took 424 s, while a second CI run used the other cores of the machine. With the corner repair of the reference LSBUF (replica clamp references, RD, C1 of 1.05 pF and N4A of 88 um, at commit 094f6f3), ``.ci/run`` on a clean clone with an empty HOME took 606 s restricted to two cores (``taskset -c 0,1``) with no other run beside it, of which the tests took 191 s and ``signoff run`` its spec check 279 s. Three variants would add about 16 edge transients and 4 logic transients, under 5 minutes of one core, so CI stays well inside 60 minutes without cutting loads or grid points.
+``.ci/run`` on a clean clone with the routed block took 557 s on this machine restricted to two cores (``taskset -c 0,1``), of which the tests took 54 s and ``signoff run`` about 330 s, with its abutment (313 s), spec and logic checks running side by side. With the mirror-matching deck, its rows, its fault and its tests, ``.ci/run`` on a clean clone with an empty HOME took 844 s restricted to two cores (``taskset -c 0,1``). The tests took 345 s of that, up from 54 s, because ``tests/test_mirror_matching.py`` runs KLayout about 60 times at 4 to 7 s each, one after another. With the block's power straps, its current-density row and the LSBUF's PAD exit bar, ``.ci/run`` on a clean clone with an empty HOME, started with a ``python3`` that lacked pytest (which ``make`` then installed), took 832 s restricted to two cores, of which the tests took 316 s. With the jitter rows (8 transients of 7.2 us), the merge, ledger and edge repairs and their tests, ``.ci/run`` on a clean clone with an empty HOME took 969 s restricted to two cores, of which the tests took 340 s. With ff in sign-off (13 edge and 13 jitter transients in place of 8 and 8, a third Liberty corner, and the clamp-current rows), ``.ci/run`` on a clean clone took 1219 s restricted to two cores, of which the tests took 424 s, while a second CI run used the other cores of the machine. With the corner repair of the reference LSBUF (replica clamp references, RD, C1 of 1.05 pF and N4A of 88 um, at commit 094f6f3), ``.ci/run`` on a clean clone with an empty HOME took 606 s restricted to two cores (``taskset -c 0,1``) with no other run beside it, of which the tests took 191 s and ``signoff run`` its spec check 279 s. With the Liberty of PREDRV and the LSBUF, their specify blocks and the arcs check (at commit c42908d), ``.ci/run`` on a clean clone with an empty HOME took 1659 s restricted to two cores (``taskset -c 0,1``) with no other run beside it. ``make liberty`` made 123 ngspice runs there with 1019 s of ngspice time in all (the ledger that ``.ci/run`` prints), the tests took 223 s, and ``signoff run``'s arcs check 144 s beside its other checks. Three variants would add about 16 edge transients and 4 logic transients, under 5 minutes of one core, so CI stays well inside 60 minutes without cutting loads or grid points.
 
 9.4 Mirror matching
 -------------------
