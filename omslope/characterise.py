@@ -103,8 +103,10 @@ def fixture(cell, config=CONFIG):
     data = tomllib.loads(Path(config).read_text())
     for entry in data.get("cell", []):
         if entry.get("name") == cell:
-            return entry.get("fixture", "")
-    return ""
+            if not entry.get("fixture"):
+                raise CharacteriseError(f"{config}: {cell} has no fixture")
+            return entry["fixture"]
+    raise CharacteriseError(f"{config}: no [[cell]] {cell}")
 
 
 def pwl(points):

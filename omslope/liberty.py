@@ -168,20 +168,17 @@ def grid_values(table, slews, loads, field, what):
     return rows
 
 
-def checked_delays(rows, what):
+def checked_times(rows, what, figure):
     for row in rows:
         for value in row:
             if not (math.isfinite(value) and value > 0):
-                raise LibertyError(f"{what}: delay {value!r} ns is not above zero")
+                raise LibertyError(f"{what}: {figure} {value!r} ns is not above zero")
     return rows
 
 
-def checked_slews(rows, what):
-    for row in rows:
-        for value in row:
-            if not (math.isfinite(value) and value > 0):
-                raise LibertyError(f"{what}: slew {value!r} ns is not above zero")
-    return rows
+def time_grid(table, slews, loads, figure, what):
+    """Delays or slews of a table on the grid, each above zero."""
+    return checked_times(grid_values(table, slews, loads, figure, what), what, figure)
 
 
 def template_text(name, kind, slews, loads):
@@ -247,10 +244,10 @@ def predrv_pin_text(name, arcs):
                   f"        timing_sense : {arc['sense']} ;"]
         body = ""
         for way in ("rise", "fall"):
-            delays = checked_delays(grid_values(arc[way], slews, loads, "delay", what), what)
-            slew_rows = checked_slews(grid_values(arc[way], slews, loads, "slew", what), what)
-            body += table_text(f"cell_{way}", "predrv_delay", slews, loads, delays, 8)
-            body += table_text(f"{way}_transition", "predrv_delay", slews, loads, slew_rows, 8)
+            body += table_text(f"cell_{way}", "predrv_delay", slews, loads,
+                               time_grid(arc[way], slews, loads, "delay", what), 8)
+            body += table_text(f"{way}_transition", "predrv_delay", slews, loads,
+                               time_grid(arc[way], slews, loads, "slew", what), 8)
         lines += [body.rstrip("\n"), "      }"]
     for pin in related:
         arc = arcs[(pin, name)]
@@ -274,9 +271,9 @@ def pad_text(events, capacitances):
         what = f"{LSBUF} {pin} to PAD, {event}"
         table = events[event]
         body = table_text(f"cell_{way}", "lsbuf_delay", slews, loads,
-                          checked_delays(grid_values(table, slews, loads, "delay", what), what), 8)
+                          time_grid(table, slews, loads, "delay", what), 8)
         body += table_text(f"{way}_transition", "lsbuf_delay", slews, loads,
-                               checked_slews(grid_values(table, slews, loads, "slew", what), what), 8)
+                           time_grid(table, slews, loads, "slew", what), 8)
         lines += ["      timing () {", f'        related_pin : "{pin}" ;',
                   f"        timing_sense : {sense} ;", f"        timing_type : {kind} ;",
                   body.rstrip("\n"), "      }"]

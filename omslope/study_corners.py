@@ -626,24 +626,33 @@ def probe_rppd(kit_text, vmax):
                   flags=re.MULTILINE | re.IGNORECASE)
 
 
-def string_lines(bias_text, model=None, body=None):
-    """BIAS with the string resistors moved to another model or body node."""
-    result, seen = [], []
-    for line in bias_text.split("\n"):
+def string_words(lines):
+    """Index and words of each string resistor line, all four there once."""
+    found = []
+    for index, line in enumerate(lines):
         words = line.split()
         if words and words[0].upper() in STRING:
             if len(words) < 5 or words[4] != "rppd":
                 raise StudyError(f"garbled string resistor line: {line.strip()!r}")
-            seen.append(words[0].upper())
-            if body is not None:
-                line = re.sub(rf"(\s){re.escape(words[3])}(\s+rppd\b)", rf"\g<1>{body}\g<2>",
-                              line, count=1)
-            if model is not None:
-                line = re.sub(r"(\s)rppd\b", rf"\g<1>{model}", line, count=1)
-        result.append(line)
+            found.append((index, words))
+    seen = [words[0].upper() for _, words in found]
     if sorted(seen) != list(STRING):
         raise StudyError(f"expected string resistors {', '.join(STRING)}, found {seen}")
-    return "\n".join(result)
+    return found
+
+
+def string_lines(bias_text, model=None, body=None):
+    """BIAS with the string resistors moved to another model or body node."""
+    lines = bias_text.split("\n")
+    for index, words in string_words(lines):
+        line = lines[index]
+        if body is not None:
+            line = re.sub(rf"(\s){re.escape(words[3])}(\s+rppd\b)", rf"\g<1>{body}\g<2>",
+                          line, count=1)
+        if model is not None:
+            line = re.sub(r"(\s)rppd\b", rf"\g<1>{model}", line, count=1)
+        lines[index] = line
+    return "\n".join(lines)
 
 
 # the other supply, where the probes move the string bodies
@@ -652,16 +661,7 @@ OTHER_BODY = {"VDD": "VSS", "VSS": "VDD"}
 
 def string_body_net(bias_text):
     """The one body net of the string resistors of BIAS."""
-    bodies = {}
-    for line in bias_text.split("\n"):
-        words = line.split()
-        if words and words[0].upper() in STRING:
-            if len(words) < 5 or words[4] != "rppd":
-                raise StudyError(f"garbled string resistor line: {line.strip()!r}")
-            bodies[words[0].upper()] = words[3].upper()
-    if sorted(bodies) != list(STRING):
-        raise StudyError(f"expected string resistors {', '.join(STRING)}, found {sorted(bodies)}")
-    nets = set(bodies.values())
+    nets = {words[3].upper() for _, words in string_words(bias_text.split("\n"))}
     if len(nets) != 1 or not nets <= set(OTHER_BODY):
         raise StudyError(f"string bodies on {', '.join(sorted(nets))}, not on one supply")
     return nets.pop()

@@ -121,10 +121,10 @@ def test_predrv_senses_follow_the_verilog():
 def test_delay_just_past_zero(value, passes):
     rows = [[1.0, value]]
     if passes:
-        assert liberty.checked_delays(rows, "A to Y") == rows
+        assert liberty.checked_times(rows, "A to Y", "delay") == rows
     else:
         with pytest.raises(liberty.LibertyError, match="delay"):
-            liberty.checked_delays(rows, "A to Y")
+            liberty.checked_times(rows, "A to Y", "delay")
 
 
 @pytest.mark.parametrize("value, passes", [(SMALLEST, True), (0.0, False), (-SMALLEST, False),
@@ -132,10 +132,10 @@ def test_delay_just_past_zero(value, passes):
 def test_slew_just_past_zero(value, passes):
     rows = [[value, 1.0]]
     if passes:
-        assert liberty.checked_slews(rows, "A to Y") == rows
+        assert liberty.checked_times(rows, "A to Y", "slew") == rows
     else:
         with pytest.raises(liberty.LibertyError, match="slew"):
-            liberty.checked_slews(rows, "A to Y")
+            liberty.checked_times(rows, "A to Y", "slew")
 
 
 @pytest.mark.parametrize("value, passes", [(SMALLEST, True), (0.0, False), (-SMALLEST, False)])
@@ -233,6 +233,20 @@ def test_specify_block_is_replaced_not_added():
 #------------------------------------------------------------------------------
 # Failures
 #------------------------------------------------------------------------------
+
+# the LSBUF is characterised with the sign-off fixture, so a configuration
+# without it, or without the cell, fails instead of leaving the bias open
+def test_fixture_is_read_from_the_configuration(tmp_path):
+    config = tmp_path / "omslope.toml"
+    config.write_text('[[cell]]\nname = "oms_lsbuf_integrator"\nfixture = "xbias A B oms_bias"\n')
+    assert characterise.fixture(characterise.LSBUF, config) == "xbias A B oms_bias"
+    config.write_text('[[cell]]\nname = "oms_lsbuf_integrator"\n')
+    with pytest.raises(CharacteriseError, match="no fixture"):
+        characterise.fixture(characterise.LSBUF, config)
+    config.write_text('[[cell]]\nname = "oms_predrv"\n')
+    with pytest.raises(CharacteriseError, match="no \\[\\[cell\\]\\]"):
+        characterise.fixture(characterise.LSBUF, config)
+
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(CharacteriseError, match="no merged netlist"):
