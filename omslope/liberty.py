@@ -181,9 +181,14 @@ def time_grid(table, slews, loads, figure, what):
     return checked_times(grid_values(table, slews, loads, figure, what), what, figure)
 
 
+# OpenSTA's report_power reads power tables by input_transition_time only
+SLEW_VARIABLE = {"lu_table_template": "input_net_transition",
+                 "power_lut_template": "input_transition_time"}
+
+
 def template_text(name, kind, slews, loads):
     return (f"  {kind} ({name}) {{\n"
-            "    variable_1 : input_net_transition ;\n"
+            f"    variable_1 : {SLEW_VARIABLE[kind]} ;\n"
             "    variable_2 : total_output_net_capacitance ;\n"
             f'    index_1 ("{index_text(slews)}") ;\n'
             f'    index_2 ("{index_text(loads)}") ;\n'
