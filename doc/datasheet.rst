@@ -617,6 +617,10 @@ DP and DM leave the block on Metal3 6.36 um wide. The LSBUF's two Metal3 PAD bus
 
 ``python3 -m omslope.current_density`` writes the block's current-density report. It runs as the post script of ``bench/current.sp``, which drives one transmitter (BIAS, PREDRV and two LSBUF cells) through J, K and J into 350 pF with the 1.5 kOhm pull-up to VDD, as ``bench/edges.sp`` does, and measures each LSBUF's VDD, VSS and PAD current through 0 V sources. Two states are reported. The DC state takes the largest current averaged over the 20 ns before each data edge and at the end (D- held low against the pull-up in K), and the charging state takes the largest current of the transient. The script reads the routed DEF and the LSBUF LEF and lists every element on the path from the TopMetal1 pins to each LSBUF bus and from each LSBUF's PAD buses to its block pin, with its current, its width or cut count, and its rating from the SG13G2 Process Specification, section 2.15 (11 years at 105 C): 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1, 0.4 mA a Via4 cut and 1.4 mA a TopVia1 cut. The row ``block_current_density`` holds the largest current over its rating to 1 at every sign-off corner. The report goes to ``current_density.md`` in the run folder.
 
+The process specification gives these ratings for 11 years at 105 C only (its section 2.15 and the measurement note A.v). It gives no rating and no derating at 125 C, the temperature of the ss and ff corners, so the rows at ss and ff are held to the 105 C ratings, and the report says so in its first line. The ratio of 0.891 at ff is therefore a ratio to the 105 C rating, not to a rating at 125 C, which the specification does not give.
+
+The script fails, and the row with it, when the waveform ends more than 1 ps before the stop time of the ``tran`` line in ``bench/current.sp``, when the mean of any of the six currents moves by more than 0.02 mA between the last two 20 ns windows (the line has not settled at the end), or when the block's LSBUF cells do not drive one each of DP and DM. ``tests/test_current_density.py`` holds each of these just past its limit, including a waveform cut at 1175 ns, which the first version of the script read as a pass with a ratio of 0.089.
+
 The currents are divided by the following rules, which the report states and which ``tests/test_current_density.py`` compares with hand calculations on a small block (``tests/cases/current_block.py`` and ``tests/cases/current/lsbuf.lef``).
 
 - An LSBUF's VSS current divides equally between its two VSS buses, because N4 has 200 fingers in each half. The VDD current flows in the one VDD bus.

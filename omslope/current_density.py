@@ -14,6 +14,7 @@ from omslope.waveform import read_columns, run_folder
 
 DATA_FILE    = "current.dat"
 REPORT_FILE  = "current_density.md"
+DECK_FILE    = "bench/current.sp"
 DEF_FILE     = "build/block/omslope_block.def"
 LEF_FILE     = "lef/oms_lsbuf_integrator.lef"
 MACRO        = "oms_lsbuf_integrator"
@@ -21,12 +22,19 @@ COLUMNS      = ("time", "i(vddp)", "i(vssp)", "i(vpadp)", "i(vddm)", "i(vssm)", 
 LINES        = {"DP": "p", "DM": "m"}
 PROBES       = {"VDD": "vdd", "VSS": "vss", "PAD": "vpad"}
 SETTLE_NS    = 20.0     # DC levels are averaged over this window
+SETTLED_MA   = 0.02     # largest change of a mean between the last two windows
+END_SLACK_NS = 0.001    # the waveform may end this much before the deck's stop
 BUS_HEIGHT   = 1.0      # um, least height of a Metal4 bus in the LEF
 MA           = 1e3
 
 # SG13G2 Process Specification, section 2.15 Maximum Current Densities,
 # 11 years at 105 C. A line up to the narrow width is rated by its current
-# (mA), a wider one by its width (mA/um); cuts are rated each (mA).
+# (mA), a wider one by its width (mA/um); cuts are rated each (mA). The
+# specification gives no rating and no derating above 105 C, so the 125 C
+# corners are held to these figures too, and the report says so.
+RATING_NOTE  = ("Ratings: SG13G2 Process Specification, section 2.15, 11 years at 105 C. "
+                "The specification gives no rating and no derating at 125 C, so a run at "
+                "125 C (ss, ff) is held to the 105 C ratings.")
 NARROW       = {"Metal1": (0.36, 0.36), "Metal2": (0.30, 0.60), "Metal3": (0.30, 0.60),
                 "Metal4": (0.30, 0.60), "Metal5": (0.30, 0.60)}
 LINE_RATING  = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0,
@@ -56,10 +64,43 @@ def cut_rating(layer, cuts):
 # Currents
 #------------------------------------------------------------------------------
 
-def read_currents(path):
-    """Worst DC and worst charging current (mA) of each LSBUF pin, by line."""
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def deck_stop(path):
+    """Stop time (s) of the one tran line of a deck."""
+    path = Path(path)
+    if not path.is_file():
+        raise DensityError(f"{path}: no deck")
+    stops = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["tran"]:
+            match = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)([munpf]?)s?", words[2].lower()) \
+                if len(words) >= 3 else None
+            if not match:
+                raise DensityError(f"{path}: garbled tran line {line.strip()!r}")
+            stops.append(float(match.group(1)) * SCALE[match.group(2)])
+    if len(stops) != 1:
+        raise DensityError(f"{path}: {len(stops)} tran lines, expected one")
+    return stops[0]
+
+
+def mean_between(time, values, start, stop, path):
+    samples = [v for t, v in zip(time, values) if start <= t <= stop]
+    if not samples:
+        raise DensityError(f"{path}: no samples between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return sum(samples) / len(samples)
+
+
+def read_currents(path, stop):
+    """Worst DC and worst charging current (mA) of each LSBUF pin, by line, of a
+    waveform that runs to the deck's stop time and ends settled."""
     columns = read_columns(path, COLUMNS, DensityError)
     time, dat = columns["time"], columns["v(dat)"]
+    if time[-1] < stop - END_SLACK_NS * 1e-9:
+        raise DensityError(f"{path}: the waveform ends at {time[-1] * 1e9:.3f} ns, "
+                           f"before the deck's stop at {stop * 1e9:.3f} ns")
     middle = (max(dat) + min(dat)) / 2
     edges = sorted(crossings(time, dat, middle, time[0], time[-1], +1) +
                    crossings(time, dat, middle, time[0], time[-1], -1))
@@ -81,6 +122,12 @@ def read_currents(path):
                     raise DensityError(f"{path}: no samples in the {SETTLE_NS:g} ns before "
                                        f"{instant * 1e9:.1f} ns")
                 dc = max(dc, abs(sum(samples) / len(samples)))
+            last = mean_between(time, values, time[-1] - window, time[-1], path)
+            before = mean_between(time, values, time[-1] - 2 * window, time[-1] - window, path)
+            if abs(last - before) * MA > SETTLED_MA:
+                raise DensityError(f"{path}: i({probe}{suffix}) is not settled at the end: its mean "
+                                   f"moves {abs(last - before) * MA:.4f} mA between the last two "
+                                   f"{SETTLE_NS:g} ns windows, more than {SETTLED_MA:g} mA")
             peak = max(abs(v) for t, v in zip(time, values) if t >= settled[0] - window)
             currents[(line, pin)] = {"dc": dc * MA, "charging": peak * MA}
     return currents
@@ -406,13 +453,14 @@ def elements_of(block, macro, currents, state):
     lsbufs = {name: c for name, c in block.components.items() if c[0] == MACRO}
     if not lsbufs:
         raise DensityError(f"no {MACRO} in the block")
-    elements, straps = [], {}
+    elements, straps, driven = [], {}, []
     for instance in sorted(lsbufs):
         lines = [net for net, ends in block.connections.items()
                  if (instance, "PAD") in ends and ("PIN", net) in ends]
         if len(lines) != 1 or lines[0] not in LINES:
             raise DensityError(f"{instance}: PAD reaches no block pin of {sorted(LINES)}")
         line = lines[0]
+        driven.append(line)
         for net in ("VDD", "VSS"):
             found, taken = supply_elements(block, line, instance, net, macro, currents[(line, net)][state])
             elements += found
@@ -422,6 +470,10 @@ def elements_of(block, macro, currents, state):
         if pin is None:
             raise DensityError(f"no block pin {line}")
         elements += pad_elements(block, line, instance, pin[1], macro, currents[(line, "PAD")][state])
+
+    if sorted(driven) != sorted(LINES):
+        raise DensityError(f"the block's LSBUF cells drive {', '.join(sorted(driven))}, "
+                           f"not one each of {', '.join(sorted(LINES))}")
 
     # a strap takes its landings on every LSBUF, all of it from one end
     for (net, (x1, x2)), current in sorted(straps.items()):
@@ -455,13 +507,14 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--def", dest="def_file", default=DEF_FILE)
     parser.add_argument("--lef", default=LEF_FILE)
+    parser.add_argument("--deck", default=DECK_FILE)
     args = parser.parse_args(argv)
 
     folder = run_folder(args.folder, "current_density")
     if folder is None:
         return 1
     try:
-        currents = read_currents(folder / DATA_FILE)
+        currents = read_currents(folder / DATA_FILE, deck_stop(args.deck))
         figures, worst, table = report(currents, read_def(args.def_file), read_lef(args.lef, MACRO))
     except DensityError as failure:
         print(f"current_density: {failure}", file=sys.stderr)
@@ -469,6 +522,7 @@ def main(argv=None):
 
     (folder / REPORT_FILE).write_text(
         "Block current density, written by python3 -m omslope.current_density\n\n"
+        f"{RATING_NOTE}\n\n"
         f"Worst: {worst.name} ({worst.line}, {worst.path}), {worst.current:.3f} mA "
         f"against {worst.rating:.3f} mA\n\n{table}\n")
     for name, value in figures.items():

@@ -17,20 +17,27 @@ BUILT_LEF = REPOSITORY / "lef" / "oms_lsbuf_integrator.lef"
 J_END_NS  = 500
 K_END_NS  = 1167
 END_NS    = 1834
+STOP      = END_NS * 1e-9
 
 
 def case_def(tmp_path):
     return current_block.write(tmp_path / "block.def")
 
 
-def write_currents(path, dc=None, bump=None):
+def write_deck(folder, stop_ns=END_NS):
+    path = folder / "current.sp"
+    path.write_text(f"* current.sp small deck\n.control\ntran 1n {stop_ns}n\n.endc\n.end\n")
+    return path
+
+
+def write_currents(path, dc=None, bump=None, end_ns=END_NS):
     """A J, K, J pattern with constant currents (mA) by column and a bump
     of (mA, start ns, stop ns) added to some columns."""
     dc = dc or {}
     bump = bump or {}
     names = cd.COLUMNS[1:-1]
     lines = [" ".join(cd.COLUMNS)]
-    for step in range(0, END_NS + 1):
+    for step in range(0, end_ns + 1):
         values = []
         for name in names:
             value = dc.get(name, 0.0)
@@ -51,7 +58,8 @@ def every(current):
 def run(tmp_path, currents, def_file=None, lef=CASE / "lsbuf.lef"):
     def_file = def_file or case_def(tmp_path)
     write_currents(tmp_path / cd.DATA_FILE, **currents)
-    code = cd.main([str(tmp_path), "--def", str(def_file), "--lef", str(lef)])
+    code = cd.main([str(tmp_path), "--def", str(def_file), "--lef", str(lef),
+                    "--deck", str(write_deck(tmp_path))])
     return code
 
 
@@ -61,7 +69,7 @@ def figures(capsys):
 
 
 def elements(tmp_path, current, state="charging"):
-    currents = cd.read_currents(write_currents(tmp_path / cd.DATA_FILE, dc=every(current)))
+    currents = cd.read_currents(write_currents(tmp_path / cd.DATA_FILE, dc=every(current)), STOP)
     block = cd.read_def(case_def(tmp_path))
     macro = cd.read_lef(CASE / "lsbuf.lef", cd.MACRO)
     return {e.name: e for e in cd.elements_of(block, macro, currents, state)}
@@ -114,7 +122,9 @@ def test_worst_of_the_small_block_is_a_pad_bus(tmp_path, capsys):
     assert values["ratio_max"] == pytest.approx(2.0 / 5.6, rel=1e-5)
     assert values["ipk_pad_ma"] == pytest.approx(4.0, rel=1e-5)
     assert values["idc_pad_ma"] == pytest.approx(4.0, rel=1e-5)
-    assert "LSBUF PAD Metal3" in (tmp_path / cd.REPORT_FILE).read_text()
+    report = (tmp_path / cd.REPORT_FILE).read_text()
+    assert "LSBUF PAD Metal3" in report
+    assert "no rating and no derating at 125 C" in report
 
 
 #------------------------------------------------------------------------------
@@ -169,6 +179,96 @@ def test_charging_takes_the_peak(tmp_path, capsys):
 
 
 #------------------------------------------------------------------------------
+# A whole and settled run
+#------------------------------------------------------------------------------
+
+# the waveform of a run cut short after the second data edge, as a deck
+# with a shorter stop or a crashed run leaves it
+def test_waveform_cut_after_the_second_edge_fails(tmp_path):
+    path = write_currents(tmp_path / cd.DATA_FILE, dc=every(1.0), end_ns=1175)
+    with pytest.raises(cd.DensityError, match="before the deck's stop"):
+        cd.read_currents(path, STOP)
+
+
+@pytest.mark.parametrize("late_ns, fails", [(0.0011, True), (0.0009, False)])
+def test_waveform_just_short_of_the_stop(tmp_path, late_ns, fails):
+    path = write_currents(tmp_path / cd.DATA_FILE, dc=every(1.0))
+    stop = cd.deck_stop(write_deck(tmp_path, END_NS + late_ns))
+    if fails:
+        with pytest.raises(cd.DensityError, match="before the deck's stop"):
+            cd.read_currents(path, stop)
+    else:
+        cd.read_currents(path, stop)
+
+
+# A step of A mA over the last window (its 21 samples) moves its mean by A
+# and that of the window before by A / 21, which shares one sample.
+@pytest.mark.parametrize("moved, fails", [(0.0201, True), (0.0199, False)])
+@pytest.mark.parametrize("column", ["i(vpadm)", "i(vddp)"])
+def test_last_window_just_past_settled(tmp_path, column, moved, fails):
+    amount = moved * 21 / 20
+    path = write_currents(tmp_path / cd.DATA_FILE, dc=every(1.0),
+                          bump={column: (amount, END_NS - 20, END_NS)})
+    if fails:
+        with pytest.raises(cd.DensityError, match="not settled"):
+            cd.read_currents(path, STOP)
+    else:
+        cd.read_currents(path, STOP)
+
+
+def test_block_with_one_line_fails(tmp_path):
+    text = current_block.DEF.replace(
+        "    - lsbuf_m oms_lsbuf_integrator + FIXED ( 30000 0 ) N ;\n", "").replace(
+        "    - DM ( PIN DM ) ( lsbuf_m PAD ) + USE SIGNAL ;\n", "")
+    assert "lsbuf_m" not in text
+    path = current_block.write(tmp_path / "one_line.def", text)
+    write_currents(tmp_path / cd.DATA_FILE, dc=every(1.0))
+    with pytest.raises(cd.DensityError, match="not one each of DM, DP"):
+        cd.report(cd.read_currents(tmp_path / cd.DATA_FILE, STOP), cd.read_def(path),
+                  cd.read_lef(CASE / "lsbuf.lef", cd.MACRO))
+
+
+def test_block_with_one_line_fails_in_main(tmp_path):
+    text = current_block.DEF.replace("( lsbuf_m PAD )", "").replace(
+        "    - lsbuf_m oms_lsbuf_integrator + FIXED ( 30000 0 ) N ;\n", "")
+    path = current_block.write(tmp_path / "one_line.def", text)
+    assert run(tmp_path, {"dc": every(1.0)}, def_file=path) == 1
+
+
+def test_two_cells_on_one_line_fail(tmp_path):
+    text = current_block.DEF.replace("- DP ( PIN DP ) ( lsbuf_p PAD )",
+                                     "- DP ( PIN DP ) ( lsbuf_p PAD ) ( lsbuf_m PAD )").replace(
+        "    - DM ( PIN DM ) ( lsbuf_m PAD ) + USE SIGNAL ;\n", "")
+    path = current_block.write(tmp_path / "same_line.def", text)
+    write_currents(tmp_path / cd.DATA_FILE, dc=every(1.0))
+    with pytest.raises(cd.DensityError, match="not one Metal3 box on the PAD of lsbuf_m"):
+        cd.report(cd.read_currents(tmp_path / cd.DATA_FILE, STOP), cd.read_def(path),
+                  cd.read_lef(CASE / "lsbuf.lef", cd.MACRO))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* no tran\n.end\n", "0 tran lines"),
+    ("tran 1n 1834n\ntran 1n 900n\n", "2 tran lines"),
+    ("tran 1n 18x4n\n", "garbled tran"),
+    ("tran 1n\n", "garbled tran"),
+])
+def test_garbled_deck_fails(tmp_path, text, message):
+    path = tmp_path / "current.sp"
+    path.write_text(text)
+    with pytest.raises(cd.DensityError, match=message):
+        cd.deck_stop(path)
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(cd.DensityError, match="no deck"):
+        cd.deck_stop(tmp_path / "none.sp")
+
+
+def test_stop_of_the_project_deck():
+    assert cd.deck_stop(REPOSITORY / cd.DECK_FILE) == pytest.approx(1834e-9)
+
+
+#------------------------------------------------------------------------------
 # Missing and garbled inputs
 #------------------------------------------------------------------------------
 
@@ -187,7 +287,8 @@ def test_missing_run_folder_fails(monkeypatch, capsys):
 
 
 def test_missing_currents_fail(tmp_path):
-    assert cd.main([str(tmp_path), "--def", str(case_def(tmp_path)), "--lef", str(CASE / "lsbuf.lef")]) == 1
+    assert cd.main([str(tmp_path), "--def", str(case_def(tmp_path)), "--lef", str(CASE / "lsbuf.lef"),
+                    "--deck", str(write_deck(tmp_path))]) == 1
 
 
 def test_garbled_currents_fail(tmp_path):
@@ -195,7 +296,8 @@ def test_garbled_currents_fail(tmp_path):
     lines = path.read_text().splitlines()
     lines[700] = lines[700].replace("e-03", "e-0x", 1)
     path.write_text("\n".join(lines) + "\n")
-    assert cd.main([str(tmp_path), "--def", str(case_def(tmp_path)), "--lef", str(CASE / "lsbuf.lef")]) == 1
+    assert cd.main([str(tmp_path), "--def", str(case_def(tmp_path)), "--lef", str(CASE / "lsbuf.lef"),
+                    "--deck", str(write_deck(tmp_path))]) == 1
 
 
 def test_one_data_edge_fails(tmp_path):
@@ -205,11 +307,11 @@ def test_one_data_edge_fails(tmp_path):
                           for k, line in enumerate(lines[1:])]
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(cd.DensityError, match="data edge"):
-        cd.read_currents(path)
+        cd.read_currents(path, STOP)
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("      NEW Metal5 0 + SHAPE STRIPE ( 11000 3780 ) TV1_4x3 ;", " ;", "fed by no TopMetal1"),
+    ("      NEW Metal5 0 + SHAPE STRIPE ( 11000 3780 ) TV1_4x3\n", "", "fed by no TopMetal1"),
     ("      + ROUTED Metal5 3560 + SHAPE STRIPE ( 4000 3780 ) ( 19000 3780 )\n      NEW",
      "      + ROUTED", "no Metal5 strap"),
     ("      NEW Metal4 0 + SHAPE STRIPE ( 11500 3780 ) V4_7x30\n", "", "no Via4"),
@@ -227,7 +329,7 @@ def test_broken_block_fails(tmp_path, old, new, message):
     path = edited(tmp_path, old, new)
     write_currents(tmp_path / cd.DATA_FILE, dc=every(1.0))
     with pytest.raises(cd.DensityError, match=message):
-        cd.report(cd.read_currents(tmp_path / cd.DATA_FILE), cd.read_def(path),
+        cd.report(cd.read_currents(tmp_path / cd.DATA_FILE, STOP), cd.read_def(path),
                   cd.read_lef(CASE / "lsbuf.lef", cd.MACRO))
 
 
@@ -240,7 +342,7 @@ def test_broken_abstract_fails(tmp_path, old, new, message):
     path = edited(tmp_path, old, new, "lsbuf.lef")
     write_currents(tmp_path / cd.DATA_FILE, dc=every(1.0))
     with pytest.raises(cd.DensityError, match=message):
-        cd.report(cd.read_currents(tmp_path / cd.DATA_FILE), cd.read_def(case_def(tmp_path)),
+        cd.report(cd.read_currents(tmp_path / cd.DATA_FILE, STOP), cd.read_def(case_def(tmp_path)),
                   cd.read_lef(path, cd.MACRO))
 
 
@@ -256,7 +358,7 @@ def test_missing_def_fails(tmp_path):
 def test_routed_block_feeds_every_bus_and_exits_wide(tmp_path):
     block = cd.read_def(BUILT_DEF)
     macro = cd.read_lef(BUILT_LEF, cd.MACRO)
-    currents = cd.read_currents(write_currents(tmp_path / cd.DATA_FILE, dc=every(1.0)))
+    currents = cd.read_currents(write_currents(tmp_path / cd.DATA_FILE, dc=every(1.0)), STOP)
     found = cd.elements_of(block, macro, currents, "dc")
     lsbufs = [name for name, c in block.components.items() if c[0] == cd.MACRO]
 
@@ -273,5 +375,6 @@ def test_routed_block_feeds_every_bus_and_exits_wide(tmp_path):
 
 def test_routed_block_report_runs_on_the_committed_views(tmp_path, capsys):
     write_currents(tmp_path / cd.DATA_FILE, dc=every(1.0))
-    assert cd.main([str(tmp_path), "--def", str(BUILT_DEF), "--lef", str(BUILT_LEF)]) == 0
+    assert cd.main([str(tmp_path), "--def", str(BUILT_DEF), "--lef", str(BUILT_LEF),
+                    "--deck", str(write_deck(tmp_path))]) == 0
     assert figures(capsys)["ratio_max"] < 1.0
