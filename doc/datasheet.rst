@@ -511,7 +511,7 @@ The skew row holds 10 ns as this library's own limit. USB 1.1, chapter 7, limits
      - 0.016 / 0.017 ns
      - 77 to 101 ns
 
-The jitter to the next transition equals the skew of ``bench/edges.sp`` at every corner and load within 0.1 ns, which the two benches show independently, and it misses at 50 pF at tt and ss and at 100 pF at ss for the reasons of findings 1 and 2. At ff it passes at every load. The paired intervals keep their nominal length within 0.06 ns, so the run lengths before a transition leave no history in its delay, and the paired rows pass.
+The jitter to the next transition equals the skew of ``bench/edges.sp`` at every corner and load within 0.1 ns, and it misses at 50 pF at tt and ss and at 100 pF at ss for the reasons of findings 1 and 2. The two benches are separate decks and runs, one of nine bits and one of a single J to K and K to J pair, but they share their method: ``omslope.jitter`` finds the crossovers with the crossing code of ``omslope.edges`` and defines the delay the same way, from the data edge to the crossing of D+ and D-. The agreement therefore shows that the run lengths before a transition leave no trace in its delay, and it is no second measurement of the skew. ``tests/test_jitter.py`` holds the bits of ``bench/jitter.sp`` to the pattern that the jitter rows of ``signoff/omslope.limits.toml`` name (J K J K K J J J K). At ff it passes at every load. The paired intervals keep their nominal length within 0.06 ns, so the run lengths before a transition leave no history in its delay, and the paired rows pass.
 
 Driven low against 1.5 kOhm to 3.6 V, PAD sits at 0.034 V at tt, 0.057 V at ss and 0.043 V at ff, and driven high against 15 kOhm to VSS at 3.297 V, 2.995 V and 3.596 V (``bench/levels.sp``, limits 0.3 V and 2.8 V from USB 1.1, chapter 7). With P_EN low and N_EN_N high, the pad current with PAD forced to VSS or VDD is below 10 nA at tt and ss and below 50 nA at ff (``bench/hiz.sp``, limit 10 uA). Both benches are run by ``signoff run signoff/omslope.toml`` on one LSBUF and BIAS, and the transmitter's own rows through PREDRV wait for that cell.
 

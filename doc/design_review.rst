@@ -82,7 +82,7 @@ B1. The CI budget is off by a factor of two
 
 The plan counts 134 LSBUF transients at 60 s each and states 67 minutes of one core, or 35 on two. The count gives 134 minutes of one core and 67 minutes on two, which exceeds CI's 60 minutes before layout, extraction, DRC, LVS and tests are added. The case holds. The edge and truth-table benches also simulate two LSBUF cells in each run, so the 60 s for one cell is itself optimistic.
 
-A C-only extraction leaves every finger a device of its own, and that dominates the run time. The edges bench with two LSBUF cells of the first sizing (1,734 fingers each, every finger a device) and BIAS did not finish one transient at tt into 350 pF within 15 minutes of one core; it was stopped there. The same deck with each device as one multi-finger instance finished in 4.2 s. The netlist that ``signoff`` simulates is therefore the extraction with each group of equal parallel fingers merged into one device of ``m`` fingers (``python3 -m omslope.merge``, set as ``extracted`` in the configuration). Because the extraction holds no resistance, the fingers of a group share all four nets, and the merge keeps every capacitor. ``tests/test_merge.py`` runs the BIAS bench on the finger-level and the merged extraction and holds the currents, CNTR and the settling time within 0.5%; they agree within 0.01%. Liberty of the LSBUF cells is to be characterised outside CI, with CI checking the committed tables through ``signoff``; that Liberty is pending. No check is dropped to make the budget close. With the merged netlists, one edges transient of the extracted transmitter takes about 4 s, and section 9.3 of the datasheet gives the count and the measured CI time.
+A C-only extraction leaves every finger a device of its own, and that dominates the run time. The edges bench with two LSBUF cells of the first sizing (1,734 fingers each, every finger a device) and BIAS did not finish one transient at tt into 350 pF within 15 minutes of one core; it was stopped there. The same deck with each device as one multi-finger instance finished in 4.2 s. The netlist that ``signoff`` simulates is therefore the extraction with each group of equal parallel fingers merged into one device of ``m`` fingers (``python3 -m omslope.merge``, set as ``extracted`` in the configuration). Because the extraction holds no resistance, the fingers of a group share all four nets, and the merge keeps every capacitor. ``tests/test_merge.py`` runs the BIAS bench on the finger-level and the merged extraction and holds the currents, CNTR and the settling time within 0.5%; they agree within 0.01%. At first the Liberty of the LSBUF cells was to be characterised outside CI. It is now characterised inside CI: ``make liberty`` writes PREDRV and the reference LSBUF at tt, ss and ff from 123 ngspice runs on the merged netlists, ``signoff``'s ``liberty``, ``arcs`` and ``rebuilt`` checks compare the result with the committed files and with their own simulations, and the Liberty of the rival LSBUF cells comes with those cells (``plan:liberty_lsbuf``). No check is dropped to make the budget close. With the merged netlists, one edges transient of the extracted transmitter takes about 4 s, and section 9.3 of the datasheet gives the count and the measured CI time.
 
 B2. Y symmetry lets a placer mirror an LSBUF against its BIAS
 -------------------------------------------------------------

@@ -2,6 +2,10 @@
 # test_jitter.py         source jitter from synthetic pattern waveforms
 #==============================================================================
 
+import re
+import tomllib
+from pathlib import Path
+
 import pytest
 
 import waves
@@ -159,3 +163,61 @@ def test_main_prints_figures_and_fails_on_missing_data(tmp_path, capsys):
     assert jitter.main([str(tmp_path)]) == 0
     assert "jitter_next_ns = " in capsys.readouterr().out
     assert jitter.main([str(tmp_path / "none")]) == 1
+
+
+#------------------------------------------------------------------------------
+# The bench against the limits file
+#------------------------------------------------------------------------------
+
+ROOT   = Path(__file__).resolve().parent.parent
+SCALES = {"n": 1e-9, "u": 1e-6, "p": 1e-12}
+
+
+def bench_bits(text):
+    """Bits of the data source of bench/jitter.sp: J where dat is low, K where high,
+    sampled in the middle of each bit after t0."""
+    params = {name: float(number) * SCALES.get(unit, 1.0)
+              for line in text.splitlines() if line.lower().startswith(".param")
+              for name, number, unit in re.findall(r"(\w+)=([0-9.]+)([nup]?)", line)}
+    source = re.search(r"^vdat\s+dat\s+0\s+pwl\((.*?)\)\s*$", text.replace("\n+", " "), re.M | re.S)
+    assert source, "bench/jitter.sp has no vdat pwl source"
+    words = source.group(1).split()
+    points = []
+    for time, level in zip(words[0::2], words[1::2]):
+        value = lambda word: eval(word.strip("{}"), {"__builtins__": {}}, dict(params, vdd=3.3))
+        points.append((value(time), value(level)))
+    assert points == sorted(points), "the pwl times do not rise"
+
+    def level_at(t):
+        before = [v for u, v in points if u <= t]
+        return before[-1] if before else points[0][1]
+
+    # the last transition is followed by one bit of J, where the run ends
+    stop = float(re.search(r"^tran\s+\S+\s+([0-9.]+)n", text, re.M).group(1)) * 1e-9
+    count = int((stop - params["t0"]) / params["tbit"]) - 1
+    return " ".join("K" if level_at(params["t0"] + (k + 0.5) * params["tbit"]) > 1.65 else "J"
+                    for k in range(count))
+
+
+def limits_patterns():
+    data = tomllib.loads((ROOT / "signoff" / "omslope.limits.toml").read_text())
+    found = set()
+    for row in data.get("spec", []):
+        if row.get("figure", "").startswith("jitter."):
+            match = re.search(r"bits ([JK](?: [JK])+)", row.get("about", ""))
+            assert match, f"jitter row {row.get('name')} names no bits"
+            found.add(match.group(1))
+    return found
+
+
+def test_bench_bits_are_the_pattern_of_the_limits_file():
+    patterns = limits_patterns()
+    assert len(patterns) == 1, f"the jitter rows name {len(patterns)} patterns"
+    assert bench_bits((ROOT / "bench" / "jitter.sp").read_text()) == patterns.pop()
+
+
+def test_bench_bits_see_a_changed_bit():
+    text = (ROOT / "bench" / "jitter.sp").read_text()
+    assert "{t0+8*tbit} 0" in text
+    moved = text.replace("{t0+8*tbit} 0      {t0+8*tbit+tdat}", "{t0+7*tbit} 0      {t0+7*tbit+tdat}")
+    assert bench_bits(moved) == "J K J K K J J K K"
