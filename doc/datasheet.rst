@@ -744,7 +744,7 @@ The CI time is counted in simulation runs and measured. With the merged netlists
 9.4 Mirror matching
 -------------------
 
-The design guide (section 3.1.3) asks that the BIAS reference devices and the mirrors they drive be identical units, laid parallel with source and drain the same way round, on the same supply rail. No check of ``signoff`` judges this, so ``rules/mirror_matching.rb``, a KLayout Ruby deck, does. It runs the kit's own LVS deck in its net-only mode, flat and without simplification, so that every finger is a device of its own, and reads the devices, their nets and their terminal shapes from that extraction. The MOS fingers whose gate net is NBIAS1 form one group and those on PBIAS1 another. A unit is the set of a group's fingers on one island of Activ, which is one ``nmosHV`` or ``pmosHV`` cell in this library.
+The design guide (section 3.1.3) asks that the BIAS reference devices and the mirrors they drive be identical units, laid parallel with source and drain the same way round, on the same supply rail. No check of ``signoff`` judges this, so ``rules/mirror_matching.rb``, a KLayout Ruby deck, does. It runs the kit's own LVS deck in its net-only mode, flat and without simplification, so that every finger is a device of its own, and reads the devices, their nets and their terminal shapes from that extraction. It judges the supply rails on the drawn metal, as described after the table of rules. The MOS fingers whose gate net is NBIAS1 form one group and those on PBIAS1 another. A unit is the set of a group's fingers on one island of Activ, which is one ``nmosHV`` or ``pmosHV`` cell in this library.
 
 The following table gives the rules and the name under which the deck prints a breach of each.
 
@@ -761,14 +761,20 @@ The following table gives the rules and the name under which the deck prints a b
      - ``source_side``
    * - Each finger has one side, its source, on the group's rail (VSS for NBIAS1, VDD for PBIAS1) or on a series switch of the same kind whose other side is on that rail (N2 under N1, P2 over P1)
      - ``source_rail``
+   * - Each contact of a finger's source stands on a piece of the group's rail through Metal1 alone, or, for a finger behind a series switch, each rail-side contact of every switch finger does
+     - ``source_join``
+   * - In the block, the drawn metal joins the rail piece of every unit of a group to the piece that holds the most units
+     - ``rail_joined``
    * - Every device on the group's gate is ``sg13_hv_nmos`` (NBIAS1) or ``sg13_hv_pmos`` (PBIAS1)
      - ``kind``
    * - The units found equal the mirror devices of the schematic (the sum of ``m`` over its MOS devices on NBIAS1 or PBIAS1), and the fingers found in the cell, or in each placement of it in the block, equal those of the netlist that ``signoff`` simulates
      - ``count``
 
-The units are compared with the most common unit of their group. Where two kinds of unit are equally common, the reference is chosen by the units' content and never by the order in which they were drawn, so the count of breaches does not depend on that order. The deck writes a marker database (``mirror_matching.lyrdb``) with one item for each breach, prints each breach as a line that starts with ``violation``, and prints ``mirror_violations = N`` last. A missing or unreadable GDS, a schematic or netlist line that it cannot parse, a cell in which no NBIAS1 or PBIAS1 group is found, or a crash stop it with a message and a non-zero exit, which ``signoff`` counts as a failed row.
+A rail piece is a Metal1 shape, together with all the Metal1 that touches it, that carries a label of the group's rail on the kit's Metal1 text layer (8/25). The deck finds the pieces and the joins between them on a flat copy of the layout, with a connectivity of its own that holds only the contacts, Metal1 to TopMetal2 and the vias between them (a TopVia1 on the MIM excepted, as in the kit's deck). The kit's extraction cannot serve here, because it takes the substrate through every ptap and makes one net of the two outer VSS rails, and a label names a piece but never joins two of them. Inside a cell, the units of a group lie in both lanes, on the lower and upper VSS rails or on the shared VDD rail, and the cell does not join its two VSS rails. Each unit's sources must therefore reach a rail piece through Metal1 alone, as the Metal1 straps to the lane's own rail do for every unit in BIAS and the LSBUF, or through the series switch, whose rail side must reach a rail piece in the same way. A unit whose sources are gathered on a Metal2 bar that reaches the rail through one Via1 is a ``source_join`` breach. A unit of a cell on a separate rail piece with the same label is drawn like a unit of the upper lane, so it is judged in the block. When the schematic is a Verilog file, the deck takes the layout for a block, in which the grid joins the rails of the rows, and also applies ``rail_joined``. The joined pieces that hold the most units of a group are the reference, and a tie goes to those of the unit furthest left and then lowest. Every unit that stands on other pieces is a breach.
 
-The two counts check the deck's own grouping against sources that do not depend on it. The unit count compares it with the schematic, and the finger count with the extraction that ``signoff`` made by Magic, so a group found twice or in half, or a layout other than the one signed off, is a breach. ``tests/test_mirror_matching.py`` runs the deck on 27 small layouts that ``tests/cases/mirror_units.rb`` draws with the kit's PCells, one or two per rule, with each odd unit drawn first and last, and on damaged schematics, netlists, Verilog and GDS, which must stop it.
+The units are compared with the most common unit of their group. Where two kinds of unit are equally common, the reference is chosen by the units' content and never by the order in which they were drawn, so the count of breaches does not depend on that order. The deck writes a marker database (``mirror_matching.lyrdb``) with one item for each breach, prints each breach as a line that starts with ``violation``, and prints ``mirror_violations = N`` last. A missing or unreadable GDS, a schematic or netlist line that it cannot parse, an empty ``-rd netlist=`` argument, a cell in which no NBIAS1 or PBIAS1 group is found, or a crash stop it with a message and a non-zero exit, which ``signoff`` counts as a failed row. Without any ``-rd netlist`` argument the deck leaves the finger count out. Most of the tests run it so, and every ``signoff`` bench passes the argument.
+
+The two counts check the deck's own grouping against sources that do not depend on it. The unit count compares it with the schematic, and the finger count with the extraction that ``signoff`` made by Magic, so a group found twice or in half, or a layout other than the one signed off, is a breach. ``tests/test_mirror_matching.py`` runs the deck on 34 small layouts that ``tests/cases/mirror_units.rb`` draws with the kit's PCells, one or more per rule, with each odd unit drawn first and last. Among them are a unit whose sources reach the rail through a Metal2 bar and one Via1, a switch whose rail side does the same, a unit of three fingers among units of two, and a unit of two fingers with its source in the middle. The tests also build blocks of two or three placements of one of these layouts, whose rails a Metal2 strap joins, and leave one placement off the strap below or above the others, or one of two, to check ``rail_joined``. Damaged schematics, netlists, Verilog and GDS, and an empty ``-rd netlist=`` argument, must stop the deck.
 
 ``signoff`` runs the deck as the benches ``mirror_bias``, ``mirror_lsbuf_integrator`` and ``mirror_block``, and the rows of the same names hold ``mirror_violations`` to zero. The block is no cell of the library, so its bench names the LSBUF cell, whose sign-off netlist every LSBUF placement in the block must match finger for finger, while the unit counts of the whole block come from ``block/omslope_block.v`` and the schematics of its cells. The following table gives the deck's figures from ``signoff sim signoff/omslope.toml`` on each of the three benches.
 
@@ -802,7 +808,7 @@ The two counts check the deck's own grouping against sources that do not depend 
 
 A half-turn of a unit with an even number of fingers and its sources at both ends draws the same unit again, so the deck cannot see it, and it need not, because no finger changes. The fault ``tests/faults/rotated_mirror_unit.patch`` is a deliberate test bug that therefore turns the current of one unit: the middle BN1 unit of the lower NMOS lane of BIAS takes its drains on the even diffusion columns and its sources on the odd ones, which reverses every one of its 20 fingers, as a half-turn does to a unit whose two ends differ. The schematic is unchanged and ``signoff``'s DRC and LVS of the patched BIAS pass. ``signoff run signoff/omslope.toml --only faults`` plants it in a copy, rebuilds BIAS with ``make build/gds/oms_bias.gds``, and the row ``mirror_bias`` then reads 2 (``source_side`` and ``identical``, because the turned unit's source and drain areas also trade places), so the fault is caught.
 
-The deck does not judge the placement of units against each other (interdigitation or a common centroid), and it knows the rails and mirror gates by their labels (VSS, VDD, NBIAS1 and PBIAS1). The kit's KLayout LVS deck cannot compare these cells as a whole, because its schematic reader makes devices of ``M``, ``R``, ``C``, ``D``, ``Q`` and ``L`` lines while this library's schematics call every device by an ``X`` line, and because it does not extract ``rppd`` under ThickGateOx, so ``signoff``'s LVS stays the comparison of record, and the deck takes only the kit's MOS extraction from it.
+The deck does not judge the placement of units against each other (interdigitation or a common centroid), nor the width of the Metal1 between a source and its rail, nor which rail piece of a cell a source reaches. It knows the mirror gates, and which side of a finger is its source, by the net names of the kit's extraction (NBIAS1, PBIAS1, VSS and VDD), and a rail piece by its label. Whether a source reaches a rail piece, and whether two pieces are joined, it judges on the drawn metal alone. Because a block is recognised by its Verilog schematic, ``rail_joined`` never runs on a cell. The kit's KLayout LVS deck cannot compare these cells as a whole, because its schematic reader makes devices of ``M``, ``R``, ``C``, ``D``, ``Q`` and ``L`` lines while this library's schematics call every device by an ``X`` line, and because it does not extract ``rppd`` under ThickGateOx, so ``signoff``'s LVS stays the comparison of record, and the deck takes only the kit's MOS extraction from it.
 
 9.5 Timing views
 ----------------

@@ -19,6 +19,8 @@ RULES = {
   "direction"   => "units differ in gate direction",
   "source_side" => "units have their sources on different sides of the gates",
   "source_rail" => "unit source is neither on the rail nor on a series switch to it",
+  "source_join" => "unit source reaches no rail piece by Metal1 alone, itself or through its switch",
+  "rail_joined" => "unit rail piece is not joined by the block's drawn metal to the group's others",
   "kind"        => "device of another kind on the mirror gate",
   "count"       => "units found differ from the schematic's mirror devices",
 }
@@ -26,6 +28,20 @@ RULES = {
 KIT_DECK   = File.join(ENV.fetch("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout",
                        "tech", "lvs", "sg13g2.lvs")
 ACTIV      = [1, 0]
+CONT       = [6, 0]
+METAL1     = [8, 0]
+LABEL      = [8, 25]    # Metal1 text, as the kit's deck reads it
+MIM        = [36, 0]
+TOPVIA1    = [125, 0]
+
+# metals and the vias between them, bottom up
+STACK = {
+  "Metal1"    => METAL1,    "Via1"      => [19, 0],  "Metal2"    => [10, 0],
+  "Via2"      => [29, 0],   "Metal3"    => [30, 0],  "Via3"      => [49, 0],
+  "Metal4"    => [50, 0],   "Via4"      => [66, 0],  "Metal5"    => [67, 0],
+  "TopVia1"   => TOPVIA1,   "TopMetal1" => [126, 0], "TopVia2"   => [133, 0],
+  "TopMetal2" => [134, 0],
+}
 MOS_MODELS = /\Asg13_(hv|lv)_(nmos|pmos)\z/i
 PASSIVES   = /\A(rppd|rhigh|rsil|cap_cmim)\z/i
 
@@ -227,10 +243,93 @@ def extract(gds, top, work)
 end
 
 #------------------------------------------------------------------------------
+# Drawn rails
+#------------------------------------------------------------------------------
+
+# Rail pieces and their joins are found on the drawn metal of a flat copy
+# of the layout. The kit's extraction cannot tell them apart, because it
+# takes the substrate through every ptap and so makes one VSS of the
+# outer rails, and a label never joins two pieces here.
+class Rails
+  def initialize(path, top)
+    @layout = read_layout(path)
+    cell    = @layout.cell(top)
+    raise DeckError, "the GDS has no cell #{top}" if cell.nil?
+    cell.flatten(-1, true)
+    @cell  = cell
+    @cont  = @layout.find_layer(*CONT)
+    @label = @layout.find_layer(*LABEL)
+
+    # Metal1 with its contacts, and the whole stack with its vias
+    @local = extract([["Cont", CONT], ["Metal1", METAL1]])
+    @stack = extract(STACK.to_a)
+    @found = {}
+  end
+
+  # Metal1 pieces that carry a label of the rail, each with the stack net
+  # that holds it
+  def pieces(rail)
+    @found[rail] ||= begin
+      found = {}
+      labels = @label.nil? ? [] : @cell.shapes(@label).each
+      labels.each do |shape|
+        next unless shape.is_text? && shape.text_string == rail
+        piece = net_id(@local, "Metal1", shape.text_pos)
+        found[piece] ||= net_id(@stack, "Metal1", shape.text_pos) unless piece.nil?
+      end
+      found
+    end
+  end
+
+  # Metal1 pieces of the rail that the contacts in box stand on; nil when
+  # the box holds no contact or one of them stands on no piece of the rail
+  def joins(box, rail)
+    return nil if @cont.nil?
+    rails = pieces(rail)
+    found = @cell.shapes(@cont).each_overlapping(box).map do |shape|
+      net_id(@local, "Cont", shape.bbox.center)
+    end
+    return nil if found.empty? || found.any? { |piece| !rails.key?(piece) }
+    found.uniq
+  end
+
+  def stack_net(rail, piece)
+    pieces(rail).fetch(piece)
+  end
+
+  private
+
+  def extract(layers)
+    l2n = RBA::LayoutToNetlist.new(RBA::RecursiveShapeIterator.new(@layout, @cell, []))
+    regions = layers.to_h do |name, (layer, datatype)|
+      index = @layout.find_layer(layer, datatype)
+      [name, index.nil? ? l2n.make_layer(name) : l2n.make_layer(index, name)]
+    end
+
+    # a TopVia1 on the MIM reaches the capacitor's top plate, not Metal5
+    mim = @layout.find_layer(*MIM)
+    if regions.key?("TopVia1") && !mim.nil?
+      regions["TopVia1"] -= l2n.make_layer(mim, "MIM")
+      l2n.register(regions["TopVia1"], "TopVia1_off_MIM")
+    end
+
+    regions.each_value { |region| l2n.connect(region) }
+    regions.values.each_cons(2) { |lower, upper| l2n.connect(lower, upper) }
+    l2n.extract_netlist
+    { l2n: l2n, regions: regions }
+  end
+
+  def net_id(extraction, layer, point)
+    net = extraction[:l2n].probe_net(extraction[:regions].fetch(layer), point)
+    net.nil? ? nil : net.cluster_id
+  end
+end
+
+#------------------------------------------------------------------------------
 # Fingers
 #------------------------------------------------------------------------------
 
-Finger = Struct.new(:group, :kind, :gate, :nets, :w, :l, :areas, :axis, :side)
+Finger = Struct.new(:group, :kind, :gate, :nets, :w, :l, :areas, :axis, :side, :joins)
 
 # Terminal shapes are looked up once for each device abstract and moved by
 # each device's own transformation, because the lookup is slow.
@@ -278,31 +377,44 @@ def channel_index(circuit)
   index
 end
 
-def switch_to_rail?(index, net, rail, kind)
-  return false if net.empty?
-  index[net].any? do |device, sides|
-    next false if GROUPS.key?(net_name(device, "G"))
-    device.device_class.name == kind && sides.sort == [net, rail].sort && net != rail
-  end
+def switches(index, net, rail, kind)
+  return [] if net.empty? || net == rail
+  index[net].select do |device, sides|
+    !GROUPS.key?(net_name(device, "G")) && device.device_class.name == kind && sides.sort == [net, rail].sort
+  end.map(&:first)
 end
 
-# which of S and D is the source: the side on the rail, else the side on a
-# series switch to the rail; nil when neither or both
+# which of S and D is the source, and the series switches between it and
+# the rail (none for a source on the rail); nil when neither side or both
 def source_terminal(index, nets, group)
   rail = GROUPS[group][:rail]
   kind = GROUPS[group][:kind]
   direct = nets.map { |net| net == rail }
   return nil if direct.all?
-  return direct.index(true) if direct.any?
-  switched = nets.map { |net| switch_to_rail?(index, net, rail, kind) }
-  switched.count(true) == 1 ? switched.index(true) : nil
+  return [direct.index(true), []] if direct.any?
+  switched = nets.map { |net| switches(index, net, rail, kind) }
+  sides    = switched.each_index.reject { |k| switched[k].empty? }
+  sides.size == 1 ? [sides.first, switched[sides.first]] : nil
+end
+
+# rail pieces under the finger's source contacts, or under the rail-side
+# contacts of every switch it goes through; nil when any stands off them
+def source_joins(rails, terminals, device, source, switched, rail)
+  sides =
+    if switched.empty?
+      [[device, %w[S D][source]]]
+    else
+      switched.map { |switch| [switch, %w[S D].find { |name| net_name(switch, name) == rail }] }
+    end
+  found = sides.map { |owner, name| rails.joins(terminals.box(owner, name), rail) }
+  found.any?(&:nil?) ? nil : found.flatten.uniq
 end
 
 def centre(box)
   [(box.left + box.right) / 2.0, (box.bottom + box.top) / 2.0]
 end
 
-def fingers(l2n, circuit)
+def fingers(l2n, circuit, rails)
   index     = channel_index(circuit)
   terminals = Terminals.new(l2n)
   found = []
@@ -316,7 +428,9 @@ def fingers(l2n, circuit)
     areas = [%w[AS PS], %w[AD PD]].map do |area, perimeter|
       [(device.parameter(area) * 1e6).round, (device.parameter(perimeter) * 1e3).round]
     end
-    source = source_terminal(index, nets, group)
+    source, switched = source_terminal(index, nets, group)
+    rail   = GROUPS[group][:rail]
+    joins  = source.nil? ? nil : source_joins(rails, terminals, device, source, switched, rail)
     order  = source.nil? ? [0, 1] : [source, 1 - source]
     s, d   = order.map { |k| centre(boxes[k]) }
     axis   = (s[0] - d[0]).abs >= (s[1] - d[1]).abs ? :x : :y
@@ -324,7 +438,7 @@ def fingers(l2n, circuit)
     found << Finger.new(group, device.device_class.name, terminals.box(device, "G"),
                         order.map { |i| nets[i] },
                         (device.parameter("W") * 1e3).round, (device.parameter("L") * 1e3).round,
-                        order.map { |i| areas[i] }, axis, source.nil? ? nil : (s[k] <=> d[k]))
+                        order.map { |i| areas[i] }, axis, source.nil? ? nil : (s[k] <=> d[k]), joins)
   end
   found
 end
@@ -411,6 +525,11 @@ def check_group(group, members, dbu)
                              "#{where} has #{loose.size} fingers on #{nets} with not one side alone " \
                              "on #{rail} or on a switch to it")
     end
+    apart = unit.fingers.count { |finger| finger.side && finger.joins.nil? }
+    next if apart.zero?
+    found << Violation.new("source_join", group, unit.box,
+                           "#{where} has #{apart} fingers whose sources reach no #{rail} rail piece " \
+                           "by Metal1 alone, themselves or through their switch")
   end
 
   # the most common signature is the reference; a tie goes to the lesser
@@ -428,6 +547,30 @@ def check_group(group, members, dbu)
     end
   end
   found
+end
+
+# Each unit of the block stands on the rail pieces that its fingers join.
+# The block's drawn metal must join them to the pieces of the most units,
+# and a tie goes to the pieces of the unit furthest left, then lowest.
+def check_rails(group, members, rails, dbu)
+  rail   = GROUPS[group][:rail]
+  placed = members.select { |unit| unit.fingers.all?(&:joins) }
+  nets   = placed.map do |unit|
+    unit.fingers.flat_map(&:joins).uniq.map { |piece| rails.stack_net(rail, piece) }.uniq
+  end
+  holders = Hash.new { |hash, key| hash[key] = [] }
+  nets.each_with_index { |list, k| list.each { |net| holders[net] << k } }
+  return [] if holders.size < 2
+
+  # members come sorted by position, so the first holder of a net is the
+  # unit furthest left
+  reference = holders.keys.min_by { |net| [-holders[net].size, holders[net].first] }
+  model     = placed[holders[reference].first]
+  placed.each_index.reject { |k| nets[k] == [reference] }.map do |k|
+    Violation.new("rail_joined", group, placed[k].box,
+                  "unit at #{um_box(placed[k].box, dbu)} stands on a #{rail} rail piece that no drawn " \
+                  "metal joins to that of the unit at #{um_box(model.box, dbu)}")
+  end
 end
 
 def check_counts(all_units, expected)
@@ -504,6 +647,7 @@ end
 def main
   raise DeckError, "name the layout with -rd gds=PATH" if $gds.nil? || $gds.empty?
   raise DeckError, "name the schematic with -rd schematic=PATH" if $schematic.nil? || $schematic.empty?
+  raise DeckError, "-rd netlist= names no file" if !$netlist.nil? && $netlist.empty?
   layout   = read_layout($gds)
   cell     = top_cell(layout, $top)
   top      = cell.name
@@ -520,16 +664,19 @@ def main
   circuit = l2n.netlist.circuit_by_name(top)
   raise DeckError, "the extracted netlist has no circuit #{top}" if circuit.nil?
 
-  found = fingers(l2n, circuit)
+  rails = Rails.new($gds, top)
+  found = fingers(l2n, circuit, rails)
   if found.empty?
     raise DeckError, "#{top} has no device with its gate on #{GROUPS.keys.join(' or ')}"
   end
   all_units  = units(layout, cell, found)
+  block      = $schematic.end_with?(".v")
   violations = GROUPS.keys.flat_map do |group|
-    check_group(group, all_units.select { |unit| unit.group == group }, layout.dbu)
+    members = all_units.select { |unit| unit.group == group }
+    check_group(group, members, layout.dbu) + (block ? check_rails(group, members, rails, layout.dbu) : [])
   end
   violations += check_counts(all_units, expected[:units])
-  violations += check_netlist($netlist, layout, cell, found) unless $netlist.nil? || $netlist.empty?
+  violations += check_netlist($netlist, layout, cell, found) unless $netlist.nil?
 
   write_report(report, top, violations, layout.dbu)
   violations.each { |v| puts "violation #{v.rule} #{v.group}: #{v.text}" }

@@ -22,7 +22,8 @@ TIMEOUT    = 600    # s, one klayout run
 
 FIGURES    = ("units_nbias1", "schematic_units_nbias1",
               "units_pbias1", "schematic_units_pbias1", "mirror_violations")
-RULES      = {"identical", "direction", "source_side", "source_rail", "kind", "count"}
+RULES      = {"identical", "direction", "source_side", "source_rail", "source_join", "rail_joined",
+              "kind", "count"}
 GROUPS     = {"NBIAS1", "PBIAS1"}
 
 FIGURE     = re.compile(r"(\w+) = (\d+)")
@@ -80,6 +81,13 @@ CASES = {
     "both_fail":         Expected(2, {("identical", "NBIAS1"): 1, ("source_rail", "PBIAS1"): 1},
                                   (4, 4, 3, 3)),
     "kind_mixed":        fails("kind"),
+    "bar_via":           fails("source_join"),
+    "pmos_bar_via":      fails("source_join", "PBIAS1", PMOS_FOUR),
+    "switched_bar_via":  fails("source_join"),
+    "triple_first":      fails("identical"),
+    "triple_last":       fails("identical"),
+    "swapped_first":     Expected(2, {("identical", "NBIAS1"): 1, ("source_side", "NBIAS1"): 1}, NMOS_FOUR),
+    "swapped_last":      Expected(2, {("identical", "NBIAS1"): 1, ("source_side", "NBIAS1"): 1}, NMOS_FOUR),
 }
 
 REFUSED = ("no_group",)
@@ -378,6 +386,11 @@ def test_bad_netlist_is_refused(cells, tmp_path, edit):
     assert_refused(run_case(cells, tmp_path, "nmos_pass", netlist=netlist))
 
 
+# an empty sign-off netlist variable gives -rd netlist= with no path
+def test_empty_netlist_argument_is_refused(cells, tmp_path):
+    assert_refused(run_case(cells, tmp_path, "nmos_pass", netlist=""))
+
+
 #------------------------------------------------------------------------------
 # Blocks from Verilog
 #------------------------------------------------------------------------------
@@ -390,23 +403,59 @@ def verilog(instances, extra=""):
     return f"// blk\nmodule blk (VSS);\n  inout VSS;\n  wire NBIAS1;\n{extra}{body}endmodule\n"
 
 
-# two placements of nmos_pass, the second mirrored about x as a row flip
-def block_gds(cells, path):
+# placements of nmos_pass from the bottom up, the second mirrored about x
+# as a row flip
+PLACEMENTS = (db.DTrans(0.0, 0.0), db.DTrans(db.DTrans.M0, 0.0, 20.0), db.DTrans(0.0, 25.0))
+
+METAL1     = (8, 0)
+VIA1       = (19, 0)
+METAL2     = (10, 0)
+LABEL      = (8, 25)
+STRAP      = 0.26    # um, Metal2 strap width
+STRAP_IN   = 0.30    # um, strap centre from the rail's left end
+VIA        = 0.19    # um, Via1 side
+
+
+def rail_of(layout, cell):
+    labels = [shape.dtext for shape in cell.shapes(layout.layer(*LABEL)).each()
+              if shape.is_text() and shape.text_string == "VSS"]
+    assert len(labels) == 1
+    point = db.DPoint(labels[0].x, labels[0].y)
+    rails = [shape.dbox for shape in cell.shapes(layout.layer(*METAL1)).each()
+             if shape.is_box() and shape.dbox.contains(point)]
+    assert len(rails) == 1
+    return rails[0]
+
+
+# The block's grid is a Metal2 strap with one Via1 on the rail of each
+# placement that it joins; the rail of the placement apart keeps its VSS
+# label and nothing else.
+def block_gds(cells, path, placements=2, apart=None):
     layout = db.Layout()
     layout.read(str(cells / "nmos_pass.gds"))
     unit = layout.cell("nmos_pass")
     top  = layout.create_cell("blk")
-    top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(0.0, 0.0)))
-    top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(db.DTrans.M0, 0.0, 20.0)))
+    rail = rail_of(layout, unit)
+    for trans in PLACEMENTS[:placements]:
+        top.insert(db.DCellInstArray(unit.cell_index(), trans))
+
+    joined = [rail.transformed(trans) for k, trans in enumerate(PLACEMENTS[:placements]) if k != apart]
+    x      = rail.left + STRAP_IN
+    ys     = [box.center().y for box in joined]
+    if len(ys) > 1:
+        top.shapes(layout.layer(*METAL2)).insert(db.DBox(x - STRAP / 2, min(ys), x + STRAP / 2, max(ys)))
+        for y in ys:
+            cut = db.DBox(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+            top.shapes(layout.layer(*VIA1)).insert(cut)
     layout.write(str(path))
     return path
 
 
-def run_block(cells, tmp_path, text, **options):
+def run_block(cells, tmp_path, text, placements=2, apart=None, **options):
     schematic = tmp_path / "blk.v"
     schematic.write_text(text)
-    return run_deck(tmp_path, block_gds(cells, tmp_path / "blk.gds"), schematic, cells=cells,
-                    **options)
+    gds = block_gds(cells, tmp_path / "blk.gds", placements, apart)
+    return run_deck(tmp_path, gds, schematic, cells=cells, **options)
 
 
 def test_block_from_verilog_passes(cells, tmp_path):
@@ -424,6 +473,37 @@ def test_block_placement_short_of_fingers_fails(cells, tmp_path):
     assert result.returncode == 0, result.stderr
     _, rules = parse(result.stdout)
     assert rules == Counter({("count", "NBIAS1"): 2})
+
+
+# The placement apart holds fewer units than the joined ones, drawn below
+# them or above them, so the count shows which pieces were the reference.
+@pytest.mark.parametrize("apart", [0, 2], ids=["first", "last"])
+def test_block_unit_on_unjoined_rail_piece_fails(cells, tmp_path, apart):
+    result = run_block(cells, tmp_path, verilog(3), placements=3, apart=apart)
+    assert result.returncode == 0, result.stderr
+    figures, rules = parse(result.stdout)
+    assert rules == Counter({("rail_joined", "NBIAS1"): 4}), result.stdout
+    assert (figures["units_nbias1"], figures["schematic_units_nbias1"]) == (12, 12)
+
+
+# Two placements apart hold four units each; the tie goes to the pieces of
+# the unit furthest left, then lowest, so the upper placement is flagged.
+def test_block_tie_flags_the_upper_placement(cells, tmp_path):
+    result = run_block(cells, tmp_path, verilog(2), placements=2, apart=1)
+    assert result.returncode == 0, result.stderr
+    _, rules = parse(result.stdout)
+    assert rules == Counter({("rail_joined", "NBIAS1"): 4}), result.stdout
+    bottoms = [float(line.split("(")[1].split(",")[1].split(";")[0])
+               for line in result.stdout.splitlines() if line.startswith("violation rail_joined")]
+    assert len(bottoms) == 4 and min(bottoms) > PLACEMENTS[1].disp.y / 2, result.stdout
+
+
+def test_block_of_three_joined_passes(cells, tmp_path):
+    result = run_block(cells, tmp_path, verilog(3), placements=3)
+    assert result.returncode == 0, result.stderr
+    figures, rules = parse(result.stdout)
+    assert rules == Counter(), result.stdout
+    assert (figures["units_nbias1"], figures["schematic_units_nbias1"]) == (12, 12)
 
 
 def test_block_with_one_instance_fewer_fails(cells, tmp_path):

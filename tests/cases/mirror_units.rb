@@ -21,6 +21,7 @@ ROW_PITCH       = 12.0     # second row above the first
 CANVAS_SITES    = 100      # the canvas width is only checked, never drawn
 
 HALF_CUT        = CUT_SIZE / 2
+HALF_VIA        = VIA_SIZE / 2
 HALF_BAR        = BAR_WIDTH / 2
 HALF_BUS        = BUS_WIDTH / 2
 
@@ -48,8 +49,9 @@ end
 # one unit of ng fingers from one PCell, or from `pieces` single-finger
 # PCells abutted on their shared diffusion, or `spread` apart on a wider one
 # bridged with Activ; turned_over rotates the PCells by 180 degrees and
-# takes the odd diffusions as sources
-def unit(canvas, type, w:, l:, ng:, pieces: 1, spread: 0.0, turned_over: false, drain: nil)
+# takes the odd diffusions as sources; bar puts the source bar on Metal2,
+# with a Via1 at the foot of each source strap
+def unit(canvas, type, w:, l:, ng:, pieces: 1, spread: 0.0, turned_over: false, drain: nil, bar: false)
   per_piece = ng / pieces
   cell      = canvas.pcell(GROUPS[type][:pcell], { "w" => Rows.um(w / pieces), "l" => Rows.um(l),
                                                    "ng" => format("%d", per_piece) })
@@ -106,6 +108,13 @@ def unit(canvas, type, w:, l:, ng:, pieces: 1, spread: 0.0, turned_over: false, 
   end
   drawing.terminals[:source] = RBA::DBox.new(sources.min - BAR_REACH, y - HALF_BAR,
                                              sources.max + BAR_REACH, y + HALF_BAR)
+  if bar
+    pad = HALF_VIA + VIA1_RIM
+    sources.each do |x|
+      drawing.boxes << [:via1, RBA::DBox.new(x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA)]
+      drawing.boxes << [:metal1, RBA::DBox.new(x - pad, y - HALF_BAR, x + pad, y + HALF_BAR)]
+    end
+  end
 
   # drain labels, or a drain bar beside the source bar for a switch
   drains.each do |x|
@@ -116,7 +125,7 @@ def unit(canvas, type, w:, l:, ng:, pieces: 1, spread: 0.0, turned_over: false, 
     drawing.boxes << [:metal1, RBA::DBox.new(x - STRAP_WIDTH / 2, y, x + STRAP_WIDTH / 2, middle)]
     drawing.terminals[:drain] = RBA::DBox.new(x - BAR_REACH, y - HALF_BAR, x + BAR_REACH, y + HALF_BAR)
   end
-  drawing.terminals.each_value { |b| drawing.boxes << [:metal1, b] }
+  drawing.terminals.each { |key, b| drawing.boxes << [key == :source && bar ? :metal2 : :metal1, b] }
   drawing
 end
 
@@ -149,8 +158,9 @@ end
 
 # A row is one group's units side by side, gates on a bus above them and
 # sources on a rail below; a unit may instead take its source to a label
-# of its own (source: "VX") or to a series switch drawn to its right
-# (source: :switch, switch_source: "VSS" or another label, switch_type:
+# of its own (source: "VX"), to the rail through a Metal2 bar and one Via1
+# (source: :bar) or to a series switch drawn to its right (source:
+# :switch, switch_source: "VSS", :bar or another label, switch_type:
 # :nmos or :pmos).
 def row(canvas, spec, y, names)
   type  = spec.fetch(:type)
@@ -158,14 +168,15 @@ def row(canvas, spec, y, names)
   gate  = spec.fetch(:gate, group[:gate])
   rail  = group[:rail]
   x     = 0.0
-  gate_taps, rail_taps, outlines, pcells, lines = [], [], [], [], []
+  gate_taps, rail_taps, via_taps, outlines, pcells, lines = [], [], [], [], [], []
 
   spec.fetch(:units).each do |u|
     kind    = u.fetch(:type, type)
     number  = names[:unit] += 1
     drain   = "D#{number}"
     drawing = unit(canvas, kind, w: u[:w], l: u[:l], ng: u[:ng], pieces: u.fetch(:pieces, 1),
-                   spread: u.fetch(:spread, 0.0), turned_over: u.fetch(:turned_over, false), drain: drain)
+                   spread: u.fetch(:spread, 0.0), turned_over: u.fetch(:turned_over, false),
+                   drain: drain, bar: u[:source] == :bar)
     turn    = u.fetch(:turn, 0) == 90 ? RBA::DTrans::R90 : RBA::DTrans::R0
     shape   = outline(drawing).transformed(turn)
     trans   = RBA::DTrans.new(RBA::DVector.new(Route.nearest(x - shape.left), y + u.fetch(:shift, 0.0))) * turn
@@ -179,10 +190,14 @@ def row(canvas, spec, y, names)
     case source
     when rail
       rail_taps << terminals[:source]
+    when :bar
+      source = rail
+      via_taps << terminals[:source]
     when :switch
       source = "S#{number}"
       other  = u.fetch(:switch_type, kind)
-      switch = unit(canvas, other, w: u[:w] / u[:ng], l: u[:l], ng: 1, turned_over: true)
+      far    = u.fetch(:switch_source, rail)
+      switch = unit(canvas, other, w: u[:w] / u[:ng], l: u[:l], ng: 1, turned_over: true, bar: far == :bar)
       shape  = outline(switch)
       trans  = RBA::DTrans.new(RBA::DVector.new(Route.nearest(x - shape.left), y))
       inner, box, boxes = place(canvas, switch, trans)
@@ -194,9 +209,11 @@ def row(canvas, spec, y, names)
       s, d = terminals[:source], inner[:drain]
       canvas.box(:metal1, s.right - BAR_REACH, s.bottom, d.left + BAR_REACH, s.top)
       canvas.text(:metal1, "EN", inner[:gate].center.x, inner[:gate].center.y)
-      far = u.fetch(:switch_source, rail)
       if far == rail
         rail_taps << inner[:source]
+      elsif far == :bar
+        far = rail
+        via_taps << inner[:source]
       else
         canvas.text(:metal1, far, inner[:source].center.x, inner[:source].center.y)
       end
@@ -218,13 +235,20 @@ def row(canvas, spec, y, names)
     xc = Route.nearest(t.center.x)
     canvas.box(:metal1, xc - HALF_BAR, Route.nearest(t.center.y), xc + HALF_BAR, top)
   end
-  unless rail_taps.empty?
+  unless rail_taps.empty? && via_taps.empty?
     canvas.box(:metal1, span.left, low - HALF_BUS, span.right, low + HALF_BUS)
     canvas.text(:metal1, rail, Route.nearest(span.center.x), low)
     rail_taps.each do |t|
       xc = Route.nearest(t.center.x)
       canvas.box(:metal1, xc - HALF_BAR, low, xc + HALF_BAR, Route.nearest(t.center.y))
     end
+  end
+
+  # a Metal2 bar down to one Via1 on the rail
+  via_taps.each do |t|
+    xc = Route.nearest(t.center.x)
+    canvas.box(:metal2, xc - HALF_BAR, low - HALF_BAR, xc + HALF_BAR, Route.nearest(t.center.y))
+    canvas.box(:via1, xc - HALF_VIA, low - HALF_VIA, xc + HALF_VIA, low + HALF_VIA)
   end
 
   # one NWell over the row, so that the PMOS bulk is one net
@@ -290,6 +314,10 @@ PAIR     = { w: W, l: L, ng: 2 }
 SINGLE   = { w: W_SINGLE, l: L, ng: 1 }
 LONG     = SINGLE.merge(l: L + GRID)
 FLIPPED  = SINGLE.merge(turned_over: true)
+TRIPLE   = { w: W * 3 / 2, l: L, ng: 3 }
+
+# A pair turned over has its source in the middle and a drain at each end.
+SWAPPED  = PAIR.merge(turned_over: true)
 
 # The wider unit grows downwards, so that every Activ top lines up and the
 # extractor meets the units in the order in which they are drawn.
@@ -319,6 +347,10 @@ CASES = {
   "tie_last"           => [nmos([SINGLE, WIDE])],
   "tie_sides_first"    => [nmos([SINGLE] * 2 + [FLIPPED] * 2 + [WIDE])],
   "tie_sides_last"     => [nmos([FLIPPED] * 2 + [SINGLE] * 2 + [WIDE])],
+  "triple_first"       => [nmos([TRIPLE] + [PAIR] * 3)],
+  "triple_last"        => [nmos([PAIR] * 3 + [TRIPLE])],
+  "swapped_first"      => [nmos([SWAPPED] + [PAIR] * 3)],
+  "swapped_last"       => [nmos([PAIR] * 3 + [SWAPPED])],
 
   # sources
   "off_rail"           => [nmos([PAIR, PAIR, PAIR.merge(source: "VX"), PAIR])],
@@ -326,6 +358,9 @@ CASES = {
   "switched_off_rail"  => [nmos([PAIR] * 3 + [PAIR.merge(source: :switch, switch_source: "VX")])],
   "switch_wrong_kind"  => [nmos([PAIR] * 3 + [PAIR.merge(source: :switch, switch_type: :pmos)])],
   "pmos_switched"      => [pmos([PAIR] * 3 + [PAIR.merge(source: :switch)])],
+  "bar_via"            => [nmos([PAIR] * 3 + [PAIR.merge(source: :bar)])],
+  "pmos_bar_via"       => [pmos([PAIR.merge(source: :bar)] + [PAIR] * 3)],
+  "switched_bar_via"   => [nmos([PAIR] * 3 + [PAIR.merge(source: :switch, switch_source: :bar)])],
 
   # counts, kinds and both groups
   "count_double"       => [nmos([PAIR] * 4, schematic_units: 8)],
