@@ -21,7 +21,8 @@ EXTRACTED    := $(CELLS:%=build/extracted/%.spice)
 MERGED       := $(CELLS:%=build/merged/%.spice)
 LIBERTY      := $(CORNERS:%=build/lib/omslope_%.lib)
 TIMED        := oms_predrv oms_lsbuf_integrator
-VERILOG      := $(TIMED:%=build/verilog/%.v)
+UNTIMED      := $(filter-out $(TIMED),$(CELLS))
+VERILOG      := $(CELLS:%=build/verilog/%.v)
 BLOCK        := build/block/omslope_block.gds
 
 .PHONY: all packages gds lef extract merge liberty verilog block views test signoff check study clean
@@ -100,12 +101,18 @@ build/lib/omslope_%.lib: $(MERGED) $(LEF) omslope/liberty.py omslope/characteris
 
 verilog: $(VERILOG)
 
-# the specify block of each timed cell is rewritten from the tables of all
-# corners; make views copies the result over the model in cells/
-build/verilog/%.v: cells/%.v $(LIBERTY) omslope/specify.py | packages
+# the specify block and the driver delays of each timed cell are rewritten
+# from the tables of all corners; make views copies the result over the
+# model in cells/
+$(TIMED:%=build/verilog/%.v): build/verilog/%.v: cells/%.v $(LIBERTY) omslope/specify.py | packages
 	@mkdir -p build/verilog
 	$(PYTHON) -m omslope.specify $* --verilog $< --out $@ \
 	  --lib $(foreach corner,$(CORNERS),$(corner)=build/lib/omslope_$(corner).lib)
+
+# a cell without arcs has no delay to write, and its model is taken as it is
+$(UNTIMED:%=build/verilog/%.v): build/verilog/%.v: cells/%.v
+	@mkdir -p build/verilog
+	cp $< $@
 
 #------------------------------------------------------------------------------
 # Routed block

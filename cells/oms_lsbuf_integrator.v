@@ -5,20 +5,36 @@
 `timescale 1ns/10ps
 `celldefine
 module oms_lsbuf_integrator (P_EN, N_EN_N, PAD, NBIAS1, NBIAS2, PBIAS1, PBIAS2,
-                             CNTR, CBIAS_N, CBIAS_P);
+                             CNTR, CBIAS_N, CBIAS_P
+`ifdef USE_POWER_PINS
+                             , VDD, VSS
+`endif
+                             );
 
   input  P_EN, N_EN_N;
   input  NBIAS1, NBIAS2, PBIAS1, PBIAS2, CNTR, CBIAS_N, CBIAS_P;
   inout  PAD;
+`ifdef USE_POWER_PINS
+  inout  VDD, VSS;
+`endif
 
-  // P_EN high with N_EN_N low is not a legal input
-  assign PAD = (P_EN & N_EN_N)   ? 1'b1 :
-               (!P_EN & !N_EN_N) ? 1'b0 :
-               (!P_EN & N_EN_N)  ? 1'bz : 1'bx;
+  // delays of each side
+  localparam real ENABLE_N_EN_N  = 126.187;
+  localparam real DISABLE_N_EN_N = 1.315;
+  localparam real ENABLE_P_EN    = 125.177;
+  localparam real DISABLE_P_EN   = 1.214;
 
+  // one driver a side
+  // A side only leaves z for its own level, so its rise and fall are both
+  // its enable delay. P_EN high with N_EN_N low turns both sides on (x).
+  bufif1 #(ENABLE_P_EN, ENABLE_P_EN, DISABLE_P_EN)       pull_up   (PAD, 1'b1, P_EN);
+  bufif0 #(ENABLE_N_EN_N, ENABLE_N_EN_N, DISABLE_N_EN_N) pull_down (PAD, 1'b0, N_EN_N);
+
+  // With -gspecify, iverilog holds each change until the later of its
+  // driver and its path.
   specify
-    (N_EN_N => PAD) = (1.315, 126.187);
-    (P_EN => PAD)   = (125.177, 1.214);
+    (N_EN_N => PAD) = (1.315, 126.187, 1.315);
+    (P_EN => PAD)   = (125.177, 1.214, 1.214);
   endspecify
 
 endmodule

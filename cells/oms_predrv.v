@@ -4,10 +4,17 @@
 
 `timescale 1ns/10ps
 `celldefine
-module oms_predrv (DAT_P, DAT_M, OE_N, P_EN_P, N_EN_N_P, P_EN_M, N_EN_N_M);
+module oms_predrv (DAT_P, DAT_M, OE_N, P_EN_P, N_EN_N_P, P_EN_M, N_EN_N_M
+`ifdef USE_POWER_PINS
+                   , VDD, VSS
+`endif
+                   );
 
   input  DAT_P, DAT_M, OE_N;
   output P_EN_P, N_EN_N_P, P_EN_M, N_EN_N_M;
+`ifdef USE_POWER_PINS
+  inout  VDD, VSS;
+`endif
 
   // D+ line
   assign P_EN_P   = DAT_P & !OE_N;

@@ -2,6 +2,7 @@
 # test_characterise.py   arc characteriser, its limits and its failures
 #==============================================================================
 
+import re
 from itertools import product
 
 import pytest
@@ -185,11 +186,13 @@ library (x) {
     pin (PAD) {
       timing () {
         related_pin : "P_EN" ;
+        timing_sense : positive_unate ;
         timing_type : three_state_enable ;
         cell_rise (t) { index_1 ("1.2, 3") ; index_2 ("100, 350") ; values ("120, 140", "121, 141") ; }
       }
       timing () {
         related_pin : "P_EN" ;
+        timing_sense : negative_unate ;
         timing_type : three_state_disable ;
         cell_fall (t) { index_1 ("1.2, 3") ; index_2 ("100, 350") ; values ("1.2, 1.3", "1.4, 1.5") ; }
       }
@@ -201,7 +204,7 @@ library (x) {
 
 def test_specify_takes_the_reference_point():
     delays = specify.path_delays("oms_lsbuf_integrator", {"tt": specify.parse(LIBRARY)})
-    assert delays == [("P_EN", "PAD", 120.0, 1.2)]
+    assert delays == [("P_EN", "PAD", (120.0, 1.2, 1.2))]
 
 
 def test_specify_reference_just_off_the_grid_fails():
@@ -224,10 +227,129 @@ def test_specify_without_typical_fails():
 
 def test_specify_block_is_replaced_not_added():
     verilog = "module m;\nendmodule\n"
-    once = specify.with_block(verilog, [("A", "Y", 1.0, 2.0)])
-    twice = specify.with_block(once, [("A", "Y", 3.0, 4.0)])
-    assert twice.count("specify\n") == 2 and "(A => Y) = (3.000, 4.000);" in twice
+    once = specify.with_block(verilog, [("A", "Y", (1.0, 2.0))])
+    twice = specify.with_block(once, [("A", "Y", (3.0, 4.0, 5.0))])
+    assert twice.count("specify\n") == 2 and "(A => Y) = (3.000, 4.000, 5.000);" in twice
     assert "1.000" not in twice
+
+
+COMBINATIONAL = """\
+library (x) {
+  cell (oms_predrv) {
+    pin (P_EN_P) {
+      timing () {
+        related_pin : "DAT_P" ;
+        cell_rise (t) { index_1 ("0.2, 1") ; index_2 ("0.2, 0.4") ; values ("1.1, 1.3", "1.2, 1.4") ; }
+        cell_fall (t) { index_1 ("0.2, 1") ; index_2 ("0.2, 0.4") ; values ("0.9, 1.0", "1.5, 1.6") ; }
+      }
+    }
+  }
+}
+"""
+
+
+def test_specify_combinational_path_has_rise_and_fall():
+    libraries = {"tt": specify.parse(COMBINATIONAL)}
+    assert specify.path_delays("oms_predrv", libraries) == [("DAT_P", "P_EN_P", (1.1, 0.9))]
+    assert specify.drivers("oms_predrv", libraries) == []
+
+
+def test_specify_combinational_path_without_fall_fails():
+    text = COMBINATIONAL.replace("cell_fall (t)", "fall_transition (t)")
+    with pytest.raises(specify.SpecifyError, match="no rise and fall delay"):
+        specify.path_delays("oms_predrv", {"tt": specify.parse(text)})
+
+
+def test_specify_two_arcs_of_one_kind_fail():
+    timing = COMBINATIONAL[COMBINATIONAL.index("      timing"):COMBINATIONAL.index("    }\n  }")]
+    text = COMBINATIONAL.replace(timing, timing + timing)
+    with pytest.raises(specify.SpecifyError, match="two combinational arcs"):
+        specify.path_delays("oms_predrv", {"tt": specify.parse(text)})
+
+
+@pytest.mark.parametrize("kind", ["three_state_enable", "three_state_disable"])
+def test_specify_missing_enable_or_disable_fails(kind):
+    other = "three_state_disable" if kind == "three_state_enable" else "three_state_enable"
+    start = LIBRARY.index(f"timing_type : {kind}")
+    start = LIBRARY.rindex("      timing () {", 0, start)
+    end = LIBRARY.index("      }\n", LIBRARY.index("cell_", start)) + len("      }\n")
+    text = LIBRARY[:start] + LIBRARY[end:]
+    assert other in text and kind not in text
+    for call in (specify.path_delays, specify.drivers):
+        with pytest.raises(specify.SpecifyError, match=f"no {kind} arc"):
+            call("oms_lsbuf_integrator", {"tt": specify.parse(text)})
+
+
+def test_specify_disable_leaving_another_level_fails():
+    text = LIBRARY.replace("cell_fall (t)", "cell_rise (t)")
+    with pytest.raises(specify.SpecifyError, match="does not leave the level"):
+        specify.path_delays("oms_lsbuf_integrator", {"tt": specify.parse(text)})
+
+
+@pytest.mark.parametrize("sense, primitive", [("positive_unate", "bufif1"), ("negative_unate", "bufif0")])
+def test_specify_driver_follows_the_enable_sense(sense, primitive):
+    text = LIBRARY.replace("timing_sense : positive_unate", f"timing_sense : {sense}")
+    driver, = specify.drivers("oms_lsbuf_integrator", {"tt": specify.parse(text)})
+    assert driver == specify.Driver("P_EN", "PAD", primitive, "1", 120.0, 1.2)
+
+
+def test_specify_driver_without_enable_sense_fails():
+    text = LIBRARY.replace("timing_sense : positive_unate ;", "")
+    with pytest.raises(specify.SpecifyError, match="enable sense missing"):
+        specify.drivers("oms_lsbuf_integrator", {"tt": specify.parse(text)})
+
+
+#------------------------------------------------------------------------------
+# Driver delays
+#------------------------------------------------------------------------------
+
+DRIVER = specify.Driver("P_EN", "PAD", "bufif1", "1", 120.0, 1.2)
+
+MODEL = """\
+module m (P_EN, PAD);
+  localparam real ENABLE_P_EN  = 0.0;
+  localparam real DISABLE_P_EN = 0.0;
+  bufif1 #(ENABLE_P_EN, ENABLE_P_EN, DISABLE_P_EN) up (PAD, 1'b1, P_EN);
+endmodule
+"""
+
+
+def test_driver_delays_are_written():
+    once = specify.with_drivers(MODEL, [DRIVER])
+    assert "localparam real ENABLE_P_EN  = 120.000;" in once
+    assert "localparam real DISABLE_P_EN = 1.200;" in once
+    assert specify.with_drivers(once, [DRIVER]) == once
+
+
+def test_model_without_drivers_is_kept_where_the_liberty_has_none():
+    verilog = "module m (A, Y);\n  assign Y = A;\nendmodule\n"
+    assert specify.with_drivers(verilog, []) == verilog
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("  bufif1 #(ENABLE_P_EN, ENABLE_P_EN, DISABLE_P_EN) up (PAD, 1'b1, P_EN);\n", ""),
+     "no driver in the model for P_EN to PAD"),
+    (lambda text: text.replace("bufif1 #", "bufif0 #"), "needs bufif1 to 1'b1"),
+    (lambda text: text.replace("1'b1", "1'b0"), "needs bufif1 to 1'b1"),
+    (lambda text: text.replace("#(ENABLE_P_EN, ENABLE_P_EN, DISABLE_P_EN)",
+                               "#(DISABLE_P_EN, DISABLE_P_EN, DISABLE_P_EN)"), "its delays must be"),
+    (lambda text: text.replace("#(ENABLE_P_EN, ENABLE_P_EN, DISABLE_P_EN)", "#(120, 120, 1.2)"),
+     "unparsed driver"),
+    (lambda text: text.replace("endmodule", "  bufif1 #(ENABLE_P_EN, ENABLE_P_EN, DISABLE_P_EN) "
+                                             "up2 (PAD, 1'b1, P_EN);\nendmodule"), "a second driver"),
+    (lambda text: text.replace("(PAD, 1'b1, P_EN)", "(PAD, 1'b1, N_EN_N)"), "no three-state arc"),
+    (lambda text: text.replace("  localparam real DISABLE_P_EN = 0.0;\n", ""), "are not those"),
+    (lambda text: text.replace("endmodule", "  localparam real ENABLE_OTHER = 0.0;\nendmodule"),
+     "are not those"),
+], ids=["missing", "primitive", "level", "names", "numbers", "second", "pin", "no_delay", "extra_delay"])
+def test_driver_model_that_disagrees_fails(edit, message):
+    with pytest.raises(specify.SpecifyError, match=re.escape(message)):
+        specify.with_drivers(edit(MODEL), [DRIVER])
+
+
+def test_driver_model_for_a_cell_without_three_state_fails():
+    with pytest.raises(specify.SpecifyError, match="no three-state arc"):
+        specify.with_drivers(MODEL, [])
 
 
 #------------------------------------------------------------------------------
