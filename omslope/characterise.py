@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 #==============================================================================
-# characterise.py        ngspice arcs, energy and leakage of PREDRV and LSBUF
+# characterise.py        ngspice arcs, energy, leakage and input thresholds
 #==============================================================================
 
 import math
@@ -524,3 +524,193 @@ def leakage_deck(cell, corner, netlist, levels, extra=(), fixture_text=""):
 
 def when_text(levels):
     return " & ".join(name if level else f"!{name}" for name, level in levels)
+
+
+#------------------------------------------------------------------------------
+# Input thresholds
+#------------------------------------------------------------------------------
+
+# Each input is swept in DC from VSS to VDD with the other inputs held, and
+# its threshold is the level at which a watched node crosses its middle. A
+# watched node that crosses twice has no clean threshold and fails.
+SWEEP_STEP_V = 0.001
+
+# PAD has no DC level when released, so it is held through a resistor of the
+# USB host's pull-down value to the rail that the swept enable releases it to.
+PAD_HOLD_OHMS = 15e3
+
+# swept LSBUF enable: other enable, rail PAD is held to
+LSBUF_SWEEPS = {
+    "P_EN":   (("N_EN_N", 1), 0),
+    "N_EN_N": (("P_EN", 0),   1),
+}
+
+THRESHOLD_DECK = """\
+* {cell} input thresholds, {what}
+{header}
+.include "{netlist}"
+{includes}
+.options noopiter
+
+*------------------------------------------------------------------------------
+* Supplies and cells
+*------------------------------------------------------------------------------
+vdd     VDD    0  {vdd}
+vss     VSS    0  0
+vsweep  sweep  0  0
+{instances}
+
+*------------------------------------------------------------------------------
+* Sweep
+*------------------------------------------------------------------------------
+.control
+dc vsweep 0 {vdd} {step}
+{measures}
+.endc
+.end
+"""
+
+
+@dataclass(frozen=True)
+class Threshold:
+    """An input's DC switching level, the node watched and the other inputs."""
+    cell:  str
+    pin:   str
+    watch: str
+    sides: tuple      # ((pin, level), ...)
+    volts: float
+
+    @property
+    def label(self):
+        sides = ", ".join(f"{name}={level}" for name, level in self.sides)
+        return f"{self.cell}/{self.pin} at {self.watch}" + (f" ({sides})" if sides else "")
+
+
+@dataclass(frozen=True)
+class Watch:
+    """A node whose crossing of a level marks the threshold of a swept pin."""
+    tag:   str
+    node:  str
+    level: str        # ngspice expression of the crossing level
+    name:  str
+
+
+def crossing_measures(watch):
+    """Measures of the first and last crossing of a watched node."""
+    lines = [f"let h_{watch.tag} = {watch.level}"]
+    for prefix, cross in (("f", "1"), ("l", "last")):
+        lines.append(f"meas dc {prefix}_{watch.tag} when v({watch.node})=$&h_{watch.tag} "
+                     f"cross={cross}")
+    return lines
+
+
+def crossing(figures, tag, what):
+    """The one crossing of a watched node, in V of the swept input."""
+    first = figure(figures, f"f_{tag}", what)
+    last  = figure(figures, f"l_{tag}", what)
+    if abs(last - first) > SWEEP_STEP_V:
+        raise CharacteriseError(f"{what}: crosses its middle at {first:.4g} V and again at "
+                                f"{last:.4g} V, so it has no clean threshold")
+    return first
+
+
+def threshold_deck(cell, what, corner, netlist, instances, measures, extra=()):
+    vdd = spice.CORNERS[corner].vdd
+    includes = "\n".join(f'.include "{path}"' for path in extra)
+    return THRESHOLD_DECK.format(cell=cell, what=what, header=spice.header(corner),
+                                 netlist=Path(netlist).resolve(), includes=includes, vdd=vdd,
+                                 instances="\n".join(instances), step=SWEEP_STEP_V,
+                                 measures="\n".join(measures))
+
+
+def predrv_threshold_job(corner, netlist, run_folder):
+    """One deck with a PREDRV for every case, each case's pin on the swept node."""
+    vdd   = spice.CORNERS[corner].vdd
+    ports = subckt_ports(netlist, PREDRV)
+    instances, measures, watches = [], [], []
+    for k, case in enumerate(predrv_cases()):
+        nodes = {name: f"{name.lower()}_{k}" for name in ports}
+        nodes.update(VDD="VDD", VSS="VSS")
+        for name, level in case.sides:
+            nodes[name] = "VDD" if level else "VSS"
+        nodes[case.pin] = "sweep"
+        instances.append(f"x_{k}  " + " ".join(nodes[name] for name in ports) + f"  {PREDRV}")
+        for name in sensitised(case):
+            watch = Watch(f"{case.label}_{name.lower()}", nodes[name], f"{vdd / 2}", name)
+            measures += crossing_measures(watch)
+            watches.append((case, watch))
+    deck = threshold_deck(PREDRV, "every case", corner, netlist, instances, measures)
+
+    def read(figures):
+        return [Threshold(PREDRV, case.pin, watch.name, case.sides,
+                          crossing(figures, watch.tag, f"{PREDRV} {case.label} at {watch.name}, "
+                                                       f"{corner}"))
+                for case, watch in watches]
+
+    return (deck, str(Path(run_folder) / f"{PREDRV}_thresholds_{corner}")), read
+
+
+# BIAS_EN_N turns BIAS off through an inverter and two switches, so its
+# threshold is read where NBIAS1 has fallen, and PBIAS1 risen, halfway from
+# its enabled level to its off rail. The supply current is no clean reading
+# because the inverter's crowbar current peaks above the enabled current.
+def bias_threshold_job(corner, netlist, run_folder):
+    vdd   = spice.CORNERS[corner].vdd
+    ports = subckt_ports(netlist, BIAS)
+    nodes = {name: name for name in ports}
+    nodes["BIAS_EN_N"] = "sweep"
+    watches = [Watch("nbias1", "NBIAS1", "on_nbias1 / 2", "NBIAS1"),
+               Watch("pbias1", "PBIAS1", f"(on_pbias1 + {vdd}) / 2", "PBIAS1")]
+    measures = []
+    for watch in watches:
+        measures.append(f"meas dc on_{watch.tag} find v({watch.node}) at=0")
+        measures += crossing_measures(watch)
+    instances = ["xdut  " + " ".join(nodes[name] for name in ports) + f"  {BIAS}"]
+    deck = threshold_deck(BIAS, "BIAS_EN_N", corner, netlist, instances, measures)
+
+    def read(figures):
+        return [Threshold(BIAS, "BIAS_EN_N", watch.name, (),
+                          crossing(figures, watch.tag, f"{BIAS} BIAS_EN_N at {watch.name}, {corner}"))
+                for watch in watches]
+
+    return (deck, str(Path(run_folder) / f"{BIAS}_thresholds_{corner}")), read
+
+
+def lsbuf_threshold_job(pin, corner, netlist, bias, run_folder):
+    """One enable swept with the other held off and PAD held by a resistor."""
+    vdd   = spice.CORNERS[corner].vdd
+    ports = subckt_ports(netlist, LSBUF)
+    (other, level), rail = LSBUF_SWEEPS[pin]
+    nodes = {name: name for name in ports}
+    nodes[pin] = "sweep"
+    instances = [f"v{other.lower()}  {other}  0  {level * vdd}",
+                 f"rhold  PAD  {'VDD' if rail else 'VSS'}  {PAD_HOLD_OHMS:g}",
+                 "xdut  " + " ".join(nodes[name] for name in ports) + f"  {LSBUF}",
+                 fixture(LSBUF)]
+    watch = Watch(pin.lower(), "PAD", f"{vdd / 2}", "PAD")
+    deck = threshold_deck(LSBUF, pin, corner, netlist, instances, crossing_measures(watch),
+                          (bias,))
+
+    def read(figures):
+        return [Threshold(LSBUF, pin, watch.name, ((other, level),),
+                          crossing(figures, watch.tag, f"{LSBUF} {pin} at PAD, {corner}"))]
+
+    return (deck, str(Path(run_folder) / f"{LSBUF}_{pin}_threshold_{corner}")), read
+
+
+def threshold_jobs(corner, merged, run_folder):
+    """The sweeps of every signal input of PREDRV, BIAS and the LSBUF: (jobs, readers)."""
+    check_corner(corner)
+    bias  = netlist_path(merged, BIAS)
+    lsbuf = netlist_path(merged, LSBUF)
+    made = [predrv_threshold_job(corner, netlist_path(merged, PREDRV), run_folder),
+            bias_threshold_job(corner, bias, run_folder)]
+    made += [lsbuf_threshold_job(pin, corner, lsbuf, bias, run_folder) for pin in LSBUF_SWEEPS]
+    return [job for job, _ in made], [read for _, read in made]
+
+
+def input_thresholds(corner, merged, run_folder):
+    """[Threshold] of every signal input, and the job count."""
+    jobs, readers = threshold_jobs(corner, merged, run_folder)
+    results = spice.run_many(jobs)
+    return [found for read, figures in zip(readers, results) for found in read(figures)], len(jobs)

@@ -69,6 +69,7 @@ def positive_capacitance(figures, what):
 
 PREDRV = characterise.PREDRV
 LSBUF  = characterise.LSBUF
+BIAS   = characterise.BIAS
 
 # other inputs while a pin's charge is taken; PAD is measured with both
 # halves of the LSBUF off
@@ -90,6 +91,7 @@ LEAKAGE_STATES = {
              for a in (0, 1) for b in (0, 1) for c in (0, 1)],
     LSBUF:  [(("P_EN", 0), ("N_EN_N", 0)), (("P_EN", 0), ("N_EN_N", 1)),
              (("P_EN", 1), ("N_EN_N", 1))],
+    BIAS:   [(("BIAS_EN_N", 0),), (("BIAS_EN_N", 1),)],
 }
 
 FUNCTIONS = {
@@ -112,6 +114,42 @@ LSBUF_ARCS = (
 )
 
 
+#------------------------------------------------------------------------------
+# Levels and limits
+#------------------------------------------------------------------------------
+
+# Input levels as shares of VDD, each checked against the measured thresholds
+# of its pins. PREDRV and BIAS read 3.3 V CMOS levels. The LSBUF's enables
+# switch about a device threshold from a rail (P_EN near VDD, N_EN_N near
+# VSS), and PREDRV drives them from rail to rail, so their levels lie closer
+# to the rails.
+INPUT_LEVELS = {
+    "cmos_3v3": (0.3, 0.7),
+    "rail_3v3": (0.1, 0.9),
+}
+LEVELS_OF = {
+    PREDRV: "cmos_3v3",
+    BIAS:   "cmos_3v3",
+    LSBUF:  "rail_3v3",
+}
+
+# PAD and the PREDRV outputs swing from rail to rail at no DC load. PAD's
+# levels against the USB loads are judged by the levels bench, not here.
+OUTPUT_LEVELS = "rails_3v3"
+
+# Limits at the edges of the characterised grids. BIAS_EN_N gets no
+# max_transition, because it has no arc: BIAS is judged by its bench and
+# its enable by the settling of the bias, not by an input slew.
+MAX_TRANSITION = {
+    PREDRV: characterise.PREDRV_SLEWS_NS[-1],
+    LSBUF:  characterise.LSBUF_SLEWS_NS[-1],
+}
+MAX_CAPACITANCE = {
+    PREDRV: characterise.PREDRV_LOADS_PF[-1],
+    LSBUF:  characterise.LSBUF_LOADS_PF[-1],
+}
+
+
 def signal_inputs(name):
     return [pin.name for pin in CELLS[name].pins
             if pin.direction == "INPUT" and pin.use == "SIGNAL"]
@@ -123,6 +161,48 @@ def measured_pins(name):
     if name == LSBUF:
         pins.append("PAD")
     return pins
+
+
+def checked_levels(thresholds, vdd):
+    """{group: (VIL, VIH, lowest, highest)}: each group's levels against the
+    measured thresholds of its pins, every signal input having at least one."""
+    for threshold in thresholds:
+        if not math.isfinite(threshold.volts):
+            raise LibertyError(f"{threshold.label}: threshold {threshold.volts!r} V")
+    levels = {}
+    for group, (low, high) in INPUT_LEVELS.items():
+        cells = [name for name in LIBRARY if LEVELS_OF.get(name) == group]
+        for name in cells:
+            for pin in signal_inputs(name):
+                if not any(found.cell == name and found.pin == pin for found in thresholds):
+                    raise LibertyError(f"{name}/{pin}: no input threshold was measured")
+        group_thresholds = [found for found in thresholds if found.cell in cells]
+        if not group_thresholds:
+            raise LibertyError(f"{group}: no input threshold was measured")
+        vil, vih = low * vdd, high * vdd
+        lowest  = min(group_thresholds, key=lambda found: found.volts)
+        highest = max(group_thresholds, key=lambda found: found.volts)
+        if not lowest.volts > vil:
+            raise LibertyError(f"{group}: {lowest.label} switches at {lowest.volts:.4g} V, "
+                               f"not above VIL {vil:.4g} V")
+        if not highest.volts < vih:
+            raise LibertyError(f"{group}: {highest.label} switches at {highest.volts:.4g} V, "
+                               f"not below VIH {vih:.4g} V")
+        levels[group] = (vil, vih, lowest, highest)
+    return levels
+
+
+def levels_text(levels, vdd):
+    lines = []
+    for group, (vil, vih, lowest, highest) in levels.items():
+        lines += [f"  /* thresholds measured from {lowest.volts:.4g} V ({lowest.label}) */",
+                  f"  /* to {highest.volts:.4g} V ({highest.label}) */",
+                  f"  input_voltage ({group}) {{",
+                  f"    vil : {number(vil)} ;", f"    vih : {number(vih)} ;",
+                  "    vimin : 0 ;", f"    vimax : {number(vdd)} ;", "  }"]
+    lines += [f"  output_voltage ({OUTPUT_LEVELS}) {{", "    vol : 0 ;", f"    voh : {number(vdd)} ;",
+              "    vomin : 0 ;", f"    vomax : {number(vdd)} ;", "  }"]
+    return "\n".join(lines) + "\n"
 
 
 def fixture_parts(name, merged):
@@ -220,6 +300,25 @@ def capacitance_text(cell, pin, capacitances):
     return f"      capacitance : {written} ;"
 
 
+def pin_attributes(cell, pin):
+    """Supply pins, levels and limits of a pin."""
+    power  = next(each.name for each in cell.pins if each.use == "POWER")
+    ground = next(each.name for each in cell.pins if each.use == "GROUND")
+    lines  = [f"      related_power_pin : {power} ;", f"      related_ground_pin : {ground} ;"]
+    if pin.use != "SIGNAL":
+        return lines
+
+    # PAD has no receiver in the cell, so it has output levels only
+    if pin.direction == "INPUT":
+        lines.append(f"      input_voltage : {LEVELS_OF[cell.name]} ;")
+        if cell.name in MAX_TRANSITION:
+            lines.append(f"      max_transition : {number(MAX_TRANSITION[cell.name])} ;")
+    else:
+        lines.append(f"      output_voltage : {OUTPUT_LEVELS} ;")
+        lines.append(f"      max_capacitance : {number(MAX_CAPACITANCE[cell.name])} ;")
+    return lines
+
+
 def leakage_text(leakages):
     if not leakages:
         return []
@@ -237,8 +336,10 @@ def leakage_text(leakages):
 
 def predrv_pin_text(name, arcs):
     slews, loads = characterise.PREDRV_SLEWS_NS, characterise.PREDRV_LOADS_PF
+    cell = CELLS[PREDRV]
     lines = [f"    pin ({name}) {{", "      direction : output ;",
              f'      function : "{FUNCTIONS[name]}" ;']
+    lines += pin_attributes(cell, cell.pin(name))
     related = sorted(key[0] for key in arcs if key[1] == name)
     if not related:
         raise LibertyError(f"{PREDRV}/{name}: no arc was characterised")
@@ -272,6 +373,7 @@ def pad_text(events, capacitances):
              f'      function : "{PAD_FUNCTION}" ;',
              f'      three_state : "{PAD_THREE_STATE}" ;',
              capacitance_text(LSBUF, "PAD", capacitances)]
+    lines += pin_attributes(CELLS[LSBUF], CELLS[LSBUF].pin("PAD"))
     for pin, kind, sense, way, event in LSBUF_ARCS:
         what = f"{LSBUF} {pin} to PAD, {event}"
         table = events[event]
@@ -318,6 +420,7 @@ def cell_text(name, area, capacitances, arcs=None, leakages=()):
         lines.append(f"      direction : {pin.direction.lower()} ;")
         if pin.direction == "INPUT" and pin.use == "SIGNAL":
             lines.append(capacitance_text(cell.name, pin.name, capacitances))
+        lines += pin_attributes(cell, pin)
         lines.append("    }")
     lines.append("  }")
     return "\n".join(lines) + "\n"
@@ -391,6 +494,10 @@ def write(corner, out, lef_folder, extracted_folder, run_folder):
             raise LibertyError(f"{name} is not in omslope.cells")
     areas = {name: lef_width(Path(lef_folder) / f"{name}.lef") * CELL_HEIGHT for name in LIBRARY}
 
+    thresholds, threshold_runs = characterise.input_thresholds(corner, extracted_folder,
+                                                                run_folder)
+    levels = checked_levels(thresholds, vdd)
+
     jobs, keys = static_jobs(corner, extracted_folder, run_folder)
     results = spice.run_many(jobs)
     capacitances = {name: {} for name in LIBRARY}
@@ -406,14 +513,15 @@ def write(corner, out, lef_folder, extracted_folder, run_folder):
     lsbuf, lsbuf_runs = characterise.lsbuf_arcs(corner, extracted_folder, run_folder)
     arcs = {PREDRV: predrv, LSBUF: lsbuf}
 
-    parts = [HEADER.format(corner=corner, vdd=vdd, temp=temp), templates_text()]
+    parts = [HEADER.format(corner=corner, vdd=vdd, temp=temp), levels_text(levels, vdd),
+             templates_text()]
     for name in LIBRARY:
         parts.append(cell_text(name, areas[name], capacitances[name], arcs.get(name),
                                leakages[name]))
     parts.append("}\n")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("".join(parts))
-    return len(jobs) + predrv_runs + lsbuf_runs
+    return threshold_runs + len(jobs) + predrv_runs + lsbuf_runs
 
 
 def main(argv=None):
