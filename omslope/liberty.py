@@ -275,6 +275,13 @@ def template_text(name, kind, slews, loads):
             "  }\n")
 
 
+def input_template_text(name, slews):
+    return (f"  power_lut_template ({name}) {{\n"
+            f"    variable_1 : {SLEW_VARIABLE['power_lut_template']} ;\n"
+            f'    index_1 ("{index_text(slews)}") ;\n'
+            "  }\n")
+
+
 def templates_text():
     return "".join([
         template_text("predrv_delay",  "lu_table_template", characterise.PREDRV_SLEWS_NS,
@@ -283,8 +290,7 @@ def templates_text():
                       characterise.PREDRV_LOADS_PF),
         template_text("lsbuf_delay",   "lu_table_template", characterise.LSBUF_SLEWS_NS,
                       characterise.LSBUF_LOADS_PF),
-        template_text("lsbuf_energy",  "power_lut_template", characterise.LSBUF_SLEWS_NS,
-                      characterise.LSBUF_LOADS_PF),
+        input_template_text("lsbuf_energy", characterise.LSBUF_SLEWS_NS),
     ])
 
 
@@ -384,15 +390,33 @@ def pad_text(events, capacitances):
         lines += ["      timing () {", f'        related_pin : "{pin}" ;',
                   f"        timing_sense : {sense} ;", f"        timing_type : {kind} ;",
                   body.rstrip("\n"), "      }"]
-    for pin in ("P_EN", "N_EN_N"):
-        body = ""
-        for _, _, _, way, event in (arc for arc in LSBUF_ARCS if arc[0] == pin):
-            what = f"{LSBUF} {pin} to PAD, {event} energy"
-            body += table_text(f"{way}_power", "lsbuf_energy", slews, loads,
-                               grid_values(events[event], slews, loads, "energy", what), 8)
-        lines += ["      internal_power () {", f'        related_pin : "{pin}" ;',
-                  body.rstrip("\n"), "      }"]
     lines.append("    }")
+    return lines
+
+
+# The energy of each LSBUF event is the input's own internal power. On PAD,
+# an inout pin, OpenSTA would count it twice (as the output's, shared among
+# the related inputs, and again as the inout's input power), while each
+# input edge is one event. An input's table has no load axis; the load
+# moves an event's energy by up to a fifth over 50 to 350 pF, and the
+# table takes it at 100 pF, the load of the Verilog delays.
+ENERGY_LOAD_PF = 100.0
+
+
+def lsbuf_input_power_text(pin, events):
+    slews, loads = characterise.LSBUF_SLEWS_NS, characterise.LSBUF_LOADS_PF
+    if ENERGY_LOAD_PF not in loads:
+        raise LibertyError(f"the energy load {ENERGY_LOAD_PF:g} pF is not on the LSBUF grid")
+    pad = " " * 8
+    lines = ["      internal_power () {"]
+    for _, _, _, way, event in (arc for arc in LSBUF_ARCS if arc[0] == pin):
+        what = f"{LSBUF} {pin}, {event} energy"
+        row = grid_values(events[event], slews, [ENERGY_LOAD_PF], "energy", what)
+        lines += [f"{pad}{way}_power (lsbuf_energy) {{",
+                  f'{pad}  index_1 ("{index_text(slews)}") ;',
+                  f'{pad}  values ("{index_text([value for value, in row])}") ;',
+                  f"{pad}}}"]
+    lines.append("      }")
     return lines
 
 
@@ -421,6 +445,8 @@ def cell_text(name, area, capacitances, arcs=None, leakages=()):
         if pin.direction == "INPUT" and pin.use == "SIGNAL":
             lines.append(capacitance_text(cell.name, pin.name, capacitances))
         lines += pin_attributes(cell, pin)
+        if name == LSBUF and pin.direction == "INPUT" and pin.use == "SIGNAL":
+            lines += lsbuf_input_power_text(pin.name, arcs)
         lines.append("    }")
     lines.append("  }")
     return "\n".join(lines) + "\n"

@@ -320,29 +320,8 @@ def hand(library, held):
 # report_power against the hand figures
 #------------------------------------------------------------------------------
 
-INTERNAL_MISS = ("OpenSTA counts the PAD energy tables twice: once as the output's internal "
-                 "power, shared between P_EN and N_EN_N, and again as input internal power of "
-                 "the inout PAD, about 1.5 times the hand figure")
-LSBUF_LEAK    = ("the LSBUF leakage tables hold the BIAS fixture's current, until the Liberty "
-                 "is rebuilt with a fixture of its own supply")
-BIAS_LEAK     = "the Liberty gives BIAS no leakage yet"
-
-KNOWN_MISSES = {
-    ("lsbuf_p", "internal"): INTERNAL_MISS,
-    ("lsbuf_m", "internal"): INTERNAL_MISS,
-    ("lsbuf_p", "leakage"):  LSBUF_LEAK,
-    ("lsbuf_m", "leakage"):  LSBUF_LEAK,
-    ("bias",    "leakage"):  BIAS_LEAK,
-}
-
-
-def case(name, part):
-    reason = KNOWN_MISSES.get((name, part))
-    marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
-    return pytest.param(name, part, marks=marks, id=f"{name}-{part}")
-
-
-@pytest.mark.parametrize("name, part", [case(name, part) for name in INSTANCES for part in PARTS])
+@pytest.mark.parametrize("part", PARTS)
+@pytest.mark.parametrize("name", INSTANCES)
 def test_report_power_part(reported, hand, name, part):
     assert misses(reported, {name: hand[name]}, parts=[part]) == []
 

@@ -445,10 +445,11 @@ def agrees(table, bench, share, floor=0.0):
 
 
 def pad_energy_table(library, event):
-    for output, related, tables in energy_groups(library, characterise.LSBUF):
-        if output == "PAD" and related == event.pin:
+    """The energy table of an LSBUF event, on the input whose edge it is."""
+    for pin, related, tables in energy_groups(library, characterise.LSBUF):
+        if pin == event.pin and related == event.pin:
             return tables[way(event)]
-    raise AssertionError(f"no PAD energy table related to {event.pin}")
+    raise AssertionError(f"no energy table of the input {event.pin}")
 
 
 @pytest.mark.parametrize("name", [name for name, *_ in characterise.LSBUF_EVENTS])

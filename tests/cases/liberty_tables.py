@@ -46,16 +46,33 @@ def timing_table(library, cell, pin, related, kind, table):
     raise TableError(f"{cell}: no {table} of {kind} from {related} to {pin}")
 
 
+def energy_table(group):
+    """A power table as (slews, loads, values); an input's own table has no
+    load axis, and its loads are None."""
+    if "index_2" in group.attributes:
+        return specify.table(group)
+    slews = specify.numbers(group.attributes["index_1"][0])
+    rows = [specify.numbers(row) for row in group.attributes["values"]]
+    if len(rows) != 1 or len(rows[0]) != len(slews):
+        raise TableError(f"a one-axis {group.kind} table of {len(rows)} rows")
+    return slews, None, [[value] for value in rows[0]]
+
+
 def energy_groups(library, cell):
-    """[(output, related pin, {'rise'/'fall': table})] of a cell."""
+    """[(pin, related pin, {'rise'/'fall': table})] of a cell; an input's own
+    energy is related to the input itself."""
     found = []
     for pin in cell_group(library, cell).children("pin"):
+        name = pin.arguments[0]
         for group in pin.children("internal_power"):
-            tables = {child.kind[:-len("_power")]: specify.table(child) for child in group.groups
+            tables = {child.kind[:-len("_power")]: energy_table(child) for child in group.groups
                       if child.kind in ("rise_power", "fall_power")}
             if set(tables) != {"rise", "fall"}:
-                raise TableError(f"{cell}/{pin.arguments[0]}: an energy group lacks a table")
-            found.append((pin.arguments[0], group.attributes["related_pin"], tables))
+                raise TableError(f"{cell}/{name}: an energy group lacks a table")
+            related = group.attributes.get("related_pin")
+            if related is None and pin.attributes.get("direction") != "input":
+                raise TableError(f"{cell}/{name}: an output energy group has no related pin")
+            found.append((name, related or name, tables))
     return found
 
 
@@ -75,9 +92,12 @@ def bracket(axis, value, what):
 
 
 def lookup(entry, slew, load, what="table"):
-    """Bilinear value of a Liberty table inside its grid."""
+    """Bilinear value of a Liberty table inside its grid; a table without a
+    load axis is read along its slews alone."""
     slews, loads, values = entry
     i, u = bracket(slews, slew, f"{what} slew")
+    if loads is None:
+        return (1 - u) * values[i][0] + u * values[i + 1][0]
     j, v = bracket(loads, load, f"{what} load")
     return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
             + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
