@@ -120,7 +120,7 @@ $(UNTIMED:%=build/verilog/%.v): build/verilog/%.v: cells/%.v
 
 block: $(BLOCK)
 
-build/block/omslope_block.odb: block/block.tcl block/omslope_block.v $(CELLS:%=lef/%.lef) lef/oms_hv_site.lef
+build/block/omslope_block.odb: block/block.tcl block/dont_touch.tcl block/omslope_block.v $(CELLS:%=lef/%.lef) lef/oms_hv_site.lef
 	openroad -exit block/block.tcl
 	@test -s $@
 

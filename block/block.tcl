@@ -36,10 +36,7 @@ foreach cell $cells {
 }
 read_verilog block/omslope_block.v
 link_design omslope_block
-
-# bias nets and pad lines carry analog levels and milliamps, which no
-# repair step may buffer or resize
-set_dont_touch [get_nets {NBIAS1 NBIAS2 PBIAS1 PBIAS2 CNTR CBIAS_N CBIAS_P DP DM}]
+source block/dont_touch.tcl
 
 #------------------------------------------------------------------------------
 # Floorplan
