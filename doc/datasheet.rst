@@ -675,6 +675,113 @@ The DC current of VSS is that of the pull-up, 3.3 V over 1.5 kOhm (2.2 mA) at tt
 
 The report does not model the Metal1 rails and the ring, which lie in parallel with the Metal4 buses through the LSBUF's own feed columns and through the ring stacks. Their share of an LSBUF's current is taken as none.
 
+7.5 Integration in a block
+--------------------------
+
+A transmitter is one ``oms_bias``, one ``oms_predrv`` and two ``oms_lsbuf_integrator`` cells on rows of ``oms_hv_site``, wired as ``block/omslope_block.v`` shows. This section gives the rules that a block designer must follow when the transmitter is placed in a block of their own.
+
+**Supply.** VDD of every omslope cell is the 3.3 V supply (3.0 to 3.6 V), and VSS is ground. The kit's core cells run from 1.2 V. A global connection by pin name, such as OpenROAD's ``add_global_connection -net VDD -pin_pattern {^VDD$}``, joins the VDD pins of every instance in the block, core cells included, so it must not be used where the core supply is also called VDD. The 3.3 V supply gets a net of its own, connected with ``-inst_pattern`` restricted to the omslope instances. The Liberty names VDD and VSS as the related power and ground pin of every signal pin, and the Verilog models have the supply ports ``VDD`` and ``VSS`` under ``USE_POWER_PINS``.
+
+**Input levels.** DAT_P, DAT_M, OE_N and BIAS_EN_N are 3.3 V CMOS inputs. The library has no level shifter. A core flip-flop that drives one of these inputs directly with its 1.2 V level leaves it below the input threshold, and the line is driven to the wrong state while a timing report shows the path met, so every input must be driven from a 3.3 V source or through a level shifter of the designer's own. The Liberty gives the inputs of PREDRV and BIAS the levels ``cmos_3v3`` (VIL 0.3 VDD, VIH 0.7 VDD), and the enables of the LSBUF, which PREDRV drives from rail to rail, the levels ``rail_3v3`` (VIL 0.1 VDD, VIH 0.9 VDD). ``python3 -m omslope.liberty`` measures the threshold of every input at each corner by a DC sweep of the extracted netlist and stops when a threshold lies outside its levels. The following table gives the thresholds from the runs of ``make liberty`` at commit 88b61d1. PREDRV reads each data input through a NAND (to P_EN) and a NOR (to N_EN_N), and OE_N through an inverter and the NAND and through the NOR, so each input has two thresholds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input, path
+     - tt (3.3 V)
+     - ss (3.0 V)
+     - ff (3.6 V)
+   * - DAT_P, DAT_M through the NAND
+     - 1.626 V
+     - 1.513 V
+     - 1.838 V
+   * - DAT_P, DAT_M through the NOR
+     - 1.602 V
+     - 1.492 V
+     - 1.793 V
+   * - OE_N through the inverter and the NAND
+     - 1.611 V
+     - 1.499 V
+     - 1.808 V
+   * - OE_N through the NOR
+     - 1.486 V
+     - 1.389 V
+     - 1.655 V
+   * - BIAS_EN_N, at NBIAS1 and PBIAS1
+     - 1.621 to 1.630 V
+     - 1.506 to 1.513 V
+     - 1.839 to 1.849 V
+   * - LSBUF P_EN, at PAD
+     - 2.480 V
+     - 2.281 V
+     - 2.894 V
+   * - LSBUF N_EN_N, at PAD
+     - 0.813 V
+     - 0.769 V
+     - 0.761 V
+
+``tests/test_characterise.py`` compares the tt thresholds of PREDRV with a square-law estimate from the device sizes of ``cells/oms_predrv.spice`` and holds them within 60 mV.
+
+**Nets kept from repair.** OpenROAD does not honour ``USE ANALOG`` on the LEF pins of the bias outputs, and its repair steps insert the kit's 1.2 V buffers wherever a wire is long. On the routed block, ``repair_design -max_wire_length 60`` put 22 of the kit's buffers into seven nets, among them NBIAS1, PBIAS1, DAT_P, DAT_M and OE_N (the run of ``tests/test_block_repair.py`` without the rule, at commit 4b5fbbc). Every net of the transmitter must therefore be marked ``set_dont_touch`` before any repair step: the inputs, the four enables, NBIAS1, NBIAS2, PBIAS1, PBIAS2, CNTR, CBIAS_N, CBIAS_P, DP and DM. ``block/dont_touch.tcl`` does this for the project's block, and ``block/block.tcl`` sources it. ``tests/test_block_repair.py`` runs ``repair_design`` on the routed block with the kit's Liberty and the omslope Liberty at tt, and holds it to no buffer with the nets kept (as built, and with only ``block/dont_touch.tcl``), while the same run without the rule buffers NBIAS1, PBIAS1 and the inputs.
+
+**PAD wire.** PAD carries the pull-up's DC current and the charging current of the line. The following table gives, from ``signoff sim signoff/omslope.toml current`` at commit ff8c265, the largest PAD current of one LSBUF and the metal that it needs at the ratings of the SG13G2 Process Specification, section 2.15 (2 mA/um on Metal2 to Metal5 and 0.4 mA a Via1 to Via4 cut, given for 105 C; section 7.4 says how the 125 C corners are held to them).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - DC PAD current (D- low against the pull-up)
+     - 2.18 mA
+     - 1.97 mA
+     - 2.37 mA
+   * - Peak PAD current while charging 350 pF
+     - 7.78 mA
+     - 5.12 mA
+     - 9.98 mA
+   * - Metal2 to Metal5 width for the peak
+     - 3.9 um
+     - 2.6 um
+     - 5.0 um
+   * - Cuts for the peak, on each via layer
+     - 20
+     - 13
+     - 25
+
+The wire from each LSBUF's PAD to the block's pad must therefore be at least 5.0 um of one metal from Metal2 to Metal5, or the same width spread over several metals joined by via arrays of 25 cuts or more. A signal router does not know this. In a trial of the third review, OpenROAD routed DP to a block pin of its own with 72 um of 0.2 um Metal3 and single Via2 and Via3 cuts, which carry about 0.4 mA. The project's block avoids the routed wire altogether: each block pin is a Metal3 box of 6.42 by 6.36 um placed by ``block/block.tcl`` over the LSBUF's PAD exit bar (section 7.3), and ``omslope.current_density`` holds it to its rating. A block that takes the line further routes it as a special or pre-routed net of that width.
+
+**Timing and power.** The Liberty tables cover input slews up to 3 ns and PAD loads from 50 to 350 pF. PAD has a ``max_capacitance`` of 350 pF, and the inputs a ``max_transition`` of 3 ns, so OpenSTA reports a load or slew outside the tables as a violation and does not extrapolate silently. Loads below 50 pF lie outside the USB low-speed range, and the tables extrapolate there. OpenSTA's ``report_power`` reads every power table. The following table gives its figures for one transmitter at tt, with 100 pF on each line, DAT_P and DAT_M toggling at 1.5 million transitions a second with 0.2 ns edges and the block held in J for leakage, from ``tests/test_power.py`` at commit d1f124a, with the hand figure that the test computes for each part. The internal power of an LSBUF is each event's energy (from the tables of its enable input) times the edge rate, the switching power is C V^2 f of the set load, and the leakage is each cell's supply current in an ngspice operating point of the transmitter in J times VDD. The test holds each part within 25%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Internal, STA / hand
+     - Switching, STA / hand
+     - Leakage, STA / hand
+   * - ``bias``
+     - 0 / 0
+     - 0 / 0
+     - 393.8 / 395.0 uW
+   * - ``predrv``
+     - 0.673 / 0.673 uW
+     - 5.29 / 5.29 uW
+     - 3.2 / 3.2 pW
+   * - ``lsbuf_p`` (DP)
+     - 20.8 / 20.8 uW
+     - 830.5 / 816.7 uW
+     - 131.3 / 137.6 uW
+   * - ``lsbuf_m`` (DM)
+     - 20.8 / 20.8 uW
+     - 830.5 / 816.7 uW
+     - 180.6 / 193.4 uW
+
+The Liberty gives the LSBUF's leakage without BIAS, whose own leakage depends on BIAS_EN_N (394 uW enabled and 1.6 pW disabled at tt), so a block that holds several LSBUF cells and one BIAS counts the bias current once.
+
+**Simulation.** The Verilog models simulate a user's block in iverilog with ``-gspecify -DUSE_POWER_PINS``. The LSBUF model drives PAD through one gate for each side, so a J to K or K to J change takes the Liberty's enable delay (about 126 ns at tt into 100 pF) even when the two enables arrive 0.1 ns apart, as they do through PREDRV. The model ignores its bias inputs, and the BIAS model leaves its outputs undriven, so a simulation with BIAS_EN_N high still drives the lines.
+
 8. Fillers
 ==========
 
@@ -813,7 +920,7 @@ The deck does not judge the placement of units against each other (interdigitati
 9.5 Timing views
 ----------------
 
-``python3 -m omslope.liberty`` writes PREDRV and the reference LSBUF into ``lib/omslope_tt.lib``, ``lib/omslope_ss.lib`` and ``lib/omslope_ff.lib`` from ngspice runs of the merged extracted netlists (section 9.2) that ``signoff`` simulates. The LSBUF runs with the BIAS fixture of the sign-off configuration on its bias ports. ``omslope/characterise.py`` builds the decks, and every run goes through the project's process pool with one thread. The input is a straight ramp of slew / 0.8 from 0 to VDD, and the library's thresholds apply (10% and 90% for slews, 50% for delays). ``make liberty`` made 41 runs a corner, 123 in all.
+``python3 -m omslope.liberty`` writes PREDRV and the reference LSBUF into ``lib/omslope_tt.lib``, ``lib/omslope_ss.lib`` and ``lib/omslope_ff.lib`` from ngspice runs of the merged extracted netlists (section 9.2) that ``signoff`` simulates. The LSBUF runs with the BIAS fixture of the sign-off configuration on its bias ports. The fixture feeds BIAS from VDD_BIAS, a voltage-controlled copy of VDD (``ebias VDD_BIAS 0 VDD 0 1``), so that the current of the LSBUF's own VDD, which the leakage and energy figures take, holds no current of BIAS, and ``signoff``'s arcs check measures the same. ``omslope/characterise.py`` builds the decks, and every run goes through the project's process pool with one thread. The input is a straight ramp of slew / 0.8 from 0 to VDD, and the library's thresholds apply (10% and 90% for slews, 50% for delays). ``make liberty`` made 47 runs a corner, 141 in all: the arcs, capacitances and leakage states, and a DC sweep of every signal input for its threshold (section 7.5).
 
 The following table gives the grids and what each cell's entry holds.
 
@@ -833,9 +940,15 @@ The following table gives the grids and what each cell's entry holds.
      - 50, 100, 150, 250, 350
      - P_EN to PAD (three-state enable high, disable from high) and N_EN_N to PAD (three-state enable low, disable from low), into a plain capacitor
 
-PAD is a three-state pin with function ``P_EN`` and three_state ``(!P_EN & N_EN_N)``, which agree with ``cells/oms_lsbuf_integrator.v`` over the legal inputs (``!(P_EN & !N_EN_N)``). With legal single-input changes every PAD transition is an enable or a disable. One transient a grid point steps through disable low, enable high from VSS, disable high and enable low from VDD. The enable delays run from the input's 50% point to PAD's, so they hold the dead time of the output gate. A disabled PAD into a plain capacitor does not move, so the disable arcs are timed at the output gate that turns off (PDRV or NDRV), and ``signoff`` does not simulate them. The PREDRV loads span the LSBUF's input capacitances (0.21 pF on P_EN and 0.12 pF on N_EN_N at tt). PAD's capacitance is measured with both halves off: 1.68 pF at tt, 1.80 pF at ss and 1.59 pF at ff, mostly C1 and the drains of N4 and P4. The LSBUF's leakage states include the supply current of the BIAS fixture (0.39 to 0.55 mW at tt), because a cell without BIAS has no defined state, so a block that sums both cells counts BIAS twice.
+PAD is a three-state pin with function ``P_EN`` and three_state ``(!P_EN & N_EN_N)``, which agree with ``cells/oms_lsbuf_integrator.v`` over the legal inputs (``!(P_EN & !N_EN_N)``). With legal single-input changes every PAD transition is an enable or a disable. One transient a grid point steps through disable low, enable high from VSS, disable high and enable low from VDD. The enable delays run from the input's 50% point to PAD's, so they hold the dead time of the output gate. A disabled PAD into a plain capacitor does not move, so the disable arcs are timed at the output gate that turns off (PDRV or NDRV), and ``signoff`` does not simulate them. The PREDRV loads span the LSBUF's input capacitances (0.21 pF on P_EN and 0.12 pF on N_EN_N at tt). PAD's capacitance is measured with both halves off: 1.68 pF at tt, 1.80 pF at ss and 1.59 pF at ff, mostly C1 and the drains of N4 and P4. The LSBUF's leakage states exclude BIAS: at tt they are 181 uW driven low, 131 uW driven high and 27 nW in the high-impedance state, the currents of the LSBUF's own tails and mirrors. BIAS has its own leakage by the state of BIAS_EN_N, 394 uW enabled and 1.6 pW disabled at tt.
 
-``python3 -m omslope.specify`` writes the ``specify`` block of each Verilog model from the tt tables at one reference point (0.2 ns and 0.2 pF for PREDRV, 1.2 ns and 100 pF for the LSBUF), ``make verilog`` writes the result into ``build/verilog/``, and ``make views`` copies it into ``cells/``. Each model's banner names the command. ``signoff``'s liberty check holds each specify delay within its tables' range, and a ``[[rebuilt]]`` entry holds ``cells/*.v`` equal to the rebuilt models.
+Each LSBUF event's energy is the internal power of the input whose edge it is: P_EN's rise is the enable high and its fall the disable from high, and N_EN_N's fall the enable low and its rise the disable from low. On PAD, an inout pin, OpenSTA would count the energy twice, once as the output's internal power shared among the related inputs and again as the inout's input power, which read 1.53 times the hand figure in ``tests/test_power.py``. An input's table has no load axis, so it takes the energy at 100 pF, and the energy of an event moves by up to a fifth between 50 and 350 pF. ``signoff``'s arcs check notes that no allowed input sequence shows an input's own energy and does not simulate these tables, so the second simulation below stands in for it.
+
+Every signal pin names VDD and VSS as its related power and ground pins and its input or output levels (section 7.5). PAD has a ``max_capacitance`` of 350 pF and the PREDRV outputs of 0.45 pF, the largest characterised loads, and the inputs of PREDRV and the LSBUF a ``max_transition`` of 3 ns, the largest characterised slew. BIAS_EN_N has no arc and so no ``max_transition``.
+
+``python3 -m omslope.specify`` writes the ``specify`` block of each Verilog model from the tt tables at one reference point (0.2 ns and 0.2 pF for PREDRV, 1.2 ns and 100 pF for the LSBUF), ``make verilog`` writes the result into ``build/verilog/``, and ``make views`` copies it into ``cells/``. Each model's banner names the command. ``signoff``'s liberty check holds each specify delay within its tables' range, and a ``[[rebuilt]]`` entry holds ``cells/*.v`` equal to the rebuilt models, the untimed models of BIAS and the fillers included.
+
+Through PREDRV, the two enables of an LSBUF arrive about 0.1 ns apart, so a model whose specify paths alone carry the delays gives a J to K or K to J change the first enable's disable time (about 2 ns) in a Verilog simulator, and a model with state-conditioned paths does the same. The LSBUF model therefore drives PAD through a ``bufif1`` to 1 on P_EN and a ``bufif0`` to 0 on N_EN_N, whose rise, fall and turn-off delays are the enable and disable delays of the tables at the reference point, which the writer sets as ``localparam`` values. The specify paths stay, with a turn-off value, so that iverilog with ``-gspecify`` keeps the short high-impedance interval between the two levels. ``tests/test_verilog.py`` runs the block netlist and one LSBUF in iverilog through Z, J, K, SE0, J and Z, with the enables of the lone LSBUF changing at once and 0.1 ns apart in both orders, and holds every PAD change within 1 ns of the delay that it reads from the Liberty, never from the model. In its run at commit a5f772a, J to K through PREDRV put DP in high impedance at 2.40 ns and low at 127.27 ns after the data edge, and DM high at 126.17 ns. A copy of the model patched to drive at the disable time fails the test, as do the comparator's cases just past 1 ns. The PREDRV model carries its delays in specify paths alone, so without ``-gspecify`` the block's changes come 0.85 to 1.13 ns early, which the test lists as a miss.
 
 ``tests/test_second_opinion.py`` compares the tables with other measurements. The following table gives the LSBUF at tt and 100 pF (Liberty row at 1.2 ns of input slew) against ``bench/edges.sp`` on the extracted netlists, whose delays run from the data edge and so include about 1 ns of PREDRV, and against the hand calculation 0.8 VDD C1 / iCAP with C1 = 1.05 pF and iCAP the unit current of the NMOS or PMOS test unit of ``bench/bias.sp`` (21.03 and 19.97 uA). The test holds slews within 8% and delays within 15% of the bench, each Liberty slew nearer its own edge than the other, and the hand figure within 15%.
 
@@ -863,4 +976,30 @@ PAD is a three-state pin with function ``P_EN`` and three_state ``(!P_EN & N_EN_
      - 128.8 ns
      -
 
-For PREDRV, the fall transition of N_EN_N_P from DAT_P grows by 0.964 ns between 0.3 and 0.45 pF in the tt table, and integrating C dV / I over the output NMOS's current from 90% to 10% of VDD gives 0.970 ns. The test allows 15%. ``tests/test_characterise.py`` holds the writer to its limits (delays, slews and leakage above zero, finite table values, every grid point present, the specify point on the grid), takes the worst side state in both orders, and fails on a missing netlist, a failed or garbled ngspice run and a corner named ``nokit``. Energy and leakage are written as Liberty expects, and no test of this project bounds their values, so ``signoff``'s arcs check, which compares leakage and energy within a factor of 1.35 where it simulates them, is their only check.
+For PREDRV, the fall transition of N_EN_N_P from DAT_P grows by 0.964 ns between 0.3 and 0.45 pF in the tt table, and integrating C dV / I over the output NMOS's current from 90% to 10% of VDD gives 0.970 ns. The test allows 15%. ``tests/test_characterise.py`` holds the writer to its limits (delays, slews and leakage above zero, finite table values, every grid point present, the specify point on the grid), takes the worst side state in both orders, and fails on a missing netlist, a failed or garbled ngspice run and a corner named ``nokit``. ``signoff``'s arcs check compares the PREDRV energies and the leakage states that its operating points keep within a factor of 1.35, and it notes two kinds of LSBUF figure that it does not simulate: the disable arcs, which are timed at the output gate, and the energies of P_EN and N_EN_N. ``tests/test_second_opinion.py`` compares both once with a bench of its own, in which PREDRV drives the D+ LSBUF with the sign-off fixture through steps of OE_N and DAT_P so that each enable moves alone. The bench takes each event's energy from the charge drawn from VDD over its slot, less the quiescent current and the load's C V^2, and each disable time and gate slew at the output gate as the characteriser defines them. The following table gives its figures at tt into 100 pF, from a run of the test's deck at commit 4b5fbbc, against the tables read at the bench's own input slews (0.80 to 1.39 ns). The test holds energies within 10% or 0.5 pJ and times within 10%, and eight faults written into a copy of the Liberty (twice or half an energy, rise and fall swapped, related pins swapped, a disable sense flipped, a disable edge swapped, twice a delay and half a gate slew) each fail it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Energy, bench / table
+     - Disable delay, bench / table
+     - Gate slew, bench / table
+   * - Enable high (P_EN rises)
+     - 16.21 / 16.22 pJ
+     -
+     -
+   * - Disable from high (P_EN falls)
+     - 4.13 / 4.16 pJ
+     - 1.318 / 1.256 ns
+     - 1.994 / 1.957 ns
+   * - Enable low (N_EN_N falls)
+     - 6.32 / 6.29 pJ
+     -
+     -
+   * - Disable from low (N_EN_N rises)
+     - 0.88 / 1.07 pJ
+     - 1.271 / 1.241 ns
+     - 1.976 / 1.995 ns
+
+``tests/test_power.py`` holds OpenSTA's internal, switching and leakage power of each instance of the block to its own hand figure (section 7.5), and ``tests/test_liberty.py`` holds BIAS's leakage to draw more enabled than disabled and the LSBUF's high-impedance leakage to hold no BIAS current. The disable energy from low rings for microseconds after the event at about 26 MHz, with about 20 uA in the supply and 32 mV on an inner node of the amplifier, so its figure depends on the window, and its 0.5 pJ floor does not catch a factor of 2 in it.
