@@ -8,17 +8,17 @@ The following table lists the cells and their state in this release.
 
 | Cell | Function | State |
 |------|----------|-------|
-| `oms_bias` | Unit current and reference voltages for every LSBUF | laid out; its drawn checks, bench rows and mirror matching pass |
-| `oms_fill_1`, `oms_fill_4` | Fillers that carry rails, taps and wells | laid out |
-| `oms_lsbuf_integrator` | Reference LSBUF, capacitor-feedback integrator | laid out; its drawn checks, mirror matching and edge-time rows pass at tt, ss and ff, several rise/fall matching, crossover, skew and clamp rows miss |
+| `oms_bias` | Unit current and reference voltages for every LSBUF | laid out; its drawn checks, bench rows and mirror matching pass; Liberty (leakage by BIAS_EN_N) and a Verilog model |
+| `oms_fill_1`, `oms_fill_4` | Fillers that carry rails, taps and wells | laid out; Liberty and Verilog models |
+| `oms_lsbuf_integrator` | Reference LSBUF, capacitor-feedback integrator | laid out; its drawn checks, mirror matching, Liberty and arcs, and its edge-time, rise/fall matching, J to K crossover, clamp, level, high-impedance and paired-jitter rows pass at tt, ss and ff; the K to J crossover at 50 pF, the skew and the jitter to the next transition miss until the pull-up compensation and the kicker (later work) |
 | `oms_lsbuf_starved`, `oms_lsbuf_segmented` | Rival LSBUF topologies | not built yet |
-| `oms_predrv` | Enable decoder of both lines | laid out; its drawn checks and logic pass, and the transmitter's truth-table rows pass |
+| `oms_predrv` | Enable decoder of both lines | laid out; its drawn checks, logic, Liberty and arcs pass, and the transmitter's truth-table rows pass |
 
 Everything that is not built or not met yet is listed, with its reason, in `signoff/pending`.
 
 ## Tools
 
-The flow needs KLayout, ngspice, Magic, Netgen and OpenROAD, Python 3, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off tool that judges the views (`signoff help`). The library is signed off only where the last line of `signoff run signoff/omslope.toml` reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a sign-off.
+The flow needs KLayout, ngspice, Magic, Netgen, OpenROAD with OpenSTA, Icarus Verilog and Yosys, Python 3, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off tool that judges the views (`signoff help`). The library is signed off only where the last line of `signoff run signoff/omslope.toml` reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a sign-off.
 
 The Python packages that the project imports (pytest and the `klayout` module) are listed in `requirements.txt`. Both commands below check for them first and install them with `pip` into the Python that `PYTHON` names (default `python3`) where one is missing. `.ci/run` installs the system packages, then runs both commands exactly as they are given here.
 
