@@ -146,9 +146,46 @@ Every edge lies between 97 and 239 ns, inside the 75 to 300 ns limits, and tr/tf
 
 The first release, run the same way, missed tr/tf at ff (0.61 to 0.70 at 125 C and 1.23 to 1.37 at -40 C) and the J to K crossing at ss and -40 C (1.18 to 1.23 V), for the reason of section 4.1. Its peak PAD current into 350 pF was 9.00 mA at tt, 12.97 mA at ff and 125 C and 13.66 mA at ff and -40 C. With RD, C1 of 1.05 pF and N4A of 176 um they were 7.46, 10.23 and 12.65 mA (section 4.2), and with N4A of 88 um 8.82, 10.08 and 13.91 mA. The output stage still slews beyond the loop for a short time after each dead time, because the amplifier charges the output gate at its full tail current while SUM travels from its resting point, and the gate has overshot when the pad starts to move. The kicker, which starts each gate near its threshold, is to remove that part.
 
-## 8. Commands
+## 8. Mismatch of the D- rise/fall ratio
 
-Section 3 came from a scratch configuration that lists `oms_bias` and `oms_lsbuf_integrator` with `layout = ""` (not committed), run with `--corner tt`, `ss`, `ss_cold`, `ff_cold` or `ff_hot`. The other figures come from the benches through `omslope.study_bias.deck`, which puts the corner's model sections, temperature and supply in front of the schematics. Each figure above comes from one of the following commands.
+A draw of 300 mismatch samples at tt into 100 pF (`signoff sim signoff/omslope.toml edges --corner tt --at cload=100p --samples 300 --seed 20261221` on commit d551366, whose cells this release keeps) gave D- tr/tf a mean of 1.071 and a sigma of 0.051, and put it over 1.2 in 2 samples (1.213 and 1.249). The skew had a sigma of 2.4 ns about a nominal 9.86 ns. D+ tr/tf stayed within 0.828 to 1.079.
+
+`python3 -m omslope.study_mismatch` finds the devices behind that spread. It runs the transient of `bench/edges.sp` at tt into 100 pF on the merged extracted netlists (`build/merged/`, the netlists that sign-off simulates) once at the nominal and once for each of the four mismatch parameters of the kit's model (threshold shift delvto, mobility factor factuo, width offset dw and length offset dl) of each of the 88 MOS devices of BIAS, PREDRV and both LSBUF cells. Each run shifts one parameter of one device by the one sigma that the kit's model gives that device, and reads the figures with `omslope.edges`. The study writes `doc/mismatch_study.md`, which gives the method, the sensitivities of every device and the rankings for D+ tr/tf and the skew. The root sum of squares of the 352 sensitivities predicts a sigma of 0.0517 for D- tr/tf and 2.47 ns for the skew, 1% and 3% above the drawn sigmas, so the linear one-device-at-a-time method agrees with the draw well within 25%. It predicts a sigma of 0.0448 for D+ tr/tf, for which the draw gave no sigma.
+
+The following table gives the ten devices that move D- tr/tf most, ranked by the root sum of squares of their four sensitivities. Widths are those of one finger, and each parameter column gives the change of D- tr/tf for a shift of one sigma in that parameter.
+
+| Cell | Device | Type | w (um) | l (um) | m | delvto sigma (mV) | delvto | factuo | dw | dl | Device sigma | Share of variance |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| BIAS | `XBN1` | nmos | 0.4 | 2 | 100 | 0.78 | -0.0154 | +0.0017 | +0.0239 | -0.0042 | 0.0288 | 30.9% |
+| D- LSBUF | `XN6` | nmos | 0.4 | 0.6 | 40 | 2.26 | +0.0170 | -0.0007 | -0.0033 | +0.0042 | 0.0178 | 11.9% |
+| D- LSBUF | `XN7` | nmos | 0.4 | 0.6 | 40 | 2.26 | -0.0163 | +0.0006 | +0.0029 | -0.0037 | 0.0170 | 10.8% |
+| D- LSBUF | `XN11` | nmos | 0.4 | 2 | 20 | 1.75 | +0.0127 | -0.0014 | -0.0087 | +0.0015 | 0.0155 | 9.0% |
+| D- LSBUF | `XN1` | nmos | 0.4 | 2 | 20 | 1.75 | +0.0109 | -0.0012 | -0.0071 | +0.0014 | 0.0132 | 6.5% |
+| D- LSBUF | `XP6` | pmos | 0.98 | 0.5 | 64 | 0.80 | -0.0069 | +0.0004 | +0.0015 | -0.0103 | 0.0125 | 5.8% |
+| D- LSBUF | `XP7` | pmos | 0.98 | 0.5 | 64 | 0.80 | +0.0069 | -0.0004 | -0.0014 | +0.0103 | 0.0125 | 5.8% |
+| D- LSBUF | `XN5` | nmos | 0.4 | 2 | 40 | 1.24 | +0.0088 | -0.0009 | -0.0082 | +0.0015 | 0.0122 | 5.5% |
+| BIAS | `XBP1` | pmos | 0.98 | 2 | 160 | 0.25 | +0.0053 | -0.0007 | -0.0085 | +0.0054 | 0.0114 | 4.8% |
+| BIAS | `XBN3` | nmos | 0.4 | 2 | 20 | 1.75 | -0.0068 | +0.0008 | +0.0047 | -0.0008 | 0.0084 | 2.6% |
+
+These ten devices hold 93.8% of the predicted variance. Two groups stand out. The NMOS mirror devices (BN1 and BN3 in BIAS, N1, N5 and N11 in the cell) and the PMOS reference BP1 set the NMOS units against the PMOS units. A higher threshold in BN1 raises every NMOS unit and lowers the ratio, and a higher threshold in N1 lowers the rise current and raises it. The input pairs N6/N7 and P6/P7 move the ratio by equal and opposite amounts, as an input offset of each amplifier does. The PMOS unit P1 and the PMOS mirrors P5 and P11 follow with a device sigma of 0.0046 to 0.0052 each. The clamps CN1 and CP1, the cascodes N10 and P10, the switches and the output devices each have a device sigma under 0.0012. The D+ LSBUF holds 3.0% of the variance, and every PREDRV change is under 0.00005 per sigma.
+
+The kit's dw and dl terms have a sigma of 3 nm for every instance, whatever its size, while delvto and factuo shrink with the square root of the area. The merged netlist holds each group of equal fingers as one instance, so BN1 (100 fingers) and BP1 (160 fingers) draw one width offset for all their fingers. dw and dl hold 46.5% of the predicted D- variance, and BN1's dw alone holds 21%. With delvto and factuo alone the predicted sigma is 0.0379. A netlist with one instance per finger would draw a width offset for each finger, which averages over the fingers of a group, so its sigma is expected to lie nearer 0.0379. No run was made on such a netlist. The draw and this study both follow the merged netlist.
+
+The limits of the row `match_dm` are 0.8 and 1.2, so a nominal ratio keeps 3 sigma inside them when it lies between 0.8 + 3 sigma and 1.2 - 3 sigma. The following table gives that window for each sigma, and the sigmas that the nominal ratio of 1.0706 leaves to the limit of 1.2.
+
+| Sigma | Value | Least nominal | Greatest nominal | Sigmas left at 1.0706 |
+|---|---|---|---|---|
+| drawn | 0.051 | 0.953 | 1.047 | 2.54 |
+| predicted | 0.0517 | 0.955 | 1.045 | 2.50 |
+| predicted, delvto and factuo only | 0.0379 | 0.914 | 1.086 | 3.42 |
+
+The kicker and the pull-up compensation (later work) must therefore bring the nominal D- ratio at tt into 100 pF to 1.047 or below with the present spread, or lower the sigma to 0.0431 ((1.2 - 1.0706) / 3) with the present nominal. The devices of the table are the ones that can lower the sigma. A larger area lowers their delvto and factuo sigmas, and only a wider finger lowers the share of the width that dw moves.
+
+The study leaves out the mismatch of the `rppd` resistors and of C1, which the draw includes, and it assumes that the ratio is linear in each parameter over one sigma. The drawn sigma of 300 samples carries a relative standard error of about 4%.
+
+## 9. Commands
+
+Section 3 came from a scratch configuration that lists `oms_bias` and `oms_lsbuf_integrator` with `layout = ""` (not committed), run with `--corner tt`, `ss`, `ss_cold`, `ff_cold` or `ff_hot`. The figures of sections 4 to 7 come from the benches through `omslope.study_bias.deck`, which puts the corner's model sections, temperature and supply in front of the schematics, and those of section 8 from the study's own runs on the merged netlists. Each figure above comes from one of the following commands.
 
 | Figures | Command |
 |---|---|
@@ -160,3 +197,4 @@ Section 3 came from a scratch configuration that lists `oms_bias` and `oms_lsbuf
 | Section 5, switch and pair alternatives | `build/scratch/lsbuf/batch.sh` and `python3 build/scratch/lsbuf/grid.py` on variant schematics, and `python3 build/scratch/lsbuf/wave.py` on the edge waveform for the unit currents in the cell |
 | Section 6, headroom | `bench/headroom.sp` through `omslope.study_bias.deck` at tt and at ss, 125 C and -40 C |
 | Section 7, edges | the scratch script of section 4.2 on the committed schematics, with `omslope.edges` for the figures |
+| Section 8, mismatch | `python3 -m omslope.study_mismatch`, which needs the merged netlists of `make merge` and writes `doc/mismatch_study.md` |
