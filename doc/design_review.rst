@@ -5,7 +5,7 @@ omslope design review, first release
 1. Findings
 ===========
 
-The design review of the first-release plan raised the findings below. The table restates each finding in the project's terms: the failing case, its severity, the fix taken (or the reason there is none), and the test or run that covers it. A row whose test does not exist yet says so, and the gap is a row of ``signoff/pending``. Findings 11 to 14 concern the kicker, the pull-up compensation and rival B, and are entered with those parts.
+The design reviews of the plan raised findings 1 to 15, and the review of the repairs that the third review asked for raised findings 16 to 20. The third review itself tried the views as a block designer would (rows V1 to V7) and fed crafted inputs to the project's own checks (rows C1 to C7). The table restates each finding in the project's terms: the failing case, its severity, the fix taken (or the reason there is none), and the test or run that covers it. A row whose test does not exist yet says so, and the gap is a row of ``signoff/pending``. Findings 11 to 14 concern the kicker, the pull-up compensation and rival B, and are entered with those parts.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,62 @@ The design review of the first-release plan raised the findings below. The table
      - PAD current at ff: the edge takes about 105 ns, so 350 pF draws about 9.2 mA, 2.9 mA/um on a 3.2 um wire against 2 mA/um, and more for a driver whose current peaks late in the edge.
      - serious
      - DP and DM leave the block on 6.36 um of Metal3: the LSBUF's two PAD buses end in an exit bar across both halves, and the block pin lies over it. The block's power grid lands TopMetal1 straps on Metal5 straps over every LSBUF Metal4 bus. The block's current-density report takes the largest current of the transient, which is 9.35 mA at tt because the output current rings during the edge, not the 6.2 mA of the mean slope.
-     - The row ``block_current_density`` of ``bench/current.sp`` with ``omslope.current_density`` at tt, ss and ff (datasheet section 7.4), with a hand calculation in ``tests/test_current_density.py``. At ff the PAD current peaks at 13.26 mA and the LSBUF's Metal3 PAD buses carry 1.18 times their rating, so the row is pending there.
+     - The row ``block_current_density`` of ``bench/current.sp`` with ``omslope.current_density`` at tt, ss and ff (datasheet section 7.4), with a hand calculation in ``tests/test_current_density.py``. In the first release the PAD current peaked at 13.26 mA at ff and the LSBUF's Metal3 PAD buses carried 1.18 times their rating. After the corner repair (RD and C1 of 1.05 pF) it peaks at 9.98 mA and the row passes at 0.891.
+   * - V1
+     - OpenSTA's ``report_power`` stops with "unsupported table axes" on any netlist that holds PREDRV or the LSBUF, because the power templates index by ``input_net_transition``.
+     - serious
+     - The power templates index by ``input_transition_time``. Each LSBUF event's energy is the internal power of its enable input, because OpenSTA counted energy on the inout PAD twice (1.53 times the hand figure).
+     - ``tests/test_power.py`` runs ``report_power -instances`` on the block at tt and holds the internal, switching and leakage power of each instance to its own hand figure within 25% (datasheet section 7.5).
+   * - V2
+     - In a Verilog simulator a J to K change of the LSBUF model moves PAD 2.2 ns after the data edge, the first enable's disable time, because the enables arrive about 0.1 ns apart through PREDRV.
+     - serious
+     - The LSBUF model drives PAD through a ``bufif1`` to 1 on P_EN and a ``bufif0`` to 0 on N_EN_N with the Liberty's enable and disable delays, which ``python3 -m omslope.specify`` writes. The plain specify paths stay, with a turn-off value.
+     - ``tests/test_verilog.py``: the block netlist through Z, J, K, SE0, J and Z, and one LSBUF with its enables at once and 0.1 ns apart in both orders, each PAD change within 1 ns of the Liberty tables; a model patched to drive at the disable time fails. Without ``-gspecify`` the PREDRV model has no delay, a listed miss.
+   * - V3
+     - iverilog and ``yosys hierarchy -check`` reject the block netlist: no model of ``oms_bias``, and no supply ports in the models.
+     - serious
+     - Models of BIAS and the fillers, and ``VDD`` and ``VSS`` ports under ``USE_POWER_PINS`` in every model. ``make verilog`` rebuilds all five, and ``[[rebuilt]]`` holds them.
+     - ``tests/test_verilog.py``: the block elaborates in iverilog and Yosys with the define and fails without it or without the BIAS model; each model elaborates alone either way.
+   * - V4
+     - PREDRV switches at 1.63 V at tt, so a 1.2 V core flip-flop on DAT_P drives the line low, while STA shows the path met and no view states the 3.3 V levels.
+     - serious
+     - ``input_voltage`` and ``output_voltage`` groups on every signal pin, ``cmos_3v3`` (0.3 and 0.7 VDD) on the inputs of PREDRV and BIAS and ``rail_3v3`` (0.1 and 0.9 VDD) on the LSBUF's enables. The writer measures every input threshold at each corner and stops when one lies outside its levels. The datasheet says that the library has no level shifter.
+     - ``tests/test_characterise.py`` and ``tests/test_liberty.py``: thresholds just past each level fail, a missing or garbled threshold fails, and the tt thresholds of PREDRV agree with a square-law estimate within 60 mV. Datasheet section 7.5 gives the thresholds.
+   * - V5
+     - Nothing tells a router that PAD carries milliamps: OpenROAD routed DP with 72 um of 0.2 um Metal3 and single cuts (about 0.4 mA) against a 9.98 mA peak.
+     - serious
+     - The datasheet gives the PAD wire that the peak current needs at each corner (5.0 um of Metal2 to Metal5 and 25 cuts a via layer at ff) and how the project's block meets it, with its pin over the LSBUF's exit bar.
+     - ``signoff sim signoff/omslope.toml current`` at tt, ss and ff (datasheet section 7.5) and the row ``block_current_density``.
+   * - V6
+     - ``repair_design -max_wire_length 60`` puts chains of the kit's 1.2 V buffers into NBIAS1, PBIAS1 and the 3.3 V inputs, because OpenROAD does not honour USE ANALOG.
+     - serious
+     - ``block/dont_touch.tcl`` marks every net of the transmitter ``set_dont_touch``, ``block/block.tcl`` sources it, and the datasheet tells a designer to do the same.
+     - ``tests/test_block_repair.py``: no buffer with the rule, as built and with the file alone; without it, 22 buffers into seven nets, among them NBIAS1 and PBIAS1.
+   * - V7
+     - PAD has no ``max_capacitance``, the inputs no ``max_transition``, the LSBUF's leakage holds BIAS's current while BIAS has none, BIAS's leakage ignores BIAS_EN_N, and signal pins name no related supply pins.
+     - serious
+     - ``max_capacitance`` at the largest characterised load, ``max_transition`` at the largest characterised slew, ``related_power_pin`` and ``related_ground_pin`` on every pin. The sign-off fixture feeds BIAS from a controlled copy of VDD, so that the LSBUF's leakage and ``signoff``'s arcs check exclude BIAS, and BIAS has two leakage states by BIAS_EN_N.
+     - ``signoff run``'s liberty and arcs checks, and ``tests/test_liberty.py`` (limits present, BIAS enabled drawing more than disabled, no BIAS current in the LSBUF's high-impedance leakage). The arcs check does not compare the LSBUF's high-impedance state, which its operating point loses, nor the enables' energies; ``tests/test_second_opinion.py`` compares the energies with a bench.
+   * - 16
+     - A state-conditioned specify block still gives the first enable's disable time through PREDRV, and a testbench that drives both enables at once passes it.
+     - serious
+     - One gate a side, as in V2.
+     - ``tests/test_verilog.py`` on the block netlist and with the enables 0.1 ns apart in both orders, with the expected delays read from the Liberty. In its run J to K put DP low at 127.27 ns and DM high at 126.17 ns after the data edge.
+   * - 17
+     - A Liberty whose LSBUF leakage excludes BIAS fails ``signoff``'s arcs check, whose fixture feeds BIAS from the same VDD.
+     - serious
+     - The fixture feeds BIAS from ``VDD_BIAS``, a voltage-controlled copy of VDD. Leakage is not put under ``differs``.
+     - ``signoff run signoff/omslope.toml --only liberty,arcs``: arcs 154 of 154 at commit d1f124a.
+   * - 18
+     - A ``report_power`` total cannot see the energy tables, which give under 2% of it.
+     - serious
+     - The test compares each part of each instance.
+     - ``tests/test_power.py``, with the comparator failing 26% off and passing 24% off for each part.
+   * - 19
+     - Supply ports under ``ifdef`` break the block netlist without the define, or the mirror deck when the block's own connections go under ``ifdef``.
+     - serious
+     - The block netlist keeps its supply connections and elaborates with the define.
+     - ``tests/test_verilog.py`` and the ``mirror_block`` row, which reads the block netlist.
 
 2. Cases from the second reading of the plan
 ============================================

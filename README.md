@@ -36,7 +36,7 @@ The second command runs the tests and then `signoff run signoff/omslope.toml`.
 make check
 ```
 
-`make views` copies the rebuilt LEF and Liberty files over the committed ones in `lef/` and `lib/`, and the rebuilt Verilog models over those in `cells/`. `python3 -m omslope.specify` writes the `specify` delays of PREDRV and the LSBUF and the driver delays of the LSBUF from the Liberty tables, and `make verilog` copies the other models as they are. Every model has the supply ports `VDD` and `VSS` under `` `ifdef USE_POWER_PINS ``, which the block netlist `block/omslope_block.v` connects. The PREDRV model carries its delays in `specify` paths alone, which iverilog applies only with `-gspecify`, so the block is simulated with `iverilog -gspecify -DUSE_POWER_PINS`. `tests/test_verilog.py` runs the block and one LSBUF in iverilog and compares each PAD change with the Liberty tables. `make study` runs the BIAS corner study that writes `doc/bias_study.md`, and `python3 -m omslope.study_corners` the study of the LSBUF's rise/fall ratio over the corners that writes `doc/corner_study.md`. The LSBUF sizing benches run on the schematic through `python3 -m pytest tests/test_sizing.py`, and `doc/lsbuf_sizing.md` gives their figures. `python3 -m omslope.current_density FOLDER` writes the routed block's current-density report from a run of `bench/current.sp` in FOLDER; `signoff` runs it at every corner as the row `block_current_density`. The mirror-matching deck runs on one cell with `klayout -b -r rules/mirror_matching.rb -rd gds=build/gds/oms_bias.gds -rd schematic=cells/oms_bias.spice`, prints `mirror_violations = N` and writes a marker database to `build/mirror/`; `signoff` runs it on BIAS, the LSBUF and the routed block.
+`make views` copies the rebuilt LEF and Liberty files over the committed ones in `lef/` and `lib/`, and the rebuilt Verilog models over those in `cells/`. `python3 -m omslope.specify` writes the `specify` delays of PREDRV and the LSBUF and the driver delays of the LSBUF from the Liberty tables, and `make verilog` copies the other models as they are. Every model has the supply ports `VDD` and `VSS` under `` `ifdef USE_POWER_PINS ``, which the block netlist `block/omslope_block.v` connects. The PREDRV model carries its delays in `specify` paths alone, which iverilog applies only with `-gspecify`, so the block is simulated with `iverilog -gspecify -DUSE_POWER_PINS`. `tests/test_verilog.py` runs the block and one LSBUF in iverilog and compares each PAD change with the Liberty tables. `make study` runs the BIAS corner study that writes `doc/bias_study.md`, and `python3 -m omslope.study_corners` the study of the LSBUF's rise/fall ratio over the corners that writes `doc/corner_study.md`. The LSBUF sizing benches run on the schematic through `python3 -m pytest tests/test_sizing.py`, and `doc/lsbuf_sizing.md` gives their figures. `python3 -m omslope.study_mismatch` shifts each parameter of each MOS device of the transmitter by one sigma of the kit's mismatch model at tt into 100 pF and writes `doc/mismatch_study.md` (353 ngspice runs). `python3 -m omslope.current_density FOLDER` writes the routed block's current-density report from a run of `bench/current.sp` in FOLDER; `signoff` runs it at every corner as the row `block_current_density`. The mirror-matching deck runs on one cell with `klayout -b -r rules/mirror_matching.rb -rd gds=build/gds/oms_bias.gds -rd schematic=cells/oms_bias.spice`, prints `mirror_violations = N` and writes a marker database to `build/mirror/`; `signoff` runs it on BIAS, the LSBUF and the routed block.
 
 ## Layout of the repository
 
