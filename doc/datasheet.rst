@@ -302,7 +302,7 @@ The cell is 295.68 um wide (616 sites) and 2235.3 um2 in area (``signoff`` figur
    * - ff
      - 24.5 fF
 
-``tests/test_liberty.py`` compares these values with the mean of two small-signal AC runs of the same netlist, with BIAS_EN_N at 0 and at VDD, and holds them within 30%.
+``tests/test_liberty.py`` compares these values with the mean of two small-signal AC runs of the same netlist, with BIAS_EN_N at 0 and at VDD, and holds them within 30%. The Liberty gives BIAS a leakage for each state of BIAS_EN_N (394 uW enabled and 1.6 pW disabled at tt) and the input levels of section 7.5. The Verilog model ``cells/oms_bias.v`` has the cell's ports and leaves the bias outputs undriven, so that a block netlist elaborates.
 
 Each mirror group spans both halves: BN1 and BN3 are six instances of one 8/2 um, 20-finger ``nmosHV`` cell, and BP1 and BP3 six instances of one 31.36/2 um, 32-finger ``pmosHV`` cell. None is rotated or mirrored left to right, and every unit's source is strapped to its rail. The units in the upper half take their source from the upper VSS or the shared VDD rail. The mirror-matching deck of section 9.4 holds these rules.
 
