@@ -6,6 +6,7 @@ PYTHON       ?= python3
 KLAYOUT      ?= klayout
 SIGNOFF      ?= signoff
 CONFIG       := signoff/omslope.toml
+JOBS         ?= $(shell nproc)
 
 export PDK_ROOT     ?= /opt/pdk
 export PDK          := ihp-sg13g2
@@ -91,9 +92,10 @@ build/merged/%.spice: build/extracted/%.spice omslope/merge.py omslope/netlist.p
 
 liberty: $(LIBERTY)
 
+# each corner runs its ngspice decks on every core that make may use
 build/lib/omslope_%.lib: $(MERGED) $(LEF) omslope/liberty.py omslope/characterise.py omslope/spice.py omslope/cells.py $(CONFIG) | packages
 	@mkdir -p build/lib
-	$(PYTHON) -m omslope.liberty --corner $* --out $@
+	OMS_JOBS=$(JOBS) $(PYTHON) -m omslope.liberty --corner $* --out $@
 
 #------------------------------------------------------------------------------
 # Verilog delays

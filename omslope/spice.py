@@ -367,12 +367,17 @@ def job_limit():
     return limit
 
 
+# OMS_JOBS sets the pool outright, up to the cores this process may use;
+# without it the pool takes the cores that the load average leaves free. A
+# build step that follows a busy one sees a load of its predecessor, so the
+# Makefile sets OMS_JOBS for the Liberty runs.
 def free_cores():
     cores = len(os.sched_getaffinity(0))
-    load  = os.getloadavg()[0]
-    free  = max(1, int(cores - load))
     limit = job_limit()
-    return free if limit is None else min(free, limit)
+    if limit is not None:
+        return min(limit, cores)
+    load = os.getloadavg()[0]
+    return max(1, int(cores - load))
 
 
 def run_job(job):

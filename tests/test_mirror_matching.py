@@ -7,6 +7,7 @@ import random
 import re
 import subprocess
 from collections import Counter, namedtuple
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
@@ -220,10 +221,21 @@ def test_reader_refuses_bad_output(text):
 # Drawn cases
 #------------------------------------------------------------------------------
 
+# The drawn cases run side by side, one folder and one klayout a case, on
+# as many cores as this process may use.
+@pytest.fixture(scope="module")
+def case_runs(cells, tmp_path_factory):
+    folders = {name: tmp_path_factory.mktemp(name) for name in CASES}
+    workers = len(os.sched_getaffinity(0))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = {name: pool.submit(run_case, cells, folders[name], name) for name in CASES}
+        return {name: run.result() for name, run in runs.items()}
+
+
 @pytest.mark.parametrize("name", list(CASES))
-def test_case(cells, tmp_path, name):
+def test_case(case_runs, name):
     expected = CASES[name]
-    result   = run_case(cells, tmp_path, name)
+    result   = case_runs[name]
     assert result.returncode == 0, result.stderr
     figures, rules = parse(result.stdout)
     assert figures["mirror_violations"] == expected.violations, result.stdout

@@ -301,6 +301,23 @@ def test_free_cores(monkeypatch):
     assert 1 <= spice.free_cores() <= len(spice.os.sched_getaffinity(0))
 
 
+# a set OMS_JOBS is the pool whatever the load, up to the allowed cores
+@pytest.mark.parametrize("jobs, pool", [(2, 2), (3, 3), (4, 3)])
+def test_jobs_set_ignore_the_load(monkeypatch, jobs, pool):
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: {0, 1, 2})
+    monkeypatch.setattr(spice.os, "getloadavg", lambda: (2.5, 2.5, 2.5))
+    monkeypatch.setenv("OMS_JOBS", str(jobs))
+    assert spice.free_cores() == pool
+
+
+@pytest.mark.parametrize("load, pool", [(0.9, 2), (1.1, 1), (2.9, 1), (3.5, 1)])
+def test_unset_jobs_follow_the_load(monkeypatch, load, pool):
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: {0, 1, 2})
+    monkeypatch.setattr(spice.os, "getloadavg", lambda: (load, load, load))
+    monkeypatch.delenv("OMS_JOBS", raising=False)
+    assert spice.free_cores() == pool
+
+
 @pytest.mark.parametrize("value", ["0", "two", "-3"])
 def test_jobs_garbled(monkeypatch, value):
     monkeypatch.setenv("OMS_JOBS", value)
