@@ -6,7 +6,7 @@ PYTHON       ?= python3
 KLAYOUT      ?= klayout
 SIGNOFF      ?= signoff
 CONFIG       := signoff/omslope.toml
-JOBS         ?= $(shell nproc)
+JOBS         ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 export PDK_ROOT     ?= /opt/pdk
 export PDK          := ihp-sg13g2
