@@ -843,10 +843,70 @@ The CI time is counted in simulation runs and measured. With the merged netlists
      - none
      - about 105 s
    * - Liberty of PREDRV and the LSBUF (``make liberty``, tt, ss and ff)
-     - 41 runs a corner, 123 in all (8 PREDRV transients, 15 LSBUF transients, 7 capacitance and 11 leakage runs a corner)
-     - 76 to 92 s a corner with 4 workers on a shared machine; 1019 s of ngspice time for all three corners in the two-core CI run
+     - 47 runs a corner, 141 in all (8 PREDRV transients, 15 LSBUF transients, 7 capacitance, 13 leakage and 4 threshold runs a corner)
+     - 624 s for all three corners in the two-core CI run at commit 6641df7, of which the 8 PREDRV transients of a corner take about four fifths
 
-``.ci/run`` on a clean clone with the routed block took 557 s on this machine restricted to two cores (``taskset -c 0,1``), of which the tests took 54 s and ``signoff run`` about 330 s, with its abutment (313 s), spec and logic checks running side by side. With the mirror-matching deck, its rows, its fault and its tests, ``.ci/run`` on a clean clone with an empty HOME took 844 s restricted to two cores (``taskset -c 0,1``). The tests took 345 s of that, up from 54 s, because ``tests/test_mirror_matching.py`` runs KLayout about 60 times at 4 to 7 s each, one after another. With the block's power straps, its current-density row and the LSBUF's PAD exit bar, ``.ci/run`` on a clean clone with an empty HOME, started with a ``python3`` that lacked pytest (which ``make`` then installed), took 832 s restricted to two cores, of which the tests took 316 s. With the jitter rows (8 transients of 7.2 us), the merge, ledger and edge repairs and their tests, ``.ci/run`` on a clean clone with an empty HOME took 969 s restricted to two cores, of which the tests took 340 s. With ff in sign-off (13 edge and 13 jitter transients in place of 8 and 8, a third Liberty corner, and the clamp-current rows), ``.ci/run`` on a clean clone took 1219 s restricted to two cores, of which the tests took 424 s, while a second CI run used the other cores of the machine. With the corner repair of the reference LSBUF (replica clamp references, RD, C1 of 1.05 pF and N4A of 88 um, at commit 094f6f3), ``.ci/run`` on a clean clone with an empty HOME took 606 s restricted to two cores (``taskset -c 0,1``) with no other run beside it, of which the tests took 191 s and ``signoff run`` its spec check 279 s. With the Liberty of PREDRV and the LSBUF, their specify blocks and the arcs check (at commit c42908d), ``.ci/run`` on a clean clone with an empty HOME took 1659 s restricted to two cores (``taskset -c 0,1``) with no other run beside it. ``make liberty`` made 123 ngspice runs there with 1019 s of ngspice time in all (the ledger that ``.ci/run`` prints), the tests took 223 s, and ``signoff run``'s arcs check 144 s beside its other checks. Three variants would add about 16 edge transients and 4 logic transients, under 5 minutes of one core, so CI stays well inside 60 minutes without cutting loads or grid points.
+``.ci/run`` on a clean clone with the routed block took 557 s on this machine restricted to two cores (``taskset -c 0,1``), of which the tests took 54 s and ``signoff run`` about 330 s, with its abutment (313 s), spec and logic checks running side by side. With the mirror-matching deck, its rows, its fault and its tests, ``.ci/run`` on a clean clone with an empty HOME took 844 s restricted to two cores (``taskset -c 0,1``). The tests took 345 s of that, up from 54 s, because ``tests/test_mirror_matching.py`` runs KLayout about 60 times at 4 to 7 s each, one after another. With the block's power straps, its current-density row and the LSBUF's PAD exit bar, ``.ci/run`` on a clean clone with an empty HOME, started with a ``python3`` that lacked pytest (which ``make`` then installed), took 832 s restricted to two cores, of which the tests took 316 s. With the jitter rows (8 transients of 7.2 us), the merge, ledger and edge repairs and their tests, ``.ci/run`` on a clean clone with an empty HOME took 969 s restricted to two cores, of which the tests took 340 s. With ff in sign-off (13 edge and 13 jitter transients in place of 8 and 8, a third Liberty corner, and the clamp-current rows), ``.ci/run`` on a clean clone took 1219 s restricted to two cores, of which the tests took 424 s, while a second CI run used the other cores of the machine. With the corner repair of the reference LSBUF (replica clamp references, RD, C1 of 1.05 pF and N4A of 88 um, at commit 094f6f3), ``.ci/run`` on a clean clone with an empty HOME took 606 s restricted to two cores (``taskset -c 0,1``) with no other run beside it, of which the tests took 191 s and ``signoff run`` its spec check 279 s. With the Liberty of PREDRV and the LSBUF, their specify blocks and the arcs check (at commit c42908d), ``.ci/run`` on a clean clone with an empty HOME took 1659 s restricted to two cores (``taskset -c 0,1``) with no other run beside it. ``make liberty`` made 123 ngspice runs there with 1019 s of ngspice time in all (the ledger that ``.ci/run`` prints), the tests took 223 s, and ``signoff run``'s arcs check 144 s beside its other checks. With the views of the third review's repairs (commit 983e7ba), ``.ci/run`` on a clean clone with an empty HOME took 2002 s restricted to two cores (``taskset -c 0,1``) with no other run beside it. Its Liberty step alone took 1237 s, because every corner ran its ngspice decks one at a time: the pool of ``omslope.spice`` took the cores that the load average left free, and after the build steps the load average of a two-core machine stood near 1. The Makefile now sets ``OMS_JOBS`` to the cores that ``make`` may use for the Liberty runs, which ``omslope.spice`` then takes whatever the load, and ``tests/test_mirror_matching.py`` runs its drawn cases side by side. No check, grid point or load was cut. After these changes (commit 6641df7) the same run took 1403 s. The following table gives the split of both runs, from the time stamps of their output lines. ``signoff run`` runs its checks side by side, so the time of each check overlaps the others, and the sign-off line gives the whole run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 983e7ba
+     - 6641df7
+   * - Packages and tools
+     - 6 s
+     - 5 s
+   * - Layout, LEF, extraction and merge
+     - 41 s
+     - 34 s
+   * - Liberty, 141 ngspice runs
+     - 1237 s
+     - 624 s
+   * - Verilog models and routed block
+     - 76 s
+     - 88 s
+   * - Tests
+     - 316 s (941 passed, 2 listed misses)
+     - 279 s (948 passed, 2 listed misses)
+   * - ``signoff run``, whole
+     - 332 s
+     - 373 s
+   * - Checks of ``signoff run`` (each beside the others)
+     - spec 294, abutment 196, arcs 161, logic 140, routed 111, drc 45, faults 36, lvs 22, pex 22 s
+     - spec 328, arcs 175, abutment 170, logic 165, routed 131, drc 88, faults 44, lvs 22, pex 21 s
+   * - Total
+     - 2002 s
+     - 1403 s
+
+Both runs end in SIGNOFF OPEN with every open item on the pending list. The two rivals, the kicker and the pull-up compensation will add to this. The following table projects their cost on two cores from the run at 6641df7, taking each rival's LSBUF to cost what the reference does, and the block to grow to three transmitters. The sign-off part assumes that the checks keep overlapping as they do now, where the run took 0.32 of the sum of its check times, and the last row gives the bound without that overlap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Addition
+     - Basis
+     - Two-core time
+   * - Liberty of two rival LSBUF cells
+     - 15 arc, 3 capacitance, 3 leakage and 2 threshold runs a corner, about 60 s of ngspice a corner each
+     - about 180 s
+   * - Layout, extraction and a block of three transmitters
+     - two more cells; OpenROAD on the block took 85 s for one transmitter
+     - about 160 s
+   * - Tests of the rivals
+     - a fifth more tests
+     - about 60 s
+   * - Sign-off of the rivals
+     - spec, logic and arcs of two more LSBUF cells (about 900 s of check time), abutment of 7 cells instead of 5 (2.6 times the pairs), a larger routed block and two more cells' DRC and LVS (about 1420 s of check time in all)
+     - about 455 s
+   * - Kicker and compensation
+     - one small cell, the kick and compensation benches at every corner
+     - about 60 s
+   * - Projection
+     - 1403 s and the rows above
+     - about 2330 s (39 minutes), or about 2590 s (43 minutes) if the added checks do not overlap
+
+The projection stays under 45 minutes, so the Liberty grids keep their points. A comparison of the committed PREDRV tables with tables reduced by one load point (0.2 or 0.3 pF) interpolated the dropped points within 2% for delays, slews and energies at every corner, while a grid of 16 points interpolated delays within 1.8% and energies only within 5.6%, which the arcs check would not see, because it samples one grid point and the sharp bends. That comparison was a scratch script on the committed tables and is not part of the tests. A reduced grid, with a test that holds it to the full tables within 2%, is the next cut if the rivals' measured time exceeds the projection.
 
 9.4 Mirror matching
 -------------------

@@ -65,7 +65,7 @@ The design reviews of the plan raised findings 1 to 15, and the review of the re
      - The current-density rating is given at 105 C while ss runs at 125 C, and a contact carries only 0.3 mA and a via 0.4 mA.
      - moderate
      - The PAD path and the rail feeds carry enough cuts for the worst DC state, and the study reports densities and cut currents.
-     - The LSBUF layout gives one contact and one via per finger on the PAD path and Metal4 rail buses (datasheet section 5.5, from the layout macro's wiring). The study's table from a run is pending (``plan:study``).
+     - The LSBUF layout gives one contact and one via per finger on the PAD path and Metal4 rail buses (datasheet section 5.5, from the layout macro's wiring). The study's table from a run is pending (``plan:study``). The process specification gives no rating and no derating at 125 C, so the rows at 125 C use the 105 C ratings and say so (row C4).
    * - 15
      - PAD current at ff: the edge takes about 105 ns, so 350 pF draws about 9.2 mA, 2.9 mA/um on a 3.2 um wire against 2 mA/um, and more for a driver whose current peaks late in the edge.
      - serious
@@ -126,6 +126,61 @@ The design reviews of the plan raised findings 1 to 15, and the review of the re
      - serious
      - The block netlist keeps its supply connections and elaborates with the define.
      - ``tests/test_verilog.py`` and the ``mirror_block`` row, which reads the block netlist.
+   * - C1
+     - The mirror deck judged a unit's source rail by its net name: a unit whose sources reach VSS through a Metal2 bar and one Via1, or a unit on a separate rail piece with the same label, read 0 violations.
+     - serious
+     - The deck builds its own connectivity of the drawn shapes, in which a label names a rail piece and never joins two. Every source contact of a unit must reach a rail piece through Metal1 alone, or through the allowed series switch (``source_join``). In a block, every unit of a group must sit on rail pieces that the drawn metal joins (``rail_joined``).
+     - ``tests/test_mirror_matching.py`` with the drawn cases of a bar and one via (NMOS, PMOS and behind a switch) and a block with one placement off the grid strap, below or above the others. BIAS, the LSBUF and the block keep 0, and the rotated-unit fault is still caught (datasheet section 9.4).
+   * - C2
+     - A three-finger unit among two-finger ones and a two-finger unit with source and drain swapped were caught, but no test held either, and an empty ``netlist=`` argument skipped the finger count.
+     - moderate
+     - Cases for both, each drawn first and last, and an empty ``netlist=`` stops the deck.
+     - ``tests/test_mirror_matching.py``. With no ``netlist`` argument at all the deck still skips the finger count, which every ``signoff`` bench passes; the datasheet says so.
+   * - C3
+     - ``omslope.current_density`` read a waveform cut at 1175 ns of its 1834 ns as a pass with a ratio of 0.089 against 0.518, and a block that held only DP passed.
+     - serious
+     - The script fails when the waveform ends more than 1 ps before the stop of the deck's ``tran`` line, when any current's mean moves more than 0.02 mA between the last two 20 ns windows, or when the block's LSBUF cells do not drive one each of DP and DM.
+     - ``tests/test_current_density.py``, each just past its limit, with the small test block now holding both lines.
+   * - C4
+     - The current-density ratings are those of the process specification at 105 C, while ss and ff run at 125 C.
+     - moderate
+     - The SG13G2 Process Specification (section 2.15 and the note A.v) rates metal and cuts for 11 years at 105 C and gives no rating and no derating at 125 C. The report and the datasheet say so, and the rows at ss and ff use the 105 C ratings.
+     - The first line of ``current_density.md``, checked by ``tests/test_current_density.py``, and datasheet section 7.4.
+   * - C5
+     - The datasheet called the jitter and edge benches independent while ``omslope.jitter`` uses the crossing code of ``omslope.edges``, nothing tied the jitter bench's bits to the limits file, and the README and case B1 described misses and a Liberty plan that no longer held.
+     - moderate
+     - The jitter paragraph says what the benches share. The README's cell table and case B1 say what holds now.
+     - ``tests/test_jitter.py`` holds the bits of ``bench/jitter.sp`` to the pattern that the jitter rows name, and sees a moved bit.
+   * - 20
+     - A rule of one connected rail shape flags the real cells, whose units of one group sit in both lanes on the two outer VSS rails that only the block joins.
+     - serious
+     - Inside a cell each unit's sources join their own lane's rail piece; the separate-rail case belongs to the block, as in C1.
+     - ``tests/test_mirror_matching.py`` and the rows ``mirror_bias``, ``mirror_lsbuf_integrator`` and ``mirror_block`` at 0.
+   * - M1
+     - The nominal skew that keeps three sigma inside 10 ns is 2.8 ns (sigma 2.4 ns), not 3 ns.
+     - moderate
+     - The plan and the pending row ``mismatch:skew:tt_100p`` use 2.8 ns, as input to the kicker and the compensation.
+     - ``signoff/pending``; the later work measures it.
+   * - M2
+     - PREDRV reads each input through a NAND and a NOR with different thresholds, so VIL must lie below the lowest and VIH above the highest measured threshold.
+     - moderate
+     - The writer checks every threshold of an input against its levels, as in V4.
+     - ``tests/test_characterise.py``. The data inputs' NAND and NOR thresholds lie only 21 to 45 mV apart, so the square-law comparison cannot tell a swap of those two, while it does for OE_N.
+   * - C6
+     - A draw of 300 mismatch samples at tt into 100 pF put D- tr/tf over 1.2 in 2 samples (1.213 and 1.249, mean 1.071, sigma 0.051) and the skew over 10 ns in 145; the nominal D- ratio leaves 2.5 sigma to the limit.
+     - serious
+     - Both survivors and the skew count are rows of ``signoff/pending`` with the command, seed, samples and values. ``python3 -m omslope.study_mismatch`` shifts each mismatch parameter of each of the 88 MOS devices by one sigma and ranks them; BN1 of BIAS and the amplifier inputs N6, N7, P6 and P7 lead, and a nominal within 0.953 to 1.047 keeps 3 sigma inside the limits. The kicker and the compensation take these figures.
+     - ``doc/mismatch_study.md`` and section 8 of ``doc/lsbuf_sizing.md``; the root sum of squares of the sensitivities predicts 0.0517 and 2.47 ns against the drawn 0.051 and 2.4 ns. The kit's width and length offsets draw one value for a merged group of fingers and hold 46.5% of the predicted variance, so the draw on merged netlists may overstate the spread; no finger-level draw was run. ``tests/test_study_mismatch.py`` holds the study's reader and ranking.
+   * - C7
+     - The two-core CI took 1659 s with one LSBUF variant, of which the Liberty's 123 runs took 1019 s of ngspice time, so two rivals with their Liberty, benches and abutment pairs would put it near its 60 minutes.
+     - serious
+     - A two-core CI on a clean clone at commit 983e7ba took 2002 s, 1237 s of it in the Liberty step, whose pool ran one deck at a time because it took the cores that the load average left free. The Makefile now gives the Liberty runs every core that ``make`` may use, and the mirror deck's drawn cases run side by side. No check, grid point or load was cut.
+     - The two-core CI at commit 6641df7 took 1403 s, and the projection for two rivals, the kicker and the compensation is about 2330 s, or 2590 s without overlap of the added checks (datasheet section 9.3). ``tests/test_spice.py`` holds the pool to OMS_JOBS whatever the load, and to the load average without it.
+   * - M3
+     - The arcs check samples one grid point and the sharp bends, so a table with fewer points needs a test that the reduced table interpolates the full one within 2% at the dropped points.
+     - moderate
+     - No points were dropped, because the projection stays under 45 minutes. A scratch comparison of the committed PREDRV tables found that dropping one load point keeps delays, slews and energies within 2%, and a grid of 16 points keeps delays within 1.8% and energies within 5.6%.
+     - Datasheet section 9.3. The test comes with a reduced grid, if one is needed.
 
 2. Cases from the second reading of the plan
 ============================================
