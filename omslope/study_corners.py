@@ -563,18 +563,20 @@ def largest_rd_share(rows):
     return largest_share(rows, lambda edge: edge.rd_term)
 
 
-def ratio_limits(text):
-    """Least and greatest tr/tf of the specification's match_dp row."""
+def ratio_limits(text, name=RATIO_SPEC):
+    """Least and greatest value of one specification row, match_dp unless named."""
     try:
         limits = tomllib.loads(text)
     except tomllib.TOMLDecodeError as failure:
         raise StudyError(f"garbled limits file: {failure}") from None
-    for spec in limits.get("spec", []):
-        if spec.get("name") == RATIO_SPEC:
-            if "min" not in spec or "max" not in spec:
-                raise StudyError(f"spec {RATIO_SPEC} has no min or max")
-            return float(spec["min"]), float(spec["max"])
-    raise StudyError(f"no spec {RATIO_SPEC} in the limits file")
+    rows = [spec for spec in limits.get("spec", []) if spec.get("name") == name]
+    if not rows:
+        raise StudyError(f"no spec {name} in the limits file, found 0")
+    if len(rows) > 1:
+        raise StudyError(f"expected one spec {name} in the limits file, found {len(rows)}")
+    if "min" not in rows[0] or "max" not in rows[0]:
+        raise StudyError(f"spec {name} has no min or max")
+    return float(rows[0]["min"]), float(rows[0]["max"])
 
 
 #------------------------------------------------------------------------------

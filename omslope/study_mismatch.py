@@ -8,7 +8,6 @@ import math
 import re
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,6 +16,7 @@ from omslope import spice
 from omslope.merge import MergeError, number
 from omslope.netlist import logical_lines
 from omslope.study_bias import StudyError, deck, instances, table
+from omslope import study_corners
 from omslope.study_corners import last_seconds, seconds_text, with_load
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -587,16 +587,7 @@ def largest(sensitivities, figure):
 #------------------------------------------------------------------------------
 
 def ratio_limits(text, name=RATIO_SPEC):
-    try:
-        limits = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as failure:
-        raise StudyError(f"garbled limits file: {failure}") from None
-    rows = [spec for spec in limits.get("spec", []) if spec.get("name") == name]
-    if len(rows) != 1:
-        raise StudyError(f"expected one spec {name} in the limits file, found {len(rows)}")
-    if "min" not in rows[0] or "max" not in rows[0]:
-        raise StudyError(f"spec {name} has no min or max")
-    return float(rows[0]["min"]), float(rows[0]["max"])
+    return study_corners.ratio_limits(text, name)
 
 
 def window(sigma_value, limits, count=SIGMAS):
