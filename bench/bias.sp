@@ -36,6 +36,13 @@ xrr2  rr2  0  0  rppd  w=1u  l=10u  b=0
 irr2  0    rr2   100u
 
 *------------------------------------------------------------------------------
+* CNTR load
+*------------------------------------------------------------------------------
+* Two transmitters in SE0 return four units into CNTR through RD. The
+* source is set to four PMOS test units once those are known.
+iload  0  cntr  0
+
+*------------------------------------------------------------------------------
 * Feedback capacitor replica
 *------------------------------------------------------------------------------
 * C1 of the LSBUF, 1.05 pF of cap_cmim at cap_typ, measured at the corner so
@@ -69,7 +76,7 @@ let idd_on_ua  = -i(vdd)*1e6
 let r1         = v(rr1)/100u
 let r2         = v(rr2)/100u
 let istring_ua = (v(pbias1) - v(pbias2))/r1*1e6
-let icntr_ua   = (2*v(cntr) - v(pbias2) - v(nbias2))/r2*1e6
+let icntr_ua   = (2*v(xdut.cmid) - v(pbias2) - v(nbias2))/r2*1e6
 
 * bias voltages
 let cntr_v     = v(cntr)
@@ -96,6 +103,9 @@ let t_edge_fast_ns = 0.8*supply*$c1*1.1/unit_most*1e9
 print cntr_offset_mv unit_ratio t_edge_slow_ns t_edge_fast_ns
 set final_n = "$&iunit_n_ua"
 set final_p = "$&iunit_p_ua"
+set final_c = "$&cntr_v"
+let load = 4*iunit_p_ua*1e-6
+set load = "$&load"
 
 * disabled operating point
 alter ven dc = $&supply
@@ -107,18 +117,28 @@ print idd_off_ua
 tran 0.2n 400n
 let error_n = abs(-i(vtn)*1e6 - $final_n)/$final_n
 let error_p = abs(i(vtp)*1e6 - $final_p)/$final_p
+let error_c = abs(v(cntr) - $final_c)
 meas tran t_settled_n_s when error_n=0.05 cross=last
 meas tran t_settled_p_s when error_p=0.05 cross=last
+meas tran t_settled_c_s when error_c=0.01 cross=last
 
 * settled at the end
 let last = length(error_n) - 1
-if error_n[last] > 0.05 or error_p[last] > 0.05
+if error_n[last] > 0.05 or error_p[last] > 0.05 or error_c[last] > 0.01
   echo "t_settle_ns = unsettled"
 else
-  let later       = 0.5*(t_settled_n_s + t_settled_p_s + abs(t_settled_n_s - t_settled_p_s))
+  let units       = 0.5*(t_settled_n_s + t_settled_p_s + abs(t_settled_n_s - t_settled_p_s))
+  let later       = 0.5*(units + t_settled_c_s + abs(units - t_settled_c_s))
   let t_settle_ns = (later - 20n)*1e9
   print t_settle_ns
 end
+
+* CNTR with four units into it, enabled again
+alter ven dc = 0
+alter iload dc = $load
+op
+let cntr_load_mv = (v(cntr) - $final_c)*1e3
+print cntr_load_mv
 
 .endc
 .end

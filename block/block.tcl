@@ -20,9 +20,8 @@ set rows      3
 set die_w     [expr {$core_w + 2 * $margin_x}]
 set die_h     [expr {$rows * $row_h + 2 * $margin_y}]
 
-# row 0 D+ LSBUF, row 1 BIAS and PREDRV, row 2 D- LSBUF
+# row 0 D+ LSBUF, row 1 BIAS and PREDRV, row 2 D- LSBUF; PREDRV abuts BIAS
 set bias_x    0.00
-set predrv_x  301.92
 
 #------------------------------------------------------------------------------
 # Design
@@ -62,8 +61,10 @@ make_tracks TopMetal2 -x_offset 2.0  -x_pitch 4.0  -y_offset 2.0  -y_pitch 4.0
 # Placement
 #------------------------------------------------------------------------------
 
-set block [ord::get_db_block]
-set dbu   [$block getDbUnitsPerMicron]
+set block    [ord::get_db_block]
+set dbu      [$block getDbUnitsPerMicron]
+set bias_w   [expr {[[[ord::get_db] findMaster oms_bias] getWidth] / double($dbu)}]
+set predrv_x [expr {$bias_x + $bias_w}]
 
 proc place_fixed {name x y orient} {
   global block dbu margin_x margin_y row_h

@@ -15,7 +15,7 @@ XRD   SUM   CNTR     VSS   rppd      w=1u    l=34.76u  b=0
 * Unit sources into SUM
 *------------------------------------------------------------------------------
 XP1   SUM   PBIAS1   ND1   VDD  sg13_hv_pmos  w=31.36u  l=2u    ng=32   m=1
-XP2   ND1   N_EN_N   VDD   VDD  sg13_hv_pmos  w=15.68u  l=0.5u  ng=16   m=1
+XP2   ND1   N_EN_N   VDD   VDD  sg13_hv_pmos  w=39.2u   l=0.5u  ng=40   m=1
 XN1   SUM   NBIAS1   ND2   VSS  sg13_hv_nmos  w=8u      l=2u    ng=20   m=1
 XN2   ND2   P_EN     VSS   VSS  sg13_hv_nmos  w=16u     l=0.6u  ng=40   m=1
 

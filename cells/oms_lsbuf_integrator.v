@@ -19,10 +19,10 @@ module oms_lsbuf_integrator (P_EN, N_EN_N, PAD, NBIAS1, NBIAS2, PBIAS1, PBIAS2,
 `endif
 
   // delays of each side
-  localparam real ENABLE_N_EN_N  = 126.187;
-  localparam real DISABLE_N_EN_N = 1.315;
-  localparam real ENABLE_P_EN    = 125.177;
-  localparam real DISABLE_P_EN   = 1.214;
+  localparam real ENABLE_N_EN_N  = 118.083;
+  localparam real DISABLE_N_EN_N = 1.318;
+  localparam real ENABLE_P_EN    = 119.158;
+  localparam real DISABLE_P_EN   = 1.209;
 
   // one driver a side
   // A side only leaves z for its own level, so its rise and fall are both
@@ -33,8 +33,8 @@ module oms_lsbuf_integrator (P_EN, N_EN_N, PAD, NBIAS1, NBIAS2, PBIAS1, PBIAS2,
   // With -gspecify, iverilog holds each change until the later of its
   // driver and its path.
   specify
-    (N_EN_N => PAD) = (1.315, 126.187, 1.315);
-    (P_EN => PAD)   = (125.177, 1.214, 1.214);
+    (N_EN_N => PAD) = (1.318, 118.083, 1.318);
+    (P_EN => PAD)   = (119.158, 1.209, 1.209);
   endspecify
 
 endmodule

@@ -94,7 +94,7 @@ The design reviews of the plan raised findings 1 to 15, and the review of the re
    * - V5
      - Nothing tells a router that PAD carries milliamps: OpenROAD routed DP with 72 um of 0.2 um Metal3 and single cuts (about 0.4 mA) against a 9.98 mA peak.
      - serious
-     - The datasheet gives the PAD wire that the peak current needs at each corner (5.0 um of Metal2 to Metal5 and 25 cuts a via layer at ff) and how the project's block meets it, with its pin over the LSBUF's exit bar.
+     - The datasheet gives the PAD wire that the peak current needs at each corner (5.2 um of Metal2 to Metal5 and 26 cuts a via layer at ff, after the CNTR buffer) and how the project's block meets it, with its pin over the LSBUF's exit bar.
      - ``signoff sim signoff/omslope.toml current`` at tt, ss and ff (datasheet section 7.5) and the row ``block_current_density``.
    * - V6
      - ``repair_design -max_wire_length 60`` puts chains of the kit's 1.2 V buffers into NBIAS1, PBIAS1 and the 3.3 V inputs, because OpenROAD does not honour USE ANALOG.
@@ -110,7 +110,7 @@ The design reviews of the plan raised findings 1 to 15, and the review of the re
      - A state-conditioned specify block still gives the first enable's disable time through PREDRV, and a testbench that drives both enables at once passes it.
      - serious
      - One gate a side, as in V2.
-     - ``tests/test_verilog.py`` on the block netlist and with the enables 0.1 ns apart in both orders, with the expected delays read from the Liberty. In its run J to K put DP low at 127.27 ns and DM high at 126.17 ns after the data edge.
+     - ``tests/test_verilog.py`` on the block netlist and with the enables 0.1 ns apart in both orders, with the expected delays read from the Liberty. In its run K to J put DP low at 127.27 ns and DM high at 126.17 ns after the data edge.
    * - 17
      - A Liberty whose LSBUF leakage excludes BIAS fails ``signoff``'s arcs check, whose fixture feeds BIAS from the same VDD.
      - serious
@@ -159,7 +159,7 @@ The design reviews of the plan raised findings 1 to 15, and the review of the re
    * - M1
      - The nominal skew that keeps three sigma inside 10 ns is 2.8 ns (sigma 2.4 ns), not 3 ns.
      - moderate
-     - The plan and the pending row ``mismatch:skew:tt_100p`` use 2.8 ns, as input to the kicker and the compensation.
+     - The plan used 2.8 ns, as input to the kicker and the compensation. After the CNTR buffer the drawn sigma is 2.26 ns, and the pending row ``mismatch:skew:tt_100p`` gives 3.2 ns.
      - ``signoff/pending``; the later work measures it.
    * - M2
      - PREDRV reads each input through a NAND and a NOR with different thresholds, so VIL must lie below the lowest and VIH above the highest measured threshold.
@@ -181,6 +181,11 @@ The design reviews of the plan raised findings 1 to 15, and the review of the re
      - moderate
      - No points were dropped, because the projection stays under 45 minutes. A scratch comparison of the committed PREDRV tables found that dropping one load point keeps delays, slews and energies within 2%, and a grid of 16 points keeps delays within 1.8% and energies within 5.6%.
      - Datasheet section 9.3. The test comes with a reduced grid, if one is needed.
+   * - 21
+     - Falls into SE0 took 315 ns at ss, because resting currents returned through RD moved the string's CNTR.
+     - serious
+     - BIAS drives CNTR through a buffer, and P2 has 40 fingers.
+     - The ``se0``, ``se0_shared`` and ``bias_cntr_load`` rows.
 
 2. Cases from the second reading of the plan
 ============================================

@@ -19,10 +19,16 @@ PI          = { w: 1.96,  l: 0.5, ng: 2  }
 BN2         = { w: 0.8,   l: 0.6, ng: 2  }
 BN5         = { w: 8.0,   l: 0.6, ng: 20 }
 BP2         = { w: 7.84,  l: 0.5, ng: 8  }
-BP5         = { w: 0.98,  l: 0.5, ng: 1  }
-UNITS       = 5       # BN1 and BP1 units
+BP5         = { w: 0.98,  l: 0.5, ng: 1  }    # BP5, BP9 and BP10
+BN8         = { w: 8.0,   l: 0.6, ng: 20 }    # BN8 and BN9
+BP6         = { w: 3.92,  l: 0.5, ng: 4  }    # BP6 and BP7
+BP8         = { w: 39.2,  l: 0.5, ng: 40 }
+XCC         = { w: 6.0,   l: 50.0 }
+UNITS       = 5       # BN1, BP1 and BN7 units
 BN1_LOWER   = 3       # BN1 units in the lower NMOS lane, the rest above
 BP1_LOWER   = 2       # BP1 units in the lower PMOS lane, the rest above
+BN7_BESIDE  = 2       # BN7 units after BN1 in the upper NMOS lane
+BN7_UPPER   = 2       # BN7 units in the buffer's upper NMOS lane, the rest below
 
 # rppd string, bodies along x
 R_WIDTH     = 1.0     # um
@@ -30,6 +36,7 @@ R1_LENGTH   = 20.0    # um
 R2_LENGTH   = 10.0    # um
 R3_LENGTH   = 10.0    # um
 R4_LENGTH   = 20.0    # um
+RZ_LENGTH   = 10.0    # um
 
 #------------------------------------------------------------------------------
 # Geometry
@@ -50,7 +57,25 @@ HEAD_VIA_LOW  = 0.90            # a pin's Via1 on a resistor head
 HEAD_VIA_Y    = 1.50            # a wire's Via1 on a resistor head
 FEED_Y        = 1.20            # Via2 of a pin stub on a resistor head
 VIA_REACH     = VIA_SIZE / 2 + VIA_ENDCAP
-STRIP_LENGTH  = Route.up(METAL_AREA / METAL_WIDTH)  # Mn.d, Metal2 strip from a head via
+STRIP_LENGTH  = Route.up(METAL_AREA / METAL_WIDTH)  # Mn.d, least length of a 0.20 um strip
+SQUARE_PAD    = Route.up(Math.sqrt(METAL_AREA)) / 2  # Mn.d, half side of a square via pad
+
+# um, XCC and the DRIVE island beside its bottom plate, as C1 of the LSBUF
+ISLAND        = [1.0, 2.0]      # Metal5 under the TopVia1, along x and y
+ISLAND_GAP    = 0.30            # island to the bottom plate
+TOPVIA        = 0.42            # TV1.a
+TOPVIA_RIM    = 0.42            # TV1.d, TopMetal1 around a TopVia1
+TOPMETAL_LAP  = 1.0             # TopMetal1 of the island over that of XCC
+
+# um, Metal4 tracks of the CNTR buffer along x, cell y. Apart from the
+# stacks on the upper tracks, the buffer keeps its Metal3 under the lower
+# PMOS drain bar and joins the halves on Metal2 and Metal4, so that the
+# routed block finds Metal3 tracks clear along the cell around the VDD rail
+# and at both edges.
+ENABLE_TRACK  = 1.64            # EN to BP9 and BP10
+DRIVE_TRACK   = 2.73            # DRIVE, and the Via3 and Via4 under the island
+CNTR_TRACK    = 5.19
+NBIAS1_TRACK  = 5.60
 
 def activ_width(spec)
   spec[:ng] * (spec[:l] + FINGER_SPACE) + ACTIV_EXTRA
@@ -98,8 +123,10 @@ def place(canvas)
   # upper half
   row = lane(canvas, :pmos, b, PMOS_MARGIN, [BP2] + [BP_UNIT] * (UNITS - BP1_LOWER))
   d[:bp2], *d[:bp1b] = row
-  row = lane(canvas, :nmos, b, DEVICE_MARGIN, [NI, BN2] + [BN_UNIT] * (UNITS - BN1_LOWER) + [BN5])
-  d[:ni], d[:bn2], *d[:bn1b], d[:bn5] = row
+  beside = UNITS - BN1_LOWER
+  row = lane(canvas, :nmos, b, DEVICE_MARGIN, [NI, BN2] + [BN_UNIT] * (beside + BN7_BESIDE) + [BN5])
+  d[:ni], d[:bn2], *units, d[:bn5] = row
+  d[:bn1b], d[:bn7c] = units.first(beside), units.last(BN7_BESIDE)
 
   # R3 alone after BP4, R2 straight above it, and R4 and R1 before R2.
   # BP4 makes the lower PMOS lane the longer one, so only the short R3
@@ -125,6 +152,26 @@ def place(canvas)
   d[:r2] = string.(b, r3_x, R2_LENGTH)
   d[:r1] = string.(b, Route.nearest(r3_x - r1_room), R1_LENGTH)
   d[:r4] = string.(b, Route.nearest(r3_x - r1_room - r4_room), R4_LENGTH)
+  place_buffer(canvas, d)
+end
+
+# CNTR buffer after the string. The lower NMOS lane holds the pair, BN6
+# and the last BN7 unit, and the upper one the other BN7 units. RZ runs
+# raised over BN9, one NW.a from the notch of R3, and BP7 and BP6 lie over
+# the drain bars of BN9 and BN8, so that each drain pair takes one riser.
+# BP10 and BP9 follow BP8, whose drain bar BP10 continues.
+def place_buffer(canvas, d)
+  a, b = :bottom, :top
+  x     = Route.up(d[:r3].outline[2] + RESISTOR_SPACE)
+  lower = UNITS - BN7_BESIDE - BN7_UPPER
+  d[:bn9], d[:bn8], d[:bn6], *d[:bn7a] = lane(canvas, :nmos, a, x, [BN8, BN8, BN_UNIT] + [BN_UNIT] * lower)
+  d[:bn7b] = lane(canvas, :nmos, b, x, [BN_UNIT] * BN7_UPPER)
+
+  y = Route.nearest((RESISTOR_RAISED + RESISTOR_NOTCHED - R_WIDTH) / 2)
+  d[:rz] = Rows.resistor(canvas, "rppd", x: Route.up(d[:r3].outline[2] + NWELL_WIDTH), y: y, half: a,
+                         w: R_WIDTH, l: RZ_LENGTH, along: :x, raised: true)
+  d[:bp7], = lane(canvas, :pmos, a, Route.up(d[:rz].outline[2] + RESISTOR_NWELL), [BP6])
+  d[:bp6], d[:bp8], d[:bp10], d[:bp9] = lane(canvas, :pmos, a, Route.up(d[:bn8].act_left), [BP6, BP8, BP5, BP5])
   d
 end
 
@@ -252,18 +299,18 @@ def wire_upper(canvas, d)
   Route.vwire(canvas, :metal2, x, HEAD_VIA_Y - VIA_REACH, PMOS_GATE_Y, METAL_WIDTH, b)
   Rows.head_via(canvas, d[:r1], 0, x, HEAD_VIA_Y, upper: nil)
 
-  # NMOS: NI, BN2, BN1 units, BN5
+  # NMOS: NI, BN2, BN1 units, BN7 units (CNTR), BN5
   [:ni, :bn2].each { |k| w[k] = Rows.wire(canvas, d[k]) }
-  w[:bn1b] = mirror_units(canvas, d[:bn1b])
+  units = mirror_units(canvas, d[:bn1b] + d[:bn7c])
+  w[:bn1b], w[:bn7c] = units.first(d[:bn1b].size), units.last(d[:bn7c].size)
   d[:bn1b].each { |dev| diode_unit(canvas, dev) }
   w[:bn5] = Rows.wire_split(canvas, d[:bn5])
   Route.hwire(canvas, :metal2, d[:ni].act_left, d[:bn2].act_right, NMOS_GATE_Y, GATE_TRACK_WIDTH, b)
   Rows.join_bars(canvas, b, NMOS_DRAIN_Y, DRAIN_BAR_WIDTH, ([w[:bn2]] + w[:bn1b]).map { |bars| bars[:drain] })
+  Rows.join_bars(canvas, b, NMOS_DRAIN_Y, DRAIN_BAR_WIDTH, w[:bn7c].map { |bars| bars[:drain] })
 
-  # BN5 source (NBIAS1) meets the drain bar at its first source via
-  x = d[:bn5].sources.first
-  Route.hwire(canvas, :metal2, w[:bn1b].last[:drain][2], x + METAL_WIDTH / 2, NMOS_DRAIN_Y,
-              DRAIN_BAR_WIDTH, b)
+  # BN5 source (NBIAS1) under the BN7 units to the last drain column of BN1
+  Rows.source_to_drain(canvas, d[:bn5], w[:bn5][:source], d[:bn1b].last)
 
   # BIAS_EN_N: NI and BN2 gates up to the gate pad of BP2
   pad = w[:bp2][:gate]
@@ -283,6 +330,69 @@ def wire_upper(canvas, d)
   w
 end
 
+def wire_buffer(canvas, d)
+  a, b = :bottom, :top
+  w = {}
+
+  # lower NMOS: BN9 (DRIVE) and BN8 (MIRROR) on TAIL, BN6 and BN7
+  w[:bn9] = Rows.wire_split(canvas, d[:bn9])
+  w[:bn8] = Rows.wire_split(canvas, d[:bn8], pad: :last)
+  Rows.join_bars(canvas, a, NMOS_OUTER_Y, OUTER_BAR_WIDTH, [w[:bn9][:source], w[:bn8][:source]])
+  w[:bn6], *w[:bn7a] = mirror_units(canvas, [d[:bn6]] + d[:bn7a])
+  Rows.join_bars(canvas, a, NMOS_DRAIN_Y, DRAIN_BAR_WIDTH, w[:bn7a].map { |bars| bars[:drain] })
+
+  # TAIL: the pair's source bar on to the first drain column of BN6
+  x = d[:bn6].drains.first
+  Route.hwire(canvas, :metal2, w[:bn8][:source][2], x + METAL_WIDTH / 2, NMOS_OUTER_Y, OUTER_BAR_WIDTH, a)
+  Route.vwire(canvas, :metal2, x, NMOS_OUTER_Y, NMOS_DRAIN_Y, METAL_WIDTH, a)
+
+  # upper NMOS: BN7 units
+  w[:bn7b] = mirror_units(canvas, d[:bn7b])
+  Rows.join_bars(canvas, b, NMOS_DRAIN_Y, DRAIN_BAR_WIDTH, w[:bn7b].map { |bars| bars[:drain] })
+
+  # PMOS: BP7 and the diode BP6 on one MIRROR track, BP8, and BP10 (CNTR)
+  # and BP9 (DRIVE) on one EN track
+  w[:bp7] = Rows.wire(canvas, d[:bp7])
+  w[:bp6] = Rows.wire(canvas, d[:bp6])
+  Rows.diode(canvas, d[:bp6])
+  Route.hwire(canvas, :metal2, w[:bp7][:gate][2], w[:bp6][:gate][0], PMOS_GATE_Y, GATE_TRACK_WIDTH, a)
+  [:bp8, :bp10, :bp9].each { |k| w[k] = Rows.wire(canvas, d[k]) }
+  Rows.join_bars(canvas, a, PMOS_DRAIN_Y, DRAIN_BAR_WIDTH, [w[:bp8][:drain], w[:bp10][:drain]])
+  Route.hwire(canvas, :metal2, w[:bp10][:gate][2], w[:bp9][:gate][0], PMOS_GATE_Y, GATE_TRACK_WIDTH, a)
+  w
+end
+
+#------------------------------------------------------------------------------
+# Compensation capacitor
+#------------------------------------------------------------------------------
+
+# XCC turned so that its length runs along x, centred on the cell as C1 of
+# the LSBUF is, with a Metal5 island after its bottom plate (ZERO) that takes
+# DRIVE up to the top plate through a TopVia1; the island's Via4 and Via3
+# land on the DRIVE track at x_island
+def capacitor(canvas, x_island)
+  left      = Route.nearest(x_island - ISLAND[0] / 2)
+  plate, tm = Rows.mim(canvas, "XCC", XCC, left - ISLAND_GAP)
+
+  # island and TopMetal1 run out over it
+  bottom = DRIVE_TRACK - ISLAND[0] / 2
+  canvas.box(:metal5, left, bottom, left + ISLAND[0], bottom + ISLAND[1])
+  top = bottom + ISLAND[1] - ISLAND[0] / 2
+  t   = TOPVIA / 2
+  canvas.box(:topvia1, x_island - t, top - t, x_island + t, top + t)
+  canvas.box(:topmetal1, tm.right - TOPMETAL_LAP, tm.bottom, x_island + t + TOPVIA_RIM, tm.top)
+
+  # Via4 and Via3 below the TopVia1, down to the DRIVE track
+  Route.via(canvas, 4, x_island, DRIVE_TRACK, nil, lower: nil, upper: nil)
+  Route.via(canvas, 3, x_island, DRIVE_TRACK, nil, lower: nil, upper: nil)
+  reach = STRIP_LENGTH / 2
+  side  = VIA_SIZE / 2 + VIA_RIM
+  [:metal3, :metal4].each do |metal|
+    canvas.box(metal, x_island - side, DRIVE_TRACK - reach, x_island + side, DRIVE_TRACK + reach)
+  end
+  { plate: plate, island: [left, left + ISLAND[0]], topmetal: [tm.left, x_island + t + TOPVIA_RIM] }
+end
+
 #------------------------------------------------------------------------------
 # Cross wiring and pins
 #------------------------------------------------------------------------------
@@ -293,6 +403,17 @@ def metal3(canvas, points, vias)
   vias.each do |x, y, along|
     Route.via(canvas, 2, x, y, nil, lower: nil, upper: along)
   end
+end
+
+# Metal3 along y at x, at least the metal's least area and no higher than
+# its top via, through Via2 on Metal2 at each landing y and a Via3 on to a
+# Metal4 track at track, cell coordinates
+def riser(canvas, x, landings, track = nil)
+  ys = landings + [track].compact
+  hi = ys.max + VIA_REACH
+  Route.vwire(canvas, :metal3, x, [ys.min - VIA_REACH, hi - STRIP_LENGTH].min, hi, METAL_WIDTH)
+  landings.each { |y| Route.via(canvas, 2, x, y, nil, lower: nil, upper: nil) }
+  Route.via(canvas, 3, x, track, nil, lower: nil, upper: :x) if track
 end
 
 # pin stub of Metal2 along y at a grid x, cell coordinates
@@ -306,7 +427,8 @@ def cross(canvas, d, w)
   y = ->(half, value) { canvas.y(half, value) }
   a, b = :bottom, :top
 
-  # EN: PI and NI drains, BP5 gate (lower half) and the BN5 gate pad
+  # EN: PI and NI drains, BP5 gate (lower half) and the BN5 gate pad, and
+  # the enable track along the cell to the gate track of BP10 and BP9
   lo = [w[:pi][:drain][0], w[:ni][:drain][0]].max
   hi = [w[:pi][:drain][2], w[:ni][:drain][2]].min
   raise "#{canvas.name}: PI and NI drain bars do not overlap" if hi - lo < 2 * VIA_REACH
@@ -314,11 +436,15 @@ def cross(canvas, d, w)
   en_lo = y.(a, PMOS_DRAIN_Y)
   en_hi = y.(b, NMOS_DRAIN_Y)
   trunk = y.(b, Route.nearest((w[:bn5][:gate][1] + w[:bn5][:gate][3]) / 2))
-  metal3(canvas, [[x_en, en_lo], [x_en, en_hi]], [[x_en, en_lo, :y], [x_en, en_hi, :y]])
+  metal3(canvas, [[x_en, ENABLE_TRACK], [x_en, en_hi]], [[x_en, en_lo, :y], [x_en, en_hi, :y]])
   Route.via(canvas, 3, x_en, trunk, nil, lower: nil, upper: :x)
   pad_x = centre(w[:bn5][:gate])
   Route.stack(canvas, pad_x, trunk, :metal2, :metal4)
   Route.hwire(canvas, :metal4, x_en, pad_x, trunk, METAL_WIDTH)
+  x_pull = Route.nearest((d[:bp10].act_right + d[:bp9].act_left) / 2)
+  Route.via(canvas, 3, x_en, ENABLE_TRACK, nil, lower: :y, upper: :x)
+  riser(canvas, x_pull, [y.(a, PMOS_GATE_Y)], ENABLE_TRACK)
+  Route.hwire(canvas, :metal4, x_en - VIA_REACH, x_pull + VIA_REACH, ENABLE_TRACK, METAL_WIDTH)
 
   # BIAS_EN_N: PI gate track (lower) to the NI gate track (upper), pin below
   x = grid_pin_x(w[:pi][:gate][2] - VIA_REACH - PIN_PITCH / 2)
@@ -363,12 +489,14 @@ def cross(canvas, d, w)
   metal3(canvas, [[x, y.(a, FEED_Y)], [x4, y.(a, FEED_Y)], [x4, feed]],
          [[x, y.(a, FEED_Y), :x], [x4, feed, :y]])
 
-  # CNTR: pin on R3's high head, Metal3 up to R2's high head above it
-  x = grid_pin_x(centre(d[:r3].ends[1]))
-  stub(canvas, "CNTR", x, y.(a, STUB_LOW[0]), y.(a, HEAD_STUB))
-  Rows.head_via(canvas, d[:r3], 1, x, HEAD_VIA_LOW, upper: nil)
-  feed = head_strip(canvas, d[:r2], 1, x)
-  metal3(canvas, [[x, y.(a, FEED_Y)], [x, feed]], [[x, y.(a, FEED_Y), :y], [x, feed, :y]])
+  # CMID: R3's high head, Metal2 up to R2's high head above it, through
+  # the empty lanes over the string, and across to the gate pad of BN9
+  # over its gap track
+  x   = centre(d[:r3].ends[1])
+  pad = w[:bn9][:gate]
+  [d[:r3], d[:r2]].each { |res| Rows.head_via(canvas, res, 1, x, HEAD_VIA_LOW, upper: nil) }
+  Route.vwire(canvas, :metal2, x, y.(a, HEAD_VIA_LOW - VIA_REACH), y.(b, HEAD_VIA_LOW - VIA_REACH), METAL_WIDTH)
+  Route.hwire(canvas, :metal2, x - METAL_WIDTH / 2, pad[2], pad[3] - GATE_TRACK_WIDTH / 2, GATE_TRACK_WIDTH, a)
 
   # PBIAS2: pin on the R1-R2 junction, BP4's source bar on and Metal3 up
   # to it
@@ -406,18 +534,110 @@ def cross(canvas, d, w)
   Route.stack(canvas, x_pin, row, :metal2, :metal4)
 end
 
+# Metal2 along y from y1 to a stack of Via2 and Via3 on to a Metal4 track
+# at y2, cell coordinates
+def drop(canvas, x, y1, y2)
+  Route.vwire(canvas, :metal2, x, y1, y2 + (y2 <=> y1) * VIA_REACH, METAL_WIDTH)
+  Route.stack(canvas, x, y2, :metal2, :metal4)
+end
+
+# CNTR buffer nets, and the CNTR pin: Metal3 risers in the lower half, the
+# Metal4 tracks, and Metal2 or Metal4 between the halves
+def cross_buffer(canvas, d, w)
+  y = ->(half, value) { canvas.y(half, value) }
+  a, b = :bottom, :top
+  on_bar = lambda do |bar, x, name|
+    if x - VIA_REACH < bar[0] - 1e-9 || x + VIA_REACH > bar[2] + 1e-9
+      raise "#{canvas.name}: the #{name} link at x #{x} leaves its Metal2 bar #{bar[0]}..#{bar[2]}"
+    end
+  end
+  middle = ->(values) { values[values.size / 2] }
+  head_y = ->(res, k) { y.(res.half, Route.nearest((res.ends[k][1] + res.ends[k][3]) / 2)) }
+
+  # DRIVE: BN9 and BP7 drains on one riser, BP8's gate and BP9's drain,
+  # all on the DRIVE track through XCC's island
+  x_pair = d[:bp7].drains.last
+  x_gate = finger_centre(d[:bp8], 1)
+  x_pull = d[:bp9].drains.first
+  on_bar.(w[:bn9][:drain], x_pair, "DRIVE")
+  riser(canvas, x_pair, [y.(a, NMOS_GATE_Y), y.(a, PMOS_DRAIN_Y)], DRIVE_TRACK)
+  riser(canvas, x_gate, [y.(a, PMOS_GATE_Y)], DRIVE_TRACK)
+  riser(canvas, x_pull, [y.(a, PMOS_DRAIN_Y)], DRIVE_TRACK)
+  Route.hwire(canvas, :metal4, x_pair - VIA_REACH, x_pull + VIA_REACH, DRIVE_TRACK, METAL_WIDTH)
+  pad   = w[:bn8][:gate]
+  x_pad = centre(pad)
+  cap   = capacitor(canvas, Route.nearest((x_gate + x_pad) / 2))
+
+  # MIRROR: BN8 and BP6 drains on one riser
+  x = d[:bp6].drains.last
+  on_bar.(w[:bn8][:drain], x, "MIRROR")
+  riser(canvas, x, [y.(a, NMOS_GATE_Y), y.(a, PMOS_DRAIN_Y)])
+
+  # ZERO: RZ's high head up to the bottom plate of XCC
+  x = centre(d[:rz].ends[1])
+  unless cap[:plate].left < x - SQUARE_PAD && x + SQUARE_PAD < cap[:plate].right
+    raise "#{canvas.name}: RZ's high head at x #{x} is not under XCC #{cap[:plate]}"
+  end
+  Route.stack(canvas, x, head_y.(d[:rz], 1), :metal1, :metal5)
+
+  # CNTR: a riser from BN8's gate pad to the drains of BP8 and BP10, which
+  # go up on Metal2 to the CNTR track as the BN7 drain bars do, RZ's low
+  # head on Metal4, and the pin beside RZ
+  on_bar.(w[:bp8][:drain], x_pad, "CNTR")
+  riser(canvas, x_pad, [y.(a, Route.nearest((pad[1] + pad[3]) / 2)), y.(a, PMOS_DRAIN_Y)])
+  drop(canvas, middle.(d[:bp8].drains), y.(a, PMOS_DRAIN_Y), CNTR_TRACK)
+  x      = centre(d[:rz].ends[0])
+  y_head = head_y.(d[:rz], 0)
+  Route.stack(canvas, x, y_head, :metal1, :metal4)
+  Route.vwire(canvas, :metal4, x, y_head, CNTR_TRACK, METAL_WIDTH)
+  x_lower  = middle.(d[:bn7a].last.drains)
+  x_beside = middle.(d[:bn7c].first.drains)
+  drop(canvas, x_lower, y.(a, NMOS_DRAIN_Y), CNTR_TRACK)
+  drop(canvas, middle.(d[:bn7b].first.drains), y.(b, NMOS_DRAIN_Y), CNTR_TRACK)
+  drop(canvas, x_beside, y.(b, NMOS_DRAIN_Y), CNTR_TRACK)
+  x_pin = grid_pin_x(x + 3 * PIN_PITCH)
+  stub(canvas, "CNTR", x_pin, y.(b, STUB_HIGH[0]), y.(b, STUB_HIGH[1]))
+  Route.stack(canvas, x_pin, CNTR_TRACK, :metal2, :metal4)
+  Route.hwire(canvas, :metal4, x_beside - VIA_REACH, x_lower + VIA_REACH, CNTR_TRACK, METAL_WIDTH)
+
+  # NBIAS1: a gate tap on the last BN7 unit beside BN1, and one Metal2 link
+  # between taps on BN6 and on the last upper BN7 unit
+  unit  = d[:bn7c].last
+  x_tap = finger_centre(unit, unit.gates.size / 2)
+  gate_tap(canvas, unit, x_tap)
+  drop(canvas, x_tap, y.(b, NMOS_GATE_Y), NBIAS1_TRACK)
+  x = Route.nearest((d[:bn6].act_right + d[:bn7b].last.act_left) / 2)
+  gate_tap(canvas, d[:bn6], x)
+  gate_tap(canvas, d[:bn7b].last, x)
+  Route.vwire(canvas, :metal2, x, y.(a, NMOS_GATE_Y), y.(b, NMOS_GATE_Y), METAL_WIDTH)
+  Route.stack(canvas, x, NBIAS1_TRACK, :metal2, :metal4)
+  Route.hwire(canvas, :metal4, x_tap - VIA_REACH, x + VIA_REACH, NBIAS1_TRACK, METAL_WIDTH)
+  cap
+end
+
 #------------------------------------------------------------------------------
 # Cell
 #------------------------------------------------------------------------------
 
-def draw(canvas)
+# draws the cell and returns its right extent; report takes the devices
+# and XCC of the last canvas drawn
+def draw(canvas, report)
   d = place(canvas)
-  w = wire_lower(canvas, d).merge(wire_upper(canvas, d))
+  w = wire_lower(canvas, d).merge(wire_upper(canvas, d)).merge(wire_buffer(canvas, d))
   cross(canvas, d, w)
+  report.update(devices: d, xcc: cross_buffer(canvas, d, w))
   margins = { resistor: RESISTOR_MARGIN, notched: NOTCH_MARGIN }
   canvas.placed.map { |kind, _, _, right| right + margins.fetch(kind, PMOS_MARGIN) }.max
 end
 
-canvas = Template.fit("oms_bias", 1000) { |trial| draw(trial) }
+report = {}
+canvas = Template.fit("oms_bias", 1000) { |trial| draw(trial, report) }
 canvas.write
-puts "oms_bias: #{canvas.width} um wide"
+
+d, xcc = report[:devices], report[:xcc]
+buffer = [d[:bn9], d[:bn7a].last, d[:bn7b].last]
+puts format("oms_bias: %.2f um wide, %.1f um2", canvas.width, canvas.width * CELL_HEIGHT)
+puts format("oms_bias: CNTR buffer x %.3f..%.3f, BN7 units beside BN1 x %.3f..%.3f",
+            buffer.map(&:act_left).min, buffer.map(&:act_right).max, d[:bn7c].first.act_left, d[:bn7c].last.act_right)
+puts format("oms_bias: XCC plate x %.3f..%.3f y %.3f..%.3f, TopMetal1 x %.3f..%.3f, island x %.3f..%.3f",
+            xcc[:plate].left, xcc[:plate].right, xcc[:plate].bottom, xcc[:plate].top, *xcc[:topmetal], *xcc[:island])

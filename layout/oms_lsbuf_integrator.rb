@@ -16,7 +16,7 @@ require_relative "lib/trunks"
 CN1   = { w: 6.4,   l: 0.6, ng: 16  }
 CP1   = { w: 19.6,  l: 0.5, ng: 20  }
 P1    = { w: 31.36, l: 2.0, ng: 32  }
-P2    = { w: 15.68, l: 0.5, ng: 16  }
+P2    = { w: 39.2,  l: 0.5, ng: 40  }
 N1    = { w: 8.0,   l: 2.0, ng: 20  }
 N2    = { w: 16.0,  l: 0.6, ng: 40  }
 P5    = { w: 31.36, l: 2.0, ng: 32  }
@@ -70,7 +70,6 @@ EDGE_METAL    = 0.105           # Metal2 to Metal4 from the cell edge, half of M
 TAP_CLEAR     = 1.5             # tap column from a device's left edge
 TAP_DRAIN     = 1.0             # tap column before the last drain column
 GATE_TAP_SPAN = 3.0             # Metal2 track of an output gate tap
-EDGE_WIDE     = 0.14            # wide metal from the cell edge (Mn.e)
 WIDE_GAP      = 0.30            # between wide metals of two nets
 
 # um, output stage: cell y unless local
@@ -397,19 +396,7 @@ end
 # ending over the PAD pin, and a Metal5 island at its left end that takes
 # SUM up to the top plate through a TopVia1; returns SUM's Metal3 landing
 def capacitor(canvas, x_pin, router)
-  cell  = canvas.pcell("cmim", { "w" => Rows.um(C1[:w]), "l" => Rows.um(C1[:l]) })
-  turn  = RBA::DTrans::R90
-  box   = cell.dbbox.transformed(turn)
-  dx    = Route.nearest(x_pin + PAD_WIDTH - box.right)
-  dy    = Route.nearest(HALF_HEIGHT - (box.bottom + box.top) / 2)
-  trans = RBA::DTrans.new(RBA::DVector.new(dx, dy)) * turn
-  plate = cell.dbbox.transformed(trans)
-  if plate.bottom < EDGE_WIDE - 1e-9 || plate.top > CELL_HEIGHT - EDGE_WIDE + 1e-9
-    raise "#{canvas.name}: C1 of w #{C1[:w]} um has a bottom plate #{plate.bottom}..#{plate.top}, " \
-          "within #{EDGE_WIDE} um of the cell edge (Mn.e to a neighbour)"
-  end
-  canvas.instance(cell, dx, dy, nil, turn)
-  tm = Rows.shapes_of(cell, canvas.layout, :topmetal1).first.transformed(trans)
+  plate, tm = Rows.mim(canvas, "C1", C1, x_pin + PAD_WIDTH)
 
   # island and TopMetal1 run out over it
   right = Route.nearest(plate.left - ISLAND_GAP)

@@ -10,7 +10,7 @@ MACRO oms_bias
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   FOREIGN oms_bias 0.000 0.000 ;
-  SIZE 295.680 BY 7.560 ;
+  SIZE 432.480 BY 7.560 ;
   SYMMETRY X ;
   SITE oms_hv_site ;
   PIN BIAS_EN_N
@@ -84,7 +84,8 @@ MACRO oms_bias
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 294.860 0.250 295.060 1.350 ;
+        RECT 297.740 3.910 297.940 5.090 ;
+        RECT 297.695 5.090 297.985 5.290 ;
     END
   END CNTR
   PIN CBIAS_N
@@ -167,7 +168,36 @@ MACRO oms_bias
         RECT 224.045 2.220 224.205 3.560 ;
         RECT 228.805 2.220 228.965 3.560 ;
         RECT 233.565 2.220 233.725 3.560 ;
-        RECT 0.000 3.560 295.680 4.000 ;
+        RECT 307.825 2.220 307.985 3.560 ;
+        RECT 309.585 2.220 309.745 3.560 ;
+        RECT 311.345 2.220 311.505 3.560 ;
+        RECT 315.895 2.220 316.055 3.560 ;
+        RECT 317.655 2.220 317.815 3.560 ;
+        RECT 319.415 2.220 319.575 3.560 ;
+        RECT 319.925 2.220 320.085 3.560 ;
+        RECT 321.685 2.220 321.845 3.560 ;
+        RECT 323.445 2.220 323.605 3.560 ;
+        RECT 325.205 2.220 325.365 3.560 ;
+        RECT 326.965 2.220 327.125 3.560 ;
+        RECT 328.725 2.220 328.885 3.560 ;
+        RECT 330.485 2.220 330.645 3.560 ;
+        RECT 332.245 2.220 332.405 3.560 ;
+        RECT 334.005 2.220 334.165 3.560 ;
+        RECT 335.765 2.220 335.925 3.560 ;
+        RECT 337.525 2.220 337.685 3.560 ;
+        RECT 339.285 2.220 339.445 3.560 ;
+        RECT 341.045 2.220 341.205 3.560 ;
+        RECT 342.805 2.220 342.965 3.560 ;
+        RECT 344.565 2.220 344.725 3.560 ;
+        RECT 346.325 2.220 346.485 3.560 ;
+        RECT 348.085 2.220 348.245 3.560 ;
+        RECT 349.845 2.220 350.005 3.560 ;
+        RECT 351.605 2.220 351.765 3.560 ;
+        RECT 353.365 2.220 353.525 3.560 ;
+        RECT 355.125 2.220 355.285 3.560 ;
+        RECT 355.635 2.220 355.795 3.560 ;
+        RECT 357.025 2.220 357.185 3.560 ;
+        RECT 0.000 3.560 432.480 4.000 ;
         RECT 7.955 4.000 8.115 5.340 ;
         RECT 12.715 4.000 12.875 5.340 ;
         RECT 17.475 4.000 17.635 5.340 ;
@@ -227,7 +257,7 @@ MACRO oms_bias
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 295.680 0.220 ;
+        RECT 0.000 -0.220 432.480 0.220 ;
         RECT 43.875 0.220 44.035 0.980 ;
         RECT 48.635 0.220 48.795 0.980 ;
         RECT 53.395 0.220 53.555 0.980 ;
@@ -272,6 +302,28 @@ MACRO oms_bias
         RECT 226.285 0.220 226.445 0.980 ;
         RECT 231.045 0.220 231.205 0.980 ;
         RECT 235.805 0.220 235.965 0.980 ;
+        RECT 336.005 0.220 336.165 0.980 ;
+        RECT 340.765 0.220 340.925 0.980 ;
+        RECT 345.525 0.220 345.685 0.980 ;
+        RECT 350.285 0.220 350.445 0.980 ;
+        RECT 355.045 0.220 355.205 0.980 ;
+        RECT 359.805 0.220 359.965 0.980 ;
+        RECT 364.565 0.220 364.725 0.980 ;
+        RECT 369.325 0.220 369.485 0.980 ;
+        RECT 374.085 0.220 374.245 0.980 ;
+        RECT 378.845 0.220 379.005 0.980 ;
+        RECT 383.605 0.220 383.765 0.980 ;
+        RECT 384.115 0.220 384.275 0.980 ;
+        RECT 388.875 0.220 389.035 0.980 ;
+        RECT 393.635 0.220 393.795 0.980 ;
+        RECT 398.395 0.220 398.555 0.980 ;
+        RECT 403.155 0.220 403.315 0.980 ;
+        RECT 407.915 0.220 408.075 0.980 ;
+        RECT 412.675 0.220 412.835 0.980 ;
+        RECT 417.435 0.220 417.595 0.980 ;
+        RECT 422.195 0.220 422.355 0.980 ;
+        RECT 426.955 0.220 427.115 0.980 ;
+        RECT 431.715 0.220 431.875 0.980 ;
         RECT 0.175 6.580 0.335 7.340 ;
         RECT 2.135 6.580 2.295 7.340 ;
         RECT 2.645 6.580 2.805 7.340 ;
@@ -298,7 +350,51 @@ MACRO oms_bias
         RECT 91.305 6.580 91.465 7.340 ;
         RECT 96.065 6.580 96.225 7.340 ;
         RECT 100.825 6.580 100.985 7.340 ;
-        RECT 0.000 7.340 295.680 7.780 ;
+        RECT 101.335 6.580 101.495 7.340 ;
+        RECT 106.095 6.580 106.255 7.340 ;
+        RECT 110.855 6.580 111.015 7.340 ;
+        RECT 115.615 6.580 115.775 7.340 ;
+        RECT 120.375 6.580 120.535 7.340 ;
+        RECT 125.135 6.580 125.295 7.340 ;
+        RECT 129.895 6.580 130.055 7.340 ;
+        RECT 134.655 6.580 134.815 7.340 ;
+        RECT 139.415 6.580 139.575 7.340 ;
+        RECT 144.175 6.580 144.335 7.340 ;
+        RECT 148.935 6.580 149.095 7.340 ;
+        RECT 149.445 6.580 149.605 7.340 ;
+        RECT 154.205 6.580 154.365 7.340 ;
+        RECT 158.965 6.580 159.125 7.340 ;
+        RECT 163.725 6.580 163.885 7.340 ;
+        RECT 168.485 6.580 168.645 7.340 ;
+        RECT 173.245 6.580 173.405 7.340 ;
+        RECT 178.005 6.580 178.165 7.340 ;
+        RECT 182.765 6.580 182.925 7.340 ;
+        RECT 187.525 6.580 187.685 7.340 ;
+        RECT 192.285 6.580 192.445 7.340 ;
+        RECT 197.045 6.580 197.205 7.340 ;
+        RECT 295.785 6.580 295.945 7.340 ;
+        RECT 300.545 6.580 300.705 7.340 ;
+        RECT 305.305 6.580 305.465 7.340 ;
+        RECT 310.065 6.580 310.225 7.340 ;
+        RECT 314.825 6.580 314.985 7.340 ;
+        RECT 319.585 6.580 319.745 7.340 ;
+        RECT 324.345 6.580 324.505 7.340 ;
+        RECT 329.105 6.580 329.265 7.340 ;
+        RECT 333.865 6.580 334.025 7.340 ;
+        RECT 338.625 6.580 338.785 7.340 ;
+        RECT 343.385 6.580 343.545 7.340 ;
+        RECT 343.895 6.580 344.055 7.340 ;
+        RECT 348.655 6.580 348.815 7.340 ;
+        RECT 353.415 6.580 353.575 7.340 ;
+        RECT 358.175 6.580 358.335 7.340 ;
+        RECT 362.935 6.580 363.095 7.340 ;
+        RECT 367.695 6.580 367.855 7.340 ;
+        RECT 372.455 6.580 372.615 7.340 ;
+        RECT 377.215 6.580 377.375 7.340 ;
+        RECT 381.975 6.580 382.135 7.340 ;
+        RECT 386.735 6.580 386.895 7.340 ;
+        RECT 391.495 6.580 391.655 7.340 ;
+        RECT 0.000 7.340 432.480 7.780 ;
     END
   END VSS
   OBS
@@ -392,28 +488,111 @@ MACRO oms_bias
       RECT 281.330 0.580 281.620 0.980 ;
       RECT 282.310 0.580 282.600 0.980 ;
       RECT 283.290 0.580 283.580 0.980 ;
+      RECT 295.720 0.580 296.010 0.980 ;
+      RECT 296.700 0.580 296.990 0.980 ;
+      RECT 297.680 0.580 297.970 0.980 ;
+      RECT 298.660 0.580 298.950 0.980 ;
+      RECT 299.640 0.580 299.930 0.980 ;
+      RECT 300.620 0.580 300.910 0.980 ;
+      RECT 301.600 0.580 301.890 0.980 ;
+      RECT 302.580 0.580 302.870 0.980 ;
+      RECT 303.560 0.580 303.850 0.980 ;
+      RECT 304.540 0.580 304.830 0.980 ;
+      RECT 305.520 0.580 305.810 0.980 ;
+      RECT 306.500 0.580 306.790 0.980 ;
+      RECT 307.480 0.580 307.770 0.980 ;
+      RECT 308.460 0.580 308.750 0.980 ;
+      RECT 309.440 0.580 309.730 0.980 ;
+      RECT 310.420 0.580 310.710 0.980 ;
+      RECT 311.400 0.580 311.690 0.980 ;
+      RECT 312.380 0.580 312.670 0.980 ;
+      RECT 313.360 0.580 313.650 0.980 ;
+      RECT 314.340 0.580 314.630 0.980 ;
+      RECT 315.320 0.580 315.610 0.980 ;
+      RECT 315.830 0.580 316.120 0.980 ;
+      RECT 316.810 0.580 317.100 0.980 ;
+      RECT 317.790 0.580 318.080 0.980 ;
+      RECT 318.770 0.580 319.060 0.980 ;
+      RECT 319.750 0.580 320.040 0.980 ;
+      RECT 320.730 0.580 321.020 0.980 ;
+      RECT 321.710 0.580 322.000 0.980 ;
+      RECT 322.690 0.580 322.980 0.980 ;
+      RECT 323.670 0.580 323.960 0.980 ;
+      RECT 324.650 0.580 324.940 0.980 ;
+      RECT 325.630 0.580 325.920 0.980 ;
+      RECT 326.610 0.580 326.900 0.980 ;
+      RECT 327.590 0.580 327.880 0.980 ;
+      RECT 328.570 0.580 328.860 0.980 ;
+      RECT 329.550 0.580 329.840 0.980 ;
+      RECT 330.530 0.580 330.820 0.980 ;
+      RECT 331.510 0.580 331.800 0.980 ;
+      RECT 332.490 0.580 332.780 0.980 ;
+      RECT 333.470 0.580 333.760 0.980 ;
+      RECT 334.450 0.580 334.740 0.980 ;
+      RECT 335.430 0.580 335.720 0.980 ;
+      RECT 338.320 0.580 338.610 0.980 ;
+      RECT 343.080 0.580 343.370 0.980 ;
+      RECT 347.840 0.580 348.130 0.980 ;
+      RECT 352.600 0.580 352.890 0.980 ;
+      RECT 357.360 0.580 357.650 0.980 ;
+      RECT 362.120 0.580 362.410 0.980 ;
+      RECT 366.880 0.580 367.170 0.980 ;
+      RECT 371.640 0.580 371.930 0.980 ;
+      RECT 376.400 0.580 376.690 0.980 ;
+      RECT 381.160 0.580 381.450 0.980 ;
+      RECT 386.430 0.580 386.720 0.980 ;
+      RECT 391.190 0.580 391.480 0.980 ;
+      RECT 395.950 0.580 396.240 0.980 ;
+      RECT 400.710 0.580 401.000 0.980 ;
+      RECT 405.470 0.580 405.760 0.980 ;
+      RECT 410.230 0.580 410.520 0.980 ;
+      RECT 414.990 0.580 415.280 0.980 ;
+      RECT 419.750 0.580 420.040 0.980 ;
+      RECT 424.510 0.580 424.800 0.980 ;
+      RECT 429.270 0.580 429.560 0.980 ;
       RECT 284.255 0.710 284.555 1.670 ;
       RECT 294.815 0.710 295.115 1.670 ;
       RECT 45.000 1.135 45.290 1.160 ;
       RECT 93.110 1.135 93.400 1.160 ;
       RECT 141.220 1.135 141.510 1.345 ;
       RECT 236.740 1.135 237.030 1.345 ;
+      RECT 296.210 1.135 296.500 1.345 ;
+      RECT 334.940 1.135 335.230 1.345 ;
+      RECT 363.310 1.135 363.600 1.345 ;
       RECT 45.000 1.160 141.220 1.320 ;
       RECT 141.510 1.160 234.825 1.320 ;
       RECT 237.030 1.160 283.075 1.320 ;
+      RECT 296.500 1.160 315.105 1.320 ;
+      RECT 316.335 1.160 334.940 1.320 ;
+      RECT 337.145 1.160 363.310 1.320 ;
+      RECT 363.600 1.160 430.735 1.320 ;
       RECT 45.000 1.320 45.290 1.345 ;
       RECT 93.110 1.320 93.400 1.345 ;
+      RECT 296.095 1.820 296.395 2.780 ;
+      RECT 306.655 1.820 306.955 2.780 ;
       RECT 0.780 1.855 1.070 2.065 ;
       RECT 3.050 1.855 3.340 2.065 ;
       RECT 5.190 1.855 5.480 1.880 ;
       RECT 40.890 1.855 41.180 2.065 ;
       RECT 234.450 1.855 234.740 2.065 ;
+      RECT 308.200 1.855 308.490 2.065 ;
+      RECT 316.270 1.855 316.560 2.065 ;
+      RECT 320.300 1.855 320.590 2.065 ;
+      RECT 356.010 1.855 356.300 2.065 ;
+      RECT 357.400 1.855 357.690 2.065 ;
       RECT 1.070 1.880 1.935 2.040 ;
       RECT 2.910 1.880 3.050 2.040 ;
       RECT 3.340 1.880 3.480 2.040 ;
       RECT 5.190 1.880 40.890 2.040 ;
       RECT 41.180 1.880 232.585 2.040 ;
       RECT 234.740 1.880 283.125 2.040 ;
+      RECT 308.490 1.880 311.115 2.040 ;
+      RECT 316.560 1.880 319.185 2.040 ;
+      RECT 320.590 1.880 354.895 2.040 ;
+      RECT 355.870 1.880 356.010 2.040 ;
+      RECT 356.300 1.880 356.440 2.040 ;
+      RECT 357.260 1.880 357.400 2.040 ;
+      RECT 357.690 1.880 357.830 2.040 ;
       RECT 5.190 2.040 5.480 2.065 ;
       RECT 1.220 2.220 1.510 3.200 ;
       RECT 3.490 2.220 3.780 3.200 ;
@@ -522,6 +701,32 @@ MACRO oms_bias
       RECT 281.530 2.220 281.820 3.200 ;
       RECT 282.410 2.220 282.700 3.200 ;
       RECT 283.290 2.220 283.580 3.200 ;
+      RECT 308.640 2.220 308.930 3.200 ;
+      RECT 310.400 2.220 310.690 3.200 ;
+      RECT 316.710 2.220 317.000 3.200 ;
+      RECT 318.470 2.220 318.760 3.200 ;
+      RECT 320.740 2.220 321.030 3.200 ;
+      RECT 322.500 2.220 322.790 3.200 ;
+      RECT 324.260 2.220 324.550 3.200 ;
+      RECT 326.020 2.220 326.310 3.200 ;
+      RECT 327.780 2.220 328.070 3.200 ;
+      RECT 329.540 2.220 329.830 3.200 ;
+      RECT 331.300 2.220 331.590 3.200 ;
+      RECT 333.060 2.220 333.350 3.200 ;
+      RECT 334.820 2.220 335.110 3.200 ;
+      RECT 336.580 2.220 336.870 3.200 ;
+      RECT 338.340 2.220 338.630 3.200 ;
+      RECT 340.100 2.220 340.390 3.200 ;
+      RECT 341.860 2.220 342.150 3.200 ;
+      RECT 343.620 2.220 343.910 3.200 ;
+      RECT 345.380 2.220 345.670 3.200 ;
+      RECT 347.140 2.220 347.430 3.200 ;
+      RECT 348.900 2.220 349.190 3.200 ;
+      RECT 350.660 2.220 350.950 3.200 ;
+      RECT 352.420 2.220 352.710 3.200 ;
+      RECT 354.180 2.220 354.470 3.200 ;
+      RECT 356.450 2.220 356.740 3.200 ;
+      RECT 357.840 2.220 358.130 3.200 ;
       RECT 0.340 4.360 0.630 5.340 ;
       RECT 1.220 4.360 1.510 5.340 ;
       RECT 2.100 4.360 2.390 5.340 ;
@@ -596,15 +801,20 @@ MACRO oms_bias
       RECT 3.070 6.215 3.360 6.425 ;
       RECT 6.240 6.215 6.530 6.240 ;
       RECT 44.320 6.215 44.610 6.240 ;
-      RECT 54.350 6.215 54.640 6.425 ;
-      RECT 101.760 6.215 102.050 6.425 ;
+      RECT 54.350 6.215 54.640 6.240 ;
+      RECT 176.750 6.215 177.040 6.425 ;
+      RECT 197.980 6.215 198.270 6.425 ;
+      RECT 364.060 6.215 364.350 6.425 ;
       RECT 0.890 6.240 1.855 6.400 ;
       RECT 3.360 6.240 4.325 6.400 ;
-      RECT 6.240 6.240 54.350 6.400 ;
-      RECT 54.640 6.240 99.845 6.400 ;
-      RECT 102.050 6.240 120.655 6.400 ;
+      RECT 6.240 6.240 176.750 6.400 ;
+      RECT 177.040 6.240 196.065 6.400 ;
+      RECT 198.270 6.240 216.875 6.400 ;
+      RECT 296.925 6.240 364.060 6.400 ;
+      RECT 364.350 6.240 390.515 6.400 ;
       RECT 6.240 6.400 6.530 6.425 ;
       RECT 44.320 6.400 44.610 6.425 ;
+      RECT 54.350 6.400 54.640 6.425 ;
       RECT 1.090 6.580 1.380 6.980 ;
       RECT 3.560 6.580 3.850 6.980 ;
       RECT 7.430 6.580 7.720 6.980 ;
@@ -627,31 +837,99 @@ MACRO oms_bias
       RECT 88.860 6.580 89.150 6.980 ;
       RECT 93.620 6.580 93.910 6.980 ;
       RECT 98.380 6.580 98.670 6.980 ;
-      RECT 101.270 6.580 101.560 6.980 ;
-      RECT 102.250 6.580 102.540 6.980 ;
-      RECT 103.230 6.580 103.520 6.980 ;
-      RECT 104.210 6.580 104.500 6.980 ;
-      RECT 105.190 6.580 105.480 6.980 ;
-      RECT 106.170 6.580 106.460 6.980 ;
-      RECT 107.150 6.580 107.440 6.980 ;
-      RECT 108.130 6.580 108.420 6.980 ;
-      RECT 109.110 6.580 109.400 6.980 ;
-      RECT 110.090 6.580 110.380 6.980 ;
-      RECT 111.070 6.580 111.360 6.980 ;
-      RECT 112.050 6.580 112.340 6.980 ;
-      RECT 113.030 6.580 113.320 6.980 ;
-      RECT 114.010 6.580 114.300 6.980 ;
-      RECT 114.990 6.580 115.280 6.980 ;
-      RECT 115.970 6.580 116.260 6.980 ;
-      RECT 116.950 6.580 117.240 6.980 ;
+      RECT 103.650 6.580 103.940 6.980 ;
+      RECT 108.410 6.580 108.700 6.980 ;
+      RECT 113.170 6.580 113.460 6.980 ;
       RECT 117.930 6.580 118.220 6.980 ;
-      RECT 118.910 6.580 119.200 6.980 ;
-      RECT 119.890 6.580 120.180 6.980 ;
-      RECT 120.870 6.580 121.160 6.980 ;
+      RECT 122.690 6.580 122.980 6.980 ;
+      RECT 127.450 6.580 127.740 6.980 ;
+      RECT 132.210 6.580 132.500 6.980 ;
+      RECT 136.970 6.580 137.260 6.980 ;
+      RECT 141.730 6.580 142.020 6.980 ;
+      RECT 146.490 6.580 146.780 6.980 ;
+      RECT 151.760 6.580 152.050 6.980 ;
+      RECT 156.520 6.580 156.810 6.980 ;
+      RECT 161.280 6.580 161.570 6.980 ;
+      RECT 166.040 6.580 166.330 6.980 ;
+      RECT 170.800 6.580 171.090 6.980 ;
+      RECT 175.560 6.580 175.850 6.980 ;
+      RECT 180.320 6.580 180.610 6.980 ;
+      RECT 185.080 6.580 185.370 6.980 ;
+      RECT 189.840 6.580 190.130 6.980 ;
+      RECT 194.600 6.580 194.890 6.980 ;
+      RECT 197.490 6.580 197.780 6.980 ;
+      RECT 198.470 6.580 198.760 6.980 ;
+      RECT 199.450 6.580 199.740 6.980 ;
+      RECT 200.430 6.580 200.720 6.980 ;
+      RECT 201.410 6.580 201.700 6.980 ;
+      RECT 202.390 6.580 202.680 6.980 ;
+      RECT 203.370 6.580 203.660 6.980 ;
+      RECT 204.350 6.580 204.640 6.980 ;
+      RECT 205.330 6.580 205.620 6.980 ;
+      RECT 206.310 6.580 206.600 6.980 ;
+      RECT 207.290 6.580 207.580 6.980 ;
+      RECT 208.270 6.580 208.560 6.980 ;
+      RECT 209.250 6.580 209.540 6.980 ;
+      RECT 210.230 6.580 210.520 6.980 ;
+      RECT 211.210 6.580 211.500 6.980 ;
+      RECT 212.190 6.580 212.480 6.980 ;
+      RECT 213.170 6.580 213.460 6.980 ;
+      RECT 214.150 6.580 214.440 6.980 ;
+      RECT 215.130 6.580 215.420 6.980 ;
+      RECT 216.110 6.580 216.400 6.980 ;
+      RECT 217.090 6.580 217.380 6.980 ;
+      RECT 298.100 6.580 298.390 6.980 ;
+      RECT 302.860 6.580 303.150 6.980 ;
+      RECT 307.620 6.580 307.910 6.980 ;
+      RECT 312.380 6.580 312.670 6.980 ;
+      RECT 317.140 6.580 317.430 6.980 ;
+      RECT 321.900 6.580 322.190 6.980 ;
+      RECT 326.660 6.580 326.950 6.980 ;
+      RECT 331.420 6.580 331.710 6.980 ;
+      RECT 336.180 6.580 336.470 6.980 ;
+      RECT 340.940 6.580 341.230 6.980 ;
+      RECT 346.210 6.580 346.500 6.980 ;
+      RECT 350.970 6.580 351.260 6.980 ;
+      RECT 355.730 6.580 356.020 6.980 ;
+      RECT 360.490 6.580 360.780 6.980 ;
+      RECT 365.250 6.580 365.540 6.980 ;
+      RECT 370.010 6.580 370.300 6.980 ;
+      RECT 374.770 6.580 375.060 6.980 ;
+      RECT 379.530 6.580 379.820 6.980 ;
+      RECT 384.290 6.580 384.580 6.980 ;
+      RECT 389.050 6.580 389.340 6.980 ;
     LAYER Metal2 ;
+      RECT 295.765 0.110 338.365 0.310 ;
+      RECT 338.365 0.110 338.565 0.600 ;
+      RECT 295.765 0.310 295.965 0.830 ;
+      RECT 297.725 0.310 297.925 0.830 ;
+      RECT 299.685 0.310 299.885 0.830 ;
+      RECT 301.645 0.310 301.845 0.830 ;
+      RECT 303.605 0.310 303.805 0.830 ;
+      RECT 305.565 0.310 305.765 0.830 ;
+      RECT 307.525 0.310 307.725 0.830 ;
+      RECT 309.485 0.310 309.685 0.830 ;
+      RECT 311.445 0.310 311.645 0.830 ;
+      RECT 313.405 0.310 313.605 0.830 ;
+      RECT 315.365 0.310 315.565 0.830 ;
+      RECT 315.875 0.310 316.075 0.830 ;
+      RECT 317.835 0.310 318.035 0.830 ;
+      RECT 319.795 0.310 319.995 0.830 ;
+      RECT 321.755 0.310 321.955 0.830 ;
+      RECT 323.715 0.310 323.915 0.830 ;
+      RECT 325.675 0.310 325.875 0.830 ;
+      RECT 327.635 0.310 327.835 0.830 ;
+      RECT 329.595 0.310 329.795 0.830 ;
+      RECT 331.555 0.310 331.755 0.830 ;
+      RECT 333.515 0.310 333.715 0.830 ;
+      RECT 335.475 0.310 335.675 0.830 ;
       RECT 46.190 0.600 185.540 0.860 ;
       RECT 190.520 0.600 233.650 0.860 ;
+      RECT 338.320 0.600 381.450 0.860 ;
+      RECT 386.430 0.600 429.560 0.860 ;
       RECT 236.785 0.665 236.985 1.140 ;
+      RECT 296.255 0.665 296.455 1.385 ;
+      RECT 334.985 0.665 335.185 1.385 ;
       RECT 237.275 0.730 237.475 1.140 ;
       RECT 239.235 0.730 239.435 1.140 ;
       RECT 241.195 0.730 241.395 1.140 ;
@@ -676,15 +954,43 @@ MACRO oms_bias
       RECT 278.435 0.730 278.635 1.140 ;
       RECT 280.395 0.730 280.595 1.140 ;
       RECT 282.355 0.730 282.555 1.340 ;
+      RECT 296.745 0.730 296.945 1.140 ;
+      RECT 298.705 0.730 298.905 1.140 ;
+      RECT 300.665 0.730 300.865 1.140 ;
+      RECT 302.625 0.730 302.825 1.140 ;
+      RECT 304.585 0.730 304.785 1.140 ;
+      RECT 306.545 0.730 306.745 1.140 ;
+      RECT 308.505 0.730 308.705 1.140 ;
+      RECT 310.465 0.730 310.665 1.140 ;
+      RECT 312.425 0.730 312.625 1.140 ;
+      RECT 314.385 0.730 314.585 1.340 ;
+      RECT 316.855 0.730 317.055 1.140 ;
+      RECT 318.815 0.730 319.015 1.140 ;
+      RECT 320.775 0.730 320.975 1.140 ;
+      RECT 322.735 0.730 322.935 1.140 ;
+      RECT 324.695 0.730 324.895 1.140 ;
+      RECT 326.655 0.730 326.855 1.140 ;
+      RECT 328.615 0.730 328.815 1.140 ;
+      RECT 330.575 0.730 330.775 1.140 ;
+      RECT 332.535 0.730 332.735 1.140 ;
+      RECT 334.495 0.730 334.695 1.340 ;
+      RECT 294.865 0.755 295.065 1.185 ;
       RECT 46.235 0.860 46.435 1.340 ;
       RECT 94.345 0.860 94.545 1.340 ;
       RECT 142.455 0.860 142.655 1.340 ;
       RECT 233.405 0.860 233.605 1.860 ;
+      RECT 410.275 0.860 410.475 5.090 ;
       RECT 45.000 1.140 46.235 1.340 ;
       RECT 93.110 1.140 94.345 1.340 ;
       RECT 141.220 1.140 142.455 1.340 ;
       RECT 236.785 1.140 236.985 1.385 ;
       RECT 236.985 1.140 282.355 1.340 ;
+      RECT 296.745 1.140 314.385 1.340 ;
+      RECT 316.855 1.140 334.495 1.340 ;
+      RECT 363.280 1.140 364.005 1.340 ;
+      RECT 294.865 1.185 296.255 1.385 ;
+      RECT 363.730 1.340 363.930 5.500 ;
+      RECT 294.865 1.385 295.065 6.805 ;
       RECT 234.495 1.815 234.695 1.860 ;
       RECT 0.335 1.860 2.395 2.060 ;
       RECT 2.605 1.860 3.785 2.060 ;
@@ -692,6 +998,9 @@ MACRO oms_bias
       RECT 40.890 1.860 42.145 2.060 ;
       RECT 233.405 1.860 282.455 2.060 ;
       RECT 282.455 1.860 282.655 2.470 ;
+      RECT 307.755 1.860 319.645 2.060 ;
+      RECT 319.855 1.860 355.355 2.060 ;
+      RECT 355.565 1.860 358.135 2.060 ;
       RECT 2.705 2.060 2.905 3.180 ;
       RECT 5.235 2.060 5.435 3.180 ;
       RECT 234.495 2.060 234.695 2.535 ;
@@ -722,10 +1031,17 @@ MACRO oms_bias
       RECT 277.175 2.060 277.375 2.470 ;
       RECT 278.935 2.060 279.135 2.470 ;
       RECT 280.695 2.060 280.895 2.470 ;
+      RECT 316.755 2.060 316.955 2.920 ;
+      RECT 296.055 2.110 296.435 2.490 ;
+      RECT 306.615 2.110 306.995 2.490 ;
       RECT 1.085 2.920 2.705 3.180 ;
       RECT 3.225 2.920 5.235 3.180 ;
       RECT 6.380 2.920 154.740 3.180 ;
       RECT 159.720 2.920 231.410 3.180 ;
+      RECT 308.640 2.920 310.690 3.180 ;
+      RECT 316.710 2.920 318.760 3.180 ;
+      RECT 320.740 2.920 356.745 3.180 ;
+      RECT 357.575 2.920 358.135 3.180 ;
       RECT 234.055 2.950 234.255 3.390 ;
       RECT 235.815 2.950 236.015 3.390 ;
       RECT 237.575 2.950 237.775 3.390 ;
@@ -755,6 +1071,7 @@ MACRO oms_bias
       RECT 279.815 2.950 280.015 3.390 ;
       RECT 281.575 2.950 281.775 3.390 ;
       RECT 283.335 2.950 283.535 3.390 ;
+      RECT 338.385 3.180 338.585 5.335 ;
       RECT 234.055 3.390 283.585 3.590 ;
       RECT 0.385 3.970 10.315 4.170 ;
       RECT 10.315 3.970 10.515 4.380 ;
@@ -765,71 +1082,119 @@ MACRO oms_bias
       RECT 7.425 4.170 7.625 4.610 ;
       RECT 10.270 4.380 235.300 4.640 ;
       RECT 0.825 5.025 1.025 6.220 ;
+      RECT 127.495 5.045 127.695 5.090 ;
+      RECT 321.945 5.045 322.145 5.090 ;
       RECT 1.265 5.090 1.465 5.500 ;
       RECT 3.025 5.090 3.225 5.500 ;
       RECT 4.785 5.090 4.985 5.500 ;
       RECT 6.545 5.090 6.745 5.500 ;
+      RECT 127.450 5.090 127.740 5.290 ;
+      RECT 321.900 5.090 322.190 5.290 ;
+      RECT 338.340 5.090 338.385 5.290 ;
+      RECT 338.585 5.090 338.630 5.290 ;
+      RECT 410.230 5.090 410.520 5.290 ;
+      RECT 127.495 5.290 127.695 6.700 ;
+      RECT 321.945 5.290 322.145 6.700 ;
+      RECT 410.275 5.290 410.475 5.335 ;
+      RECT 174.415 5.455 174.615 5.500 ;
       RECT 1.265 5.500 9.370 5.700 ;
       RECT 41.855 5.500 42.690 5.700 ;
+      RECT 174.370 5.500 174.660 5.700 ;
       RECT 236.200 5.500 262.665 5.700 ;
       RECT 262.665 5.500 262.865 6.205 ;
+      RECT 363.685 5.500 363.975 5.700 ;
+      RECT 174.415 5.700 174.615 6.220 ;
+      RECT 363.730 5.700 363.930 6.220 ;
       RECT 261.585 6.085 261.785 6.805 ;
-      RECT 294.860 6.085 295.060 6.805 ;
-      RECT 101.805 6.175 102.005 6.435 ;
+      RECT 198.025 6.175 198.225 6.435 ;
       RECT 0.105 6.220 4.835 6.420 ;
       RECT 6.240 6.220 7.475 6.420 ;
       RECT 7.475 6.220 7.675 6.700 ;
       RECT 44.320 6.220 45.290 6.420 ;
       RECT 54.350 6.220 55.585 6.420 ;
       RECT 55.585 6.220 55.785 6.700 ;
-      RECT 102.295 6.220 241.270 6.420 ;
-      RECT 102.295 6.420 102.495 6.830 ;
-      RECT 104.255 6.420 104.455 6.830 ;
-      RECT 106.215 6.420 106.415 6.830 ;
-      RECT 108.175 6.420 108.375 6.830 ;
-      RECT 110.135 6.420 110.335 6.830 ;
-      RECT 112.095 6.420 112.295 6.830 ;
-      RECT 114.055 6.420 114.255 6.830 ;
-      RECT 116.015 6.420 116.215 6.830 ;
-      RECT 117.975 6.420 118.175 6.830 ;
-      RECT 119.935 6.420 120.135 6.830 ;
-      RECT 101.760 6.435 102.050 6.635 ;
-      RECT 101.805 6.635 102.005 6.895 ;
+      RECT 174.370 6.220 177.040 6.420 ;
+      RECT 198.515 6.220 241.270 6.420 ;
+      RECT 363.655 6.220 364.380 6.420 ;
+      RECT 198.515 6.420 198.715 6.830 ;
+      RECT 200.475 6.420 200.675 6.830 ;
+      RECT 202.435 6.420 202.635 6.830 ;
+      RECT 204.395 6.420 204.595 6.830 ;
+      RECT 206.355 6.420 206.555 6.830 ;
+      RECT 208.315 6.420 208.515 6.830 ;
+      RECT 210.275 6.420 210.475 6.830 ;
+      RECT 212.235 6.420 212.435 6.830 ;
+      RECT 214.195 6.420 214.395 6.830 ;
+      RECT 216.155 6.420 216.355 6.830 ;
+      RECT 197.980 6.435 198.270 6.635 ;
+      RECT 198.025 6.635 198.225 6.895 ;
       RECT 0.955 6.700 1.515 6.960 ;
-      RECT 3.425 6.700 101.315 6.960 ;
-      RECT 101.315 6.700 101.515 7.250 ;
-      RECT 103.275 6.730 103.475 7.250 ;
-      RECT 105.235 6.730 105.435 7.250 ;
-      RECT 107.195 6.730 107.395 7.250 ;
-      RECT 109.155 6.730 109.355 7.250 ;
-      RECT 111.115 6.730 111.315 7.250 ;
-      RECT 113.075 6.730 113.275 7.250 ;
-      RECT 115.035 6.730 115.235 7.250 ;
-      RECT 116.995 6.730 117.195 7.250 ;
-      RECT 118.955 6.730 119.155 7.250 ;
-      RECT 120.915 6.730 121.115 7.450 ;
-      RECT 101.315 7.250 120.915 7.450 ;
+      RECT 3.425 6.700 98.670 6.960 ;
+      RECT 103.650 6.700 194.890 6.960 ;
+      RECT 298.100 6.700 389.340 6.960 ;
+      RECT 197.535 6.730 197.735 7.250 ;
+      RECT 199.495 6.730 199.695 7.250 ;
+      RECT 201.455 6.730 201.655 7.250 ;
+      RECT 203.415 6.730 203.615 7.250 ;
+      RECT 205.375 6.730 205.575 7.250 ;
+      RECT 207.335 6.730 207.535 7.250 ;
+      RECT 209.295 6.730 209.495 7.250 ;
+      RECT 211.255 6.730 211.455 7.250 ;
+      RECT 213.215 6.730 213.415 7.250 ;
+      RECT 215.175 6.730 215.375 7.250 ;
+      RECT 217.135 6.730 217.335 7.450 ;
+      RECT 98.425 6.960 98.625 7.250 ;
+      RECT 98.425 7.250 217.135 7.450 ;
     LAYER Metal3 ;
-      RECT 294.860 1.055 295.060 6.375 ;
+      RECT 334.985 0.880 335.185 3.195 ;
       RECT 237.275 1.095 237.475 2.950 ;
+      RECT 310.445 1.095 310.645 3.195 ;
+      RECT 318.515 1.095 318.715 3.195 ;
       RECT 261.585 1.100 261.785 6.375 ;
       RECT 261.785 1.100 284.545 1.300 ;
       RECT 42.815 1.140 45.290 1.340 ;
       RECT 2.060 1.260 2.260 6.465 ;
       RECT 41.900 1.260 42.100 5.745 ;
       RECT 45.045 1.340 45.245 6.465 ;
+      RECT 356.750 1.385 356.950 2.105 ;
+      RECT 1.200 1.495 1.400 6.975 ;
       RECT 280.695 1.815 280.895 2.745 ;
+      RECT 321.225 1.815 321.425 2.875 ;
+      RECT 296.055 2.110 296.435 2.490 ;
+      RECT 306.615 2.110 306.995 2.490 ;
+      RECT 328.105 2.370 328.305 3.090 ;
       RECT 286.610 2.410 286.990 2.790 ;
+      RECT 357.885 2.475 358.085 3.195 ;
       RECT 285.650 2.860 286.030 3.240 ;
-      RECT 1.200 2.905 1.400 6.975 ;
       RECT 59.105 2.905 59.305 4.655 ;
       RECT 231.120 2.950 237.520 3.150 ;
       RECT 283.340 3.345 283.540 6.505 ;
-      RECT 101.715 6.345 102.095 6.725 ;
+      RECT 127.405 5.000 127.785 5.380 ;
+      RECT 297.650 5.000 298.030 5.380 ;
+      RECT 321.855 5.000 322.235 5.380 ;
+      RECT 338.295 5.000 338.675 5.380 ;
+      RECT 410.185 5.000 410.565 5.380 ;
+      RECT 174.325 5.410 174.705 5.790 ;
+      RECT 363.640 5.410 364.020 5.790 ;
+      RECT 197.935 6.345 198.315 6.725 ;
     LAYER Metal4 ;
+      RECT 1.155 1.540 356.995 1.740 ;
+      RECT 306.615 2.110 306.995 2.490 ;
+      RECT 296.100 2.200 296.390 2.400 ;
+      RECT 328.105 2.370 328.305 3.090 ;
+      RECT 296.145 2.400 296.345 5.090 ;
       RECT 280.650 2.500 286.945 2.700 ;
+      RECT 310.400 2.630 328.105 2.830 ;
+      RECT 328.305 2.630 358.130 2.830 ;
       RECT 237.230 2.950 285.985 3.150 ;
-      RECT 1.155 6.435 102.050 6.635 ;
+      RECT 127.450 5.090 410.520 5.290 ;
+      RECT 174.370 5.500 363.975 5.700 ;
+      RECT 1.155 6.435 198.270 6.635 ;
+    LAYER Metal5 ;
+      RECT 276.205 0.180 327.405 7.380 ;
+      RECT 327.705 2.230 328.705 4.230 ;
+    LAYER TopMetal1 ;
+      RECT 277.235 1.260 328.835 6.300 ;
   END
 END oms_bias
 

@@ -32,6 +32,7 @@ EDGE_MAX_NS  = 300.0    # USB 1.1 chapter 7
 MAX_LENGTH   = 40.0     # um, one straight segment
 
 MATERIALS    = ("rppd", "rhigh")
+STRING       = ("XR1", "XR2", "XR3", "XR4")
 
 # kit resistor models: width offset (um) and head resistance per end (ohm um)
 RESISTOR_MODEL = {
@@ -121,7 +122,7 @@ class Resistor:
 def read_string(cell_text):
     devices = instances(cell_text)
     string  = {}
-    for name in ("XR1", "XR2", "XR3", "XR4"):
+    for name in STRING:
         if name not in devices:
             raise StudyError(f"string resistor {name} missing")
         nodes, model, parameters = devices[name]
@@ -216,8 +217,10 @@ def string_for(material, string):
     return result
 
 
-def replace_geometry(text, swaps):
-    """Swap each resistor geometry of swaps for its new one, outside comments."""
+def replace_geometry(text, swaps, names=None):
+    """Swap each resistor geometry of swaps for its new one, outside comments.
+
+    With names, only the instances of those names are swapped."""
     pattern = re.compile(rf"\b({'|'.join(MATERIALS)})(\s+)w=(\S+)(\s+)l=(\S+)")
     counts  = {old: 0 for old in swaps}
 
@@ -230,8 +233,11 @@ def replace_geometry(text, swaps):
         return (f"{new.material}{match.group(2)}w={new.width:g}u"
                 f"{match.group(4)}l={new.length:g}u")
 
-    lines = [line if line.lstrip().startswith("*") else pattern.sub(swap, line)
-             for line in text.split("\n")]
+    def chosen(line):
+        words = line.split()
+        return not line.lstrip().startswith("*") and (names is None or (words and words[0] in names))
+
+    lines = [pattern.sub(swap, line) if chosen(line) else line for line in text.split("\n")]
     return "\n".join(lines), counts
 
 
@@ -242,7 +248,7 @@ def variant(cell_text, bench_text, material):
     if len(swaps) != 2:
         raise StudyError("R1 and R2 have the same geometry")
 
-    cell_text,  in_cell  = replace_geometry(cell_text, swaps)
+    cell_text,  in_cell  = replace_geometry(cell_text, swaps, STRING)
     bench_text, in_bench = replace_geometry(bench_text, swaps)
     for name in ("XR1", "XR2"):
         old = string[name]
@@ -385,7 +391,7 @@ def table(header, rows):
 def device_rows(cell_text):
     rows = []
     for name, (nodes, model, parameters) in instances(cell_text).items():
-        if model in MATERIALS:
+        if not model.startswith("sg13_hv_"):
             continue
         rows.append([f"`{name}`", f"`{model}`", parameters.get("w", ""),
                      parameters.get("l", ""), parameters.get("ng", "1"),
@@ -420,7 +426,9 @@ def render(cell_text, rows, strings, verdicts, chosen, committed):
         "at tt. BN5 opens the string and BP5 holds PBIAS1 at VDD while BIAS_EN_N is high, "
         "so that BN1, BP1, BN3, BP3 and every LSBUF mirror are off. BN4 and BP4 are "
         "replica references of the LSBUF clamps CN1 and CP1, fed by one unit each from "
-        "BP3 and BN3 and returning it to the string at NBIAS2 and PBIAS2.")
+        "BP3 and BN3 and returning it to the string at NBIAS2 and PBIAS2. BN6 to BN9 and "
+        "BP6 to BP10 form a unity-gain amplifier that copies the string's midpoint CMID "
+        "to CNTR, so that the currents the LSBUF cells return through RD do not move it.")
     out.append("")
     out.append("The following table lists the transistors of `cells/oms_bias.spice`.")
     out.append("")
@@ -433,7 +441,7 @@ def render(cell_text, rows, strings, verdicts, chosen, committed):
     out.append("")
     string_rows = []
     for material in MATERIALS:
-        for name in ("XR1", "XR2", "XR3", "XR4"):
+        for name in STRING:
             resistor = strings[material][name]
             ohms     = resistance(resistor, sheets[material])
             string_rows.append([material, f"`{name}`", f"{resistor.width:g}",

@@ -29,14 +29,14 @@ TOLERANCE  = 0.15
 #------------------------------------------------------------------------------
 
 BENCH_FIGURES = study.FIGURES + (
-    "t_edge_slow_ns", "t_edge_fast_ns", "cntr_offset_mv",
-    "t_settled_n_s", "t_settled_p_s",
+    "t_edge_slow_ns", "t_edge_fast_ns", "cntr_offset_mv", "cntr_load_mv",
+    "t_settled_n_s", "t_settled_p_s", "t_settled_c_s",
 )
 PROBE_FIGURES = (
     "ibn4_ua", "ibp4_ua", "pbias1_probe_v", "nstr_probe_v",
-    "unit_n_ua", "unit_p_ua",
+    "unit_n_ua", "unit_p_ua", "cntr_probe_v", "cntr_sweep_mv", "cntr_half_mv",
 )
-WAVE_COLUMNS  = ("time", "v(bias_en_n)", "i(vtn)", "i(vtp)")
+WAVE_COLUMNS  = ("time", "v(bias_en_n)", "i(vtn)", "i(vtp)", "v(cntr)")
 
 
 @pytest.fixture(scope="module")
@@ -171,18 +171,18 @@ def test_probe_ammeters_read_one_unit(typical, probe):
     assert figures["ibp4_ua"] == pytest.approx(typical["iunit_p_ua"], rel=TOLERANCE)
 
 
-# Nothing but R2 and R3 meets CNTR in the cell, so the bench must read the
-# current of a source that the test adds there: 1 uA in, with a band of
-# 0.05 uA, so that a factor of 2 or a sign fails.
+# Nothing but R2, R3 and the gate of BN9 meets CMID in the cell, so the
+# bench must read the current of a source that the test adds there: 1 uA
+# in, with a band of 0.05 uA, so that a factor of 2 or a sign fails.
 INJECTED_UA = 1.0
 
 
 @pytest.fixture(scope="module")
 def injected():
-    bench, count = re.subn(r"^\.control$", f"iinject  0  cntr  {INJECTED_UA}u\n.control",
-                           BENCH_TEXT, flags=re.MULTILINE)
+    cell, count = re.subn(r"^\.ends oms_bias\b", f"IINJECT  0  CMID  {INJECTED_UA}u\n.ends oms_bias",
+                          CELL_TEXT, flags=re.MULTILINE)
     assert count == 1
-    return spice.run(study.deck(CELL_TEXT, bench, "tt", 25), RUNS / "injected", BENCH_FIGURES)
+    return spice.run(study.deck(cell, BENCH_TEXT, "tt", 25), RUNS / "injected", BENCH_FIGURES)
 
 
 def test_cntr_current_reads_an_injected_current(typical, injected):
@@ -203,7 +203,8 @@ def hand_cntr_v(figures, cell_text):
     return figures["nstr_probe_v"] + below
 
 
-# 1 mV against -9 mV at tt, so that a factor of 2 or a sign fails
+# 1 mV against -9 mV at tt, so that a factor of 2 or a sign fails; the
+# buffer's own offset is under 0.3 mV
 def test_cntr_offset_matches_string_tap(typical, probe):
     figures, wave = probe
     supply   = spice.CORNERS["tt"].vdd
@@ -212,11 +213,27 @@ def test_cntr_offset_matches_string_tap(typical, probe):
 
 
 #------------------------------------------------------------------------------
+# CNTR under load against a sweep
+#------------------------------------------------------------------------------
+
+# The bench alters its load to four PMOS units after the enabled operating
+# point, and the probe deck sweeps the same source in steps of one unit. A
+# reading that took the wrong sign, half the load or the disabled state
+# falls outside 5%.
+def test_cntr_load_matches_sweep(typical, probe):
+    figures, wave = probe
+    assert figures["cntr_sweep_mv"] > 0
+    assert typical["cntr_load_mv"] == pytest.approx(figures["cntr_sweep_mv"], rel=0.05)
+    assert figures["cntr_half_mv"] < 0.75 * figures["cntr_sweep_mv"]
+
+
+#------------------------------------------------------------------------------
 # Settle time against the probe waveform
 #------------------------------------------------------------------------------
 
 # 0.5 ns against 11.6 ns at tt, where N and P settle 6 ns apart
 SETTLE_TOLERANCE_NS = 0.5
+CNTR_BAND_V         = 0.01
 
 
 def crossing_s(time, values, level):
@@ -245,6 +262,17 @@ def settled_s(wave, column, sign, final_ua):
     return crossing_s(time[k:k + 2], error[k:k + 2], 0.05)
 
 
+def cntr_settled_s(wave, final_v):
+    """Last time CNTR leaves 10 mV of its enabled operating point."""
+    time    = wave["time"]
+    error   = [abs(value - final_v) for value in wave["v(cntr)"]]
+    outside = [k for k in range(len(time)) if error[k] > CNTR_BAND_V]
+    if not outside or outside[-1] == len(time) - 1:
+        raise AssertionError("CNTR never leaves or never settles within 10 mV")
+    k = outside[-1]
+    return crossing_s(time[k:k + 2], error[k:k + 2], CNTR_BAND_V)
+
+
 def exponential_wave(tau):
     time    = [k * 0.5e-9 for k in range(801)]
     current = [0.0 if t < 20e-9 else -20e-6 * (1 - math.exp(-(t - 20e-9) / tau))
@@ -263,26 +291,66 @@ def test_settle_measure_fails_on_an_unsettled_wave():
         settled_s(exponential_wave(1e-6), "i(vtn)", -1, 20.0)
 
 
-def test_settle_times_match_waveform(typical, probe):
+def probe_settled(probe):
     figures, wave = probe
-    settled = {"n": settled_s(wave, "i(vtn)", -1, figures["unit_n_ua"]),
-               "p": settled_s(wave, "i(vtp)", 1, figures["unit_p_ua"])}
-    for side in ("n", "p"):
-        assert typical[f"t_settled_{side}_s"] * 1e9 == pytest.approx(
-            settled[side] * 1e9, abs=SETTLE_TOLERANCE_NS), side
+    return {"n": settled_s(wave, "i(vtn)", -1, figures["unit_n_ua"]),
+            "p": settled_s(wave, "i(vtp)", 1, figures["unit_p_ua"]),
+            "c": cntr_settled_s(wave, figures["cntr_probe_v"])}
+
+
+def test_settle_times_match_waveform(typical, probe):
+    settled = probe_settled(probe)
+    for part in ("n", "p", "c"):
+        assert typical[f"t_settled_{part}_s"] * 1e9 == pytest.approx(
+            settled[part] * 1e9, abs=SETTLE_TOLERANCE_NS), part
     later = max(settled.values())
     assert typical["t_settle_ns"] == pytest.approx(
-        (later - enable_s(wave)) * 1e9, abs=SETTLE_TOLERANCE_NS)
+        (later - enable_s(probe[1])) * 1e9, abs=SETTLE_TOLERANCE_NS)
 
 
-def test_settle_takes_the_later_unit_in_both_orders(typical, swapped, probe):
-    figures, wave = probe
-    start_ns = enable_s(wave) * 1e9
-    assert typical["t_settled_p_s"] > typical["t_settled_n_s"]
-    assert swapped["t_settled_n_s"] > swapped["t_settled_p_s"]
-    for run, later in ((typical, "t_settled_p_s"), (swapped, "t_settled_n_s")):
+def slowed_bench(bench_text, node):
+    """The bench with 5 pF more on one bias node."""
+    slowed, count = re.subn(r"^\.control$", f"cslow  {node}  0  5p\n.control", bench_text,
+                            flags=re.MULTILINE)
+    assert count == 1
+    return slowed
+
+
+def lagged_bench(bench_text):
+    """The bench with the N test unit's gate behind 30 kOhm and 1 pF."""
+    lagged, count = re.subn(r"^(xtn\s+tn\s+)nbias1\b", r"\1ntg", bench_text, flags=re.MULTILINE)
+    assert count == 1
+    lagged, count = re.subn(r"^\.control$", "rlag  nbias1  ntg  30k\nclag  ntg  0  1p\n.control",
+                            lagged, flags=re.MULTILINE)
+    assert count == 1
+    return lagged
+
+
+# CNTR settles last at tt; 5 pF on PBIAS1 makes the P unit settle last and a
+# lag in the N test unit's gate the N unit, so each of the three is once the
+# latest
+@pytest.fixture(scope="module")
+def p_slowed():
+    text = study.deck(CELL_TEXT, slowed_bench(BENCH_TEXT, "pbias1"), "tt", 25)
+    return spice.run(text, RUNS / "p_slowed", BENCH_FIGURES)
+
+
+@pytest.fixture(scope="module")
+def n_lagged():
+    text = study.deck(CELL_TEXT, lagged_bench(BENCH_TEXT), "tt", 25)
+    return spice.run(text, RUNS / "n_lagged", BENCH_FIGURES)
+
+
+def test_settle_takes_the_latest_part_in_every_order(typical, n_lagged, p_slowed, probe):
+    start_ns = enable_s(probe[1]) * 1e9
+    parts    = ("t_settled_n_s", "t_settled_p_s", "t_settled_c_s")
+    latest   = {}
+    for name, run in (("typical", typical), ("n_lagged", n_lagged), ("p_slowed", p_slowed)):
+        latest[name] = max(parts, key=lambda part: run[part])
         assert run["t_settle_ns"] == pytest.approx(
-            run[later] * 1e9 - start_ns, abs=SETTLE_TOLERANCE_NS)
+            run[latest[name]] * 1e9 - start_ns, abs=SETTLE_TOLERANCE_NS), name
+    assert latest == {"typical": "t_settled_c_s", "n_lagged": "t_settled_n_s",
+                      "p_slowed": "t_settled_p_s"}
 
 
 #------------------------------------------------------------------------------

@@ -453,14 +453,15 @@ def test_committed_levels(corner):
         assert attributes(pin_block(cell_block(text, cell), pin))[kind] == group
 
 
-# enabled, BIAS draws its reference currents; disabled, only leakage
+# enabled, BIAS draws its reference currents and those of its CNTR buffer,
+# 244 uA at tt in bench/bias.sp; disabled, only leakage
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_committed_bias_leakage_by_state(corner):
     text = committed(corner)
     enabled  = leakage(text, "oms_bias", "!BIAS_EN_N")
     disabled = leakage(text, "oms_bias", "BIAS_EN_N")
     assert enabled > 100 * disabled
-    assert enabled == pytest.approx(119e-6 * spice.CORNERS[corner].vdd * 1e9, rel=0.5)
+    assert enabled == pytest.approx(244e-6 * spice.CORNERS[corner].vdd * 1e9, rel=0.5)
 
 
 # BIAS runs from a supply of its own in the fixture, so the LSBUF's leakage

@@ -59,6 +59,9 @@ NWELL_NOTCH_LOW   = 1.89     # notch top, the outline top of a 1 um body
 NWELL_WIDTH       = 0.62     # NW.a
 NOTCH_MARGIN      = 0.31     # outline to the cell edge, half of NW.a
 
+# wide metal, such as a MIM plate, from the cell edge
+EDGE_WIDE         = 0.14     # Mn.e
+
 # The gate bar sits 0.18 (M1.b) beyond the lane edge, so no column may be
 # extended into the gap, and a lane holds one Metal2 bar at most. A device
 # whose sources are on a net of their own is wired split: sources to a bar
@@ -111,6 +114,25 @@ module Rows
     index = layout.find_layer(layer, datatype)
     return [] if index.nil?
     cell.shapes(index).each.select(&:is_box?).map(&:dbox)
+  end
+
+  # cmim turned so that its length runs along x, centred in the cell's
+  # height, with the right edge of its bottom plate at x_right; returns the
+  # bottom plate and the top plate's TopMetal1
+  def mim(canvas, name, spec, x_right)
+    cell  = canvas.pcell("cmim", { "w" => um(spec[:w]), "l" => um(spec[:l]) })
+    turn  = RBA::DTrans::R90
+    box   = cell.dbbox.transformed(turn)
+    dx    = Route.nearest(x_right - box.right)
+    dy    = Route.nearest(HALF_HEIGHT - (box.bottom + box.top) / 2)
+    trans = RBA::DTrans.new(RBA::DVector.new(dx, dy)) * turn
+    plate = cell.dbbox.transformed(trans)
+    if plate.bottom < EDGE_WIDE - 1e-9 || plate.top > CELL_HEIGHT - EDGE_WIDE + 1e-9
+      raise "#{canvas.name}: #{name} of w #{spec[:w]} um has a bottom plate #{plate.bottom}..#{plate.top}, " \
+            "within #{EDGE_WIDE} um of the cell edge (Mn.e to a neighbour)"
+    end
+    canvas.instance(cell, dx, dy, nil, turn)
+    [plate, shapes_of(cell, canvas.layout, :topmetal1).first.transformed(trans)]
   end
 
   def box_list(box)

@@ -8,9 +8,9 @@ The following table lists the cells and their state in this release.
 
 | Cell | Function | State |
 |------|----------|-------|
-| `oms_bias` | Unit current and reference voltages for every LSBUF | laid out; its drawn checks, bench rows and mirror matching pass; Liberty (leakage by BIAS_EN_N) and a Verilog model |
+| `oms_bias` | Unit current and reference voltages for up to two transmitters, with CNTR from a buffer | laid out; its drawn checks, bench rows and mirror matching pass; Liberty (leakage by BIAS_EN_N) and a Verilog model |
 | `oms_fill_1`, `oms_fill_4` | Fillers that carry rails, taps and wells | laid out; Liberty and Verilog models |
-| `oms_lsbuf_integrator` | Reference LSBUF, capacitor-feedback integrator | laid out; its drawn checks, mirror matching, Liberty and arcs, and its edge-time, rise/fall matching, J to K crossover, clamp, level, high-impedance and paired-jitter rows pass at tt, ss and ff; the K to J crossover at 50 pF, the skew and the jitter to the next transition miss until the pull-up compensation and the kicker (later work) |
+| `oms_lsbuf_integrator` | Reference LSBUF, capacitor-feedback integrator | laid out; its drawn checks, mirror matching, Liberty and arcs, and its edge-time (the edges into and out of SE0 included, with one or two transmitters on a BIAS), rise/fall matching, J to K crossover, clamp, level, high-impedance and paired-jitter rows pass at tt, ss and ff; the K to J crossover at 50 pF, the skew and the jitter to the next transition miss until the pull-up compensation and the kicker (later work) |
 | `oms_lsbuf_starved`, `oms_lsbuf_segmented` | Rival LSBUF topologies | not built yet |
 | `oms_predrv` | Enable decoder of both lines | laid out; its drawn checks, logic, Liberty and arcs pass, and the transmitter's truth-table rows pass |
 

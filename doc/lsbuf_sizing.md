@@ -15,7 +15,7 @@ The following table lists every device of `cells/oms_lsbuf_integrator.spice`. Wi
 | `XCN1` | nmos | 6.4 | 0.6 | 16 | 1 | 16 | SUM clamp, a third of BN4 |
 | `XCP1` | pmos | 19.6 | 0.5 | 20 | 1 | 20 | SUM clamp, 20 of the 56 fingers of BP4 |
 | `XP1` | pmos | 31.36 | 2 | 32 | 1 | 32 | unit source into SUM |
-| `XP2` | pmos | 15.68 | 0.5 | 16 | 1 | 16 | P1 switch |
+| `XP2` | pmos | 39.2 | 0.5 | 40 | 1 | 40 | P1 switch |
 | `XN1` | nmos | 8 | 2 | 20 | 1 | 20 | unit sink from SUM |
 | `XN2` | nmos | 16 | 0.6 | 40 | 1 | 40 | N1 switch |
 | `XP5` | pmos | 31.36 | 2 | 32 | 2 | 64 | tail-up amplifier tail |
@@ -36,7 +36,7 @@ The following table lists every device of `cells/oms_lsbuf_integrator.spice`. Wi
 | `XRD` | `rppd` | 1 | 34.76 | | | | damping resistor from SUM to CNTR, 9.0 kOhm at res_typ, body on VSS |
 | `XC1` | `cap_cmim` | 6 | 115.55 | | | | feedback capacitor, 1.05 pF at cap_typ, top plate on SUM |
 
-C1 is drawn 6 um wide rather than 6.2 um with 693.3 um2 of area, because a 6.2 um plate in a cell of 7.56 um comes within the Metal5 and TopMetal1 spacings (M5.b, TM1.b) of the same plate in the row above. The cell holds 900 NMOS and 758 PMOS fingers, of which N4, N4A and P4 take 1250. Every device that can see the full supply has at least L = 0.6 um (NMOS) or 0.5 um (PMOS).
+C1 is drawn 6 um wide rather than 6.2 um with 693.3 um2 of area, because a 6.2 um plate in a cell of 7.56 um comes within the Metal5 and TopMetal1 spacings (M5.b, TM1.b) of the same plate in the row above. The cell holds 900 NMOS and 782 PMOS fingers, of which N4, N4A and P4 take 1250. Every device that can see the full supply has at least L = 0.6 um (NMOS) or 0.5 um (PMOS).
 
 ## 3. Output pair
 
@@ -74,7 +74,7 @@ The first release set each clamp against a reference of the other type (BN4 at C
 
 The loop of an edge holds two integrators, the output gate (charged by the amplifier's tail) and SUM (charged by the difference of the unit and the C1 current), and its damping comes from any conductance at SUM. In the first release the clamp current near CNTR gave that conductance by accident. With the replica references alone the clamps are off near CNTR, and the output current rang higher. A trial with these references and no other change (CN1 19.2/0.6 um in 48 fingers, CP1 54.88/0.5 um in 56 fingers, replicas of twice their fingers) met the matching and crossover rows on the schematic but raised the peak PAD current into 350 pF from 9.0 to 12.4 mA at tt and to 20.3 mA at ff and -40 C. A resistor of 20 or 60 kOhm in series with C1 made that worse, and tails of one unit instead of two left D- unsettled at the end of its bit.
 
-RD restores the conductance without the offset. It carries no current with SUM at CNTR, so it adds to neither edge, and between edges it holds SUM at CNTR plus or minus one unit times RD (0.18 V at tt), inside the clamp window. The following table gives the scratch runs that chose it, all with N4A of 176 um and with the replica references of twice the clamp fingers and the clamps of the trial above, and an ideal resistor for RD, except the last line, which holds the committed clamps, replicas, RD and C1. Each run is the transient of `bench/edges.sp` on the schematic with a 0 V source in each PAD, and lists the least and greatest tr/tf of both lines over 50, 100 and 350 pF at the five corners of section 7, and the peak PAD current into 350 pF.
+RD restores the conductance without the offset. Through an edge the loop holds SUM within a few millivolts of CNTR, so RD takes little from either edge. Between edges it carries the enabled unit into CNTR (a line driven low) or out of it (a line driven high) and holds SUM at CNTR plus or minus one unit times RD (0.18 V at tt), inside the clamp window. BIAS drives CNTR from a buffer, so these currents do not move it (datasheet, section 4.1). The following table gives the scratch runs that chose it, all with N4A of 176 um and with the replica references of twice the clamp fingers and the clamps of the trial above, and an ideal resistor for RD, except the last line, which holds the committed clamps, replicas, RD and C1. Each run is the transient of `bench/edges.sp` on the schematic with a 0 V source in each PAD, and lists the least and greatest tr/tf of both lines over 50, 100 and 350 pF at the five corners of section 7, and the peak PAD current into 350 pF.
 
 | RD (kOhm) | C1 (pF) | tr/tf, least | tr/tf, greatest | Peak PAD current, tt (mA) | Peak PAD current, ff 125 C (mA) |
 |---|---|---|---|---|---|
@@ -103,7 +103,7 @@ The first-release clamps with the replica references (CN1 3.2/1 um and CP1 27.44
 
 The input offsets are -1 to -6 mV. The input pairs are twice the width of a mirror unit at a quarter of its length, so that the tail is steered within +/-0.15 V of CNTR at every corner of sign-off. The first pairs (31.36/1 um and 8/1 um) needed +/-0.23 V at ss and 125 C, more than the upper clamp level there (+0.16 V), so the tail-up amplifier did not turn fully. The wider pairs moved tr/tf of D- at 100 pF from 1.24 to 1.17 (tt) and from 1.28 to 1.23 (ss, -40 C), and lifted the J to K crossover at ss and -40 C by 0.03 to 0.06 V.
 
-The switches N2 and P2 sit between the mirror source and its rail, so their drop degenerates N1 and P1. With 3.2/0.6 um and 7.84/0.5 um they took 8% to 12% off the unit in the cell. N2 is now 16/0.6 um, and N1 runs 2% under a BN1 unit through an edge at ss and -40 C. P2 is 15.68/0.5 um, which leaves P1 7% under a BP1 unit there. In the runs with the first input pairs, P2 of 15.68 um in place of 39.2 um moved tr/tf of D+ from 1.21 to 1.23 down to 1.16 to 1.18 at ss and -40 C, and from 0.91 to 0.95 down to 0.89 to 0.91 at ss and 125 C.
+The switches N2 and P2 sit between the mirror source and its rail, so their drop degenerates N1 and P1. With 3.2/0.6 um and 7.84/0.5 um they took 8% to 12% off the unit in the cell. N2 is now 16/0.6 um, and N1 runs 2% under a BN1 unit through an edge at ss and -40 C. P2 is 39.2/0.5 um (40 fingers). At 15.68/0.5 um (16 fingers) it left P1 7% under a BP1 unit at ss and -40 C. While CNTR was the midpoint of the BIAS string, the currents that the lines returned through RD moved CNTR during each K to J edge and hid that deficit. With CNTR driven by the buffer of BIAS, every fall ran slower than its rise, D+ tr/tf lay between 0.91 and 0.97 and D- tr/tf fell to 0.786 at ss, -40 C and 50 pF. Scratch runs of `bench/edges.sp` on the merged extracted LSBUF with the buffer schematic of BIAS, with P2 changed in the netlist to 24, 32, 40 and 48 fingers, gave a least D- tr/tf of 0.803, 0.812, 0.818 and 0.822 and a greatest of 1.091, 1.104, 1.112 and 1.118 over the corners and loads of sign-off. 40 fingers keeps both ends at least 0.018 inside the limits of 0.8 and 1.2. In the earlier runs with the first input pairs, P2 of 15.68 um in place of 39.2 um had moved tr/tf of D+ from 1.21 to 1.23 down to 1.16 to 1.18 at ss and -40 C.
 
 ## 6. Headroom
 
@@ -119,7 +119,7 @@ P10 (31.36/0.5 um) and N10 (16/0.6 um) run at low overdrive, so P11 keeps 201 mV
 
 ## 7. Edges on the schematic
 
-A scratch transient with the arrangement of `bench/edges.sp` (BIAS, a D+ and a D- cell, CL on each line, 1.5 kOhm from D- to VDD, 15 kOhm from each line to VSS, and a 0 V source in each PAD) gives the following figures for the committed sizes. The enables follow Table 1 of the guide, so J is D+ low and D- high, and the run goes from J to K at 500 ns and back at 1167 ns. Edge times are 10% to 90% of each line's settled swing. The skew is the delay from the data step to the crossing for J to K less that for K to J, and the peak current is the largest PAD current of either line.
+The figures of this section were made before the CNTR buffer of BIAS and the P2 of 40 fingers, and the extracted figures of the present cells are in section 5.4 of the datasheet. A scratch transient with the arrangement of `bench/edges.sp` (BIAS, a D+ and a D- cell, CL on each line, 1.5 kOhm from D- to VDD, 15 kOhm from each line to VSS, and a 0 V source in each PAD) gave the following figures for the sizes of that time. The enables follow Table 1 of the guide, so J is D+ low and D- high, and the run goes from J to K at 500 ns and back at 1167 ns. Edge times are 10% to 90% of each line's settled swing. The skew is the delay from the data step to the crossing for J to K less that for K to J, and the peak current is the largest PAD current of either line.
 
 | Corner | CL (pF) | D+ tr (ns) | D+ tf (ns) | D+ tr/tf | D- tr (ns) | D- tf (ns) | D- tr/tf | Crossing J to K (V) | Crossing K to J (V) | Skew (ns) | Peak PAD current (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -148,7 +148,7 @@ The first release, run the same way, missed tr/tf at ff (0.61 to 0.70 at 125 C a
 
 ## 8. Mismatch of the D- rise/fall ratio
 
-A draw of 300 mismatch samples at tt into 100 pF (`signoff sim signoff/omslope.toml edges --corner tt --at cload=100p --samples 300 --seed 20261221` on commit d551366, whose cells this release keeps) gave D- tr/tf a mean of 1.071 and a sigma of 0.051, and put it over 1.2 in 2 samples (1.213 and 1.249). The skew had a sigma of 2.4 ns about a nominal 9.86 ns. D+ tr/tf stayed within 0.828 to 1.079.
+A draw of 300 mismatch samples at tt into 100 pF (`signoff sim signoff/omslope.toml edges --corner tt --at cload=100p --samples 300 --seed 20261221` on commit d551366, with the string-fed CNTR and P2 of 16 fingers) gave D- tr/tf a mean of 1.071 and a sigma of 0.051, and put it over 1.2 in 2 samples (1.213 and 1.249). The skew had a sigma of 2.4 ns about a nominal 9.86 ns. D+ tr/tf stayed within 0.828 to 1.079. The same draw on the present cells, with the CNTR buffer of BIAS and P2 of 40 fingers, gives D- tr/tf a mean of 1.077 and a sigma of 0.036, within 0.970 to 1.193, so no sample passes 1.2, and a skew sigma of 2.26 ns about a nominal 12.7 ns. The study below ran on the merged netlists of the earlier cells and has not been run again, so its ranking describes those cells. The lower sigma now suggests that part of the earlier spread came through the string-fed CNTR, which the study did not separate.
 
 `python3 -m omslope.study_mismatch` finds the devices behind that spread. It runs the transient of `bench/edges.sp` at tt into 100 pF on the merged extracted netlists (`build/merged/`, the netlists that sign-off simulates) once at the nominal and once for each of the four mismatch parameters of the kit's model (threshold shift delvto, mobility factor factuo, width offset dw and length offset dl) of each of the 88 MOS devices of BIAS, PREDRV and both LSBUF cells. Each run shifts one parameter of one device by the one sigma that the kit's model gives that device, and reads the figures with `omslope.edges`. The study writes `doc/mismatch_study.md`, which gives the method, the sensitivities of every device and the rankings for D+ tr/tf and the skew. The root sum of squares of the 352 sensitivities predicts a sigma of 0.0517 for D- tr/tf and 2.47 ns for the skew, 1% and 3% above the drawn sigmas, so the linear one-device-at-a-time method agrees with the draw well within 25%. It predicts a sigma of 0.0448 for D+ tr/tf, for which the draw gave no sigma.
 
@@ -179,7 +179,7 @@ The limits of the row `match_dm` are 0.8 and 1.2, so a nominal ratio keeps 3 sig
 | predicted | 0.0517 | 0.955 | 1.045 | 2.50 |
 | predicted, delvto and factuo only | 0.0379 | 0.914 | 1.086 | 3.42 |
 
-The kicker and the pull-up compensation (later work) must therefore bring the nominal D- ratio at tt into 100 pF to 1.047 or below with the present spread, or lower the sigma to 0.0431 ((1.2 - 1.0706) / 3) with the present nominal. The devices of the table are the ones that can lower the sigma. A larger area lowers their delvto and factuo sigmas, and only a wider finger lowers the share of the width that dw moves.
+For the earlier cells, the kicker and the pull-up compensation (later work) had to bring the nominal D- ratio at tt into 100 pF to 1.047 or below with that spread, or lower the sigma to 0.0431 ((1.2 - 1.0706) / 3) with that nominal. The present cells meet the second: their sigma of 0.036 about a nominal of 1.0825 leaves 3.3 sigma to the limit of 1.2. The devices of the table are the ones that can lower the sigma. A larger area lowers their delvto and factuo sigmas, and only a wider finger lowers the share of the width that dw moves.
 
 The study leaves out the mismatch of the `rppd` resistors and of C1, which the draw includes, and it assumes that the ratio is linear in each parameter over one sigma. The drawn sigma of 300 samples carries a relative standard error of about 4%.
 
