@@ -42,7 +42,7 @@ The following table lists the cells of this release.
 2. Operating conditions
 =======================
 
-The cells run from one supply of 3.0 to 3.6 V (3.3 V typical). The SG13G2 Process Specification (sections 2.4 and 2.5) rates the HV devices for 3.3 V between gate and source at 27 C. The library is specified to 3.6 V, as the kit's own 3.3 V IO cells are and as USB allows, so note that operation above 3.3 V lies above the process specification's rating.
+The cells run from one supply of 3.0 to 3.6 V (3.3 V typical). The SG13G2 Process Specification (sections 2.4 and 2.5) rates the HV devices for 3.3 V between gate and source at 27 C. The library is specified to 3.6 V, as the kit's own 3.3 V IO cells are and as USB allows, so note that operation above 3.3 V lies above the process specification's rating. A disabled LSBUF also exceeds the rating while the far end drives its line (section 4.5).
 
 The corners of sign-off are given in the next table. Device corners come from the kit's ``cornerMOShv``, ``cornerRES`` and ``cornerCAP`` libraries.
 
@@ -292,7 +292,7 @@ The following table gives the bench figures of the extracted cell, from the run 
 
 The limits of 75 to 300 ns are those of USB 1.1, chapter 7, applied to the edge that the unit current gives with C1. The others are this datasheet's: 1 uA of off current keeps a suspended device's budget, 667 ns is one bit time at 1.5 Mb/s, and the CNTR, CMID current and unit-ratio bounds keep the rise and fall currents within 10% of each other. The 10 mV bound on the CNTR shift under four units, the current of two transmitters in SE0, keeps the edges into SE0 within a few percent of the J and K edges. The enabled supply current holds the six units of the CNTR buffer (tail and sink), about half of the total. The extracted figures equal the schematic's within 0.01%, except the settling time, which is 11% longer at tt (27.7 against 24.9 ns), because of the wiring on NBIAS1, PBIAS1 and CNTR. Nothing but R2, R3 and the gate of BN9 meets CMID, so its net current is that of R2 less that of R3, and ``tests/test_bias_bench.py`` checks that the figure reads a current of 1 uA that a test source adds at CMID. It also holds the CNTR shift to a DC sweep of the same load source, and the settling time to the waveform of each unit and of CNTR, with each of the three made the latest once. The settling time is measured with one test unit on each line and no LSBUF on CNTR, and a block with several LSBUF cells settles more slowly.
 
-With BIAS_EN_N high, PBIAS1, PBIAS2, NBIAS2, CNTR, CBIAS_N and CBIAS_P sit at VDD (within 10 mV) and NBIAS1 at VSS, on the schematic at tt. An LSBUF's RD then holds SUM at VDD with CNTR, and CN1 and CP1 are off, until the cell is enabled again.
+With BIAS_EN_N high, PBIAS1, PBIAS2, NBIAS2, CNTR, CBIAS_N and CBIAS_P sit at VDD (within 10 mV) and NBIAS1 at VSS, on the schematic at tt. While the line is still, an LSBUF's RD then holds SUM at VDD with CNTR, and CN1 and CP1 are off, until the cell is enabled again. In suspend the far end still drives the line (resume and reset), and an edge that it drives couples through C1 and lifts SUM above VDD for tens of nanoseconds, because neither clamp is biased and RD returns SUM to CNTR only slowly (RD times C1 against the edge's slope). The devices on SUM (N1 from gate to drain, CP1 from drain to source, and the junctions on SUM) then exceed the 3.3 V rating of the SG13G2 Process Specification, at a 3.3 V supply too.
 
 4.6 Views
 ---------

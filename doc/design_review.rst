@@ -186,6 +186,11 @@ The design reviews of the plan raised findings 1 to 15, and the review of the re
      - serious
      - BIAS drives CNTR through a buffer, and P2 has 40 fingers.
      - The ``se0``, ``se0_shared`` and ``bias_cntr_load`` rows.
+   * - 22
+     - The datasheet had a disabled LSBUF's SUM held at VDD, while each edge the far end drives lifts it above VDD through C1.
+     - serious
+     - Sections 2 and 4.5 and the row ``plan:study`` say so.
+     - Not measured yet (``plan:study``).
 
 2. Cases from the second reading of the plan
 ============================================
