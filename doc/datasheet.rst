@@ -949,6 +949,12 @@ The CI time is counted in simulation runs and measured. With the merged netlists
    * - Jitter rows (tt, ss and ff at 50, 100 and 350 pF, ss and ff at -40 C at 50 and 350 pF)
      - 13 transients of 7.2 us
      - about 40 s, from the file times of one ``signoff sim`` run with other runs beside it
+   * - Edges into and out of SE0 (tt, ss and ff, and ss and ff at -40 C, at 50, 100 and 350 pF)
+     - 15 transients of 5.2 us
+     - about 20 s of one core each on the slower machine of the run at 294f466 below (``signoff sim signoff/omslope.toml se0``, 296 s of core time for the 15)
+   * - Edges into and out of SE0 with a second transmitter on the same BIAS (the same corners at 50 and 350 pF)
+     - 10 transients of 5.2 us
+     - about 39 s of one core each on the same machine (``signoff sim signoff/omslope.toml se0_shared``, 390 s of core time for the 10)
    * - Block current density and clamp currents (tt, ss and ff)
      - 3 transients and 3 operating points
      - not timed alone; the same circuit and transient as the edge rows
@@ -1020,6 +1026,41 @@ Both runs end in SIGNOFF OPEN with every open item on the pending list. The two 
      - about 2330 s (39 minutes), or about 2590 s (43 minutes) if the added checks do not overlap
 
 The projection stays under 45 minutes, so the Liberty grids keep their points. A comparison of the committed PREDRV tables with tables reduced by one load point (0.2 or 0.3 pF) interpolated the dropped points within 2% for delays, slews and energies at every corner, while a grid of 16 points interpolated delays within 1.8% and energies only within 5.6%, which the arcs check would not see, because it samples one grid point and the sharp bends. That comparison was a scratch script on the committed tables and is not part of the tests. A reduced grid, with a test that holds it to the full tables within 2%, is the next cut if the rivals' measured time exceeds the projection.
+
+With the CNTR buffer of BIAS, P2 of 40 fingers and the benches of the edges into and out of SE0 (commit 294f466), ``.ci/run`` on a clean clone with an empty HOME took 2614 s restricted to two cores (``taskset -c 0,1``) with no other run beside it. The machine of that session was slower than the one above: the same run at the commit before the change (29aa79c) took 2363 s there, 1.68 times the 1403 s of 6641df7. The following table gives the split of both runs on that machine, from the file times of their build steps and the times that pytest and ``signoff run`` print.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 29aa79c
+     - 294f466
+   * - Packages and tools
+     - 11 s
+     - 12 s
+   * - Layout, LEF, extraction and merge
+     - 43 s
+     - 45 s
+   * - Liberty, 141 ngspice runs
+     - 1007 s
+     - 937 s
+   * - Verilog models and routed block
+     - 178 s
+     - 165 s
+   * - Tests
+     - 471 s (948 passed, 2 listed misses)
+     - 486 s (964 passed, 2 listed misses)
+   * - ``signoff run``, whole
+     - about 650 s
+     - about 965 s
+   * - Checks of ``signoff run`` (each beside the others)
+     - spec 570, arcs 339, logic 314, abutment 306, routed 208, lvs 193, pex 192, drc 172, faults 78 s
+     - spec 892, arcs 346, abutment 301, logic 292, routed 231, drc 214, faults 73, lvs 22, pex 22 s
+   * - Total
+     - 2363 s
+     - 2614 s
+
+The change added about 250 s, all of it in the spec check: the 25 transients of the two SE0 benches, and BIAS's buffer in every transmitter bench, which made a transient of ``bench/edges.sp`` about a quarter longer (13.1 against 16.2 s of one core for the runs at tt, 350 pF and at ss, -40 C, 50 pF, with the schematic of BIAS before and after the change and the same extracted LSBUF). Both runs end in SIGNOFF OPEN. Scaled by 1.68 to this machine, the additions of the projection above give about 4170 s from 2614 s, which exceeds CI's 60 minutes, so on such a machine the rivals need the reduced Liberty grid that this section names, and fewer sign-off runs, before they are added.
 
 9.4 Mirror matching
 -------------------
