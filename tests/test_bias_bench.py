@@ -341,6 +341,18 @@ def n_lagged():
     return spice.run(text, RUNS / "n_lagged", BENCH_FIGURES)
 
 
+# The two units settle in the order of the tt run and the reverse in the
+# swapped bench, and the figure never reads less than the later unit
+def test_settle_takes_the_later_unit_in_both_orders(typical, swapped, probe):
+    start_ns = enable_s(probe[1]) * 1e9
+    assert typical["t_settled_p_s"] > typical["t_settled_n_s"]
+    assert swapped["t_settled_n_s"] > swapped["t_settled_p_s"]
+    for run, later in ((typical, "t_settled_p_s"), (swapped, "t_settled_n_s")):
+        latest = max(run[later], run["t_settled_c_s"])
+        assert run["t_settle_ns"] == pytest.approx(latest * 1e9 - start_ns, abs=SETTLE_TOLERANCE_NS)
+        assert run["t_settle_ns"] >= run[later] * 1e9 - start_ns - SETTLE_TOLERANCE_NS
+
+
 def test_settle_takes_the_latest_part_in_every_order(typical, n_lagged, p_slowed, probe):
     start_ns = enable_s(probe[1]) * 1e9
     parts    = ("t_settled_n_s", "t_settled_p_s", "t_settled_c_s")
